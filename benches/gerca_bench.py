@@ -1,0 +1,386 @@
+"""Measurements of the GERCA benches, and the runner of the command benches.
+
+Every function here turns simulator output into one of the figures named in
+signoff/gerca.limits.toml. Each raises MeasureError when its input is missing,
+garbled, or does not contain the event it looks for: a figure that cannot be
+measured is never reported as a pass, a zero or a default.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A figure could not be measured from the data given."""
+
+
+# --------------------------------------------------------------------------
+# reading simulator output
+
+
+def read_wrdata(path, ncols=None):
+    """Read an ngspice `wrdata` file into a 2-D float array.
+
+    ngspice writes the scale before every vector (complex vectors as a
+    real, imaginary pair). A missing, empty or unparsable file, or one whose
+    rows differ in length, raises MeasureError.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError("no data file %s" % path)
+    rows = []
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            if not line.strip():
+                continue
+            try:
+                rows.append([float(x) for x in line.split()])
+            except ValueError:
+                raise MeasureError("%s line %d is not numbers: %r" % (path, n, line[:80]))
+    if not rows:
+        raise MeasureError("data file %s is empty" % path)
+    width = len(rows[0])
+    if any(len(r) != width for r in rows):
+        raise MeasureError("rows of %s differ in length" % path)
+    if ncols is not None and width != ncols:
+        raise MeasureError("%s has %d columns, expected %d" % (path, width, ncols))
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("%s holds NaN or infinite values" % path)
+    return data
+
+
+def complex_columns(data, first):
+    """The complex vector whose real part is column `first` of a wrdata array."""
+    return data[:, first] + 1j * data[:, first + 1]
+
+
+# --------------------------------------------------------------------------
+# frequency response
+
+
+def _crossing(x0, x1, y0, y1, level):
+    """Log-frequency interpolation of where y crosses level between two points."""
+    frac = (y0 - level) / (y0 - y1)
+    return x0 * (x1 / x0) ** frac, frac
+
+
+def transimpedance(freq, z, f_mid=1e6):
+    """Midband transimpedance, -3 dB bandwidth and peaking of a response.
+
+    freq: increasing frequencies (Hz); z: complex transimpedance (ohm).
+    Returns (zt_dbohm at f_mid, bw_hz, peaking_db). The bandwidth is the last
+    frequency above f_mid where |z| falls through zt - 3 dB; the peaking is the
+    largest rise of |z| above its f_mid value anywhere in the sweep (zero when
+    the response never rises above it).
+    """
+    freq = np.asarray(freq, float)
+    z = np.asarray(z)
+    if freq.size < 3 or freq.size != z.size:
+        raise MeasureError("response has %d frequencies and %d values" % (freq.size, z.size))
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not increasing")
+    if not (freq[0] <= f_mid <= freq[-1]):
+        raise MeasureError("midband %g Hz is outside the sweep %g-%g Hz" % (f_mid, freq[0], freq[-1]))
+    mag = np.abs(z)
+    if np.any(mag <= 0):
+        raise MeasureError("response has zero magnitude")
+    zdb = 20 * np.log10(mag)
+    zmid = float(np.interp(math.log10(f_mid), np.log10(freq), zdb))
+    level = zmid - 3.0
+    above = np.nonzero(freq >= f_mid)[0]
+    bw = None
+    for i in above[:-1]:
+        if zdb[i] >= level > zdb[i + 1]:
+            bw, _ = _crossing(freq[i], freq[i + 1], zdb[i], zdb[i + 1], level)
+    if bw is None:
+        raise MeasureError("the response does not fall 3 dB below its midband value within the sweep")
+    peaking = max(0.0, float(zdb.max() - zmid))
+    return zmid, bw, peaking
+
+
+def tian_loop_gain(tv, ti):
+    """Loop gain from Tian's double injection (Middlebrook's combination).
+
+    tv: voltage-injection ratio -v(return side)/v(loop-input side);
+    ti: current-injection ratio i(into return side)/i(into loop-input side).
+    Returns T with closed-loop characteristic 1 + T.
+    """
+    tv = np.asarray(tv)
+    ti = np.asarray(ti)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margins(freq, loop):
+    """Phase margin at every falling 0 dB crossing of a loop gain T.
+
+    loop: complex return ratio T (negative feedback when T is positive at
+    low frequency). The phase is unwrapped from the lowest frequency, taken
+    near 0 deg there, and the margin is 180 deg plus the phase at a crossing.
+    Returns a list of (frequency, margin_deg); an empty list means the loop
+    gain never falls through 0 dB in the sweep, which the caller must treat
+    as a failure.
+    """
+    freq = np.asarray(freq, float)
+    loop = np.asarray(loop)
+    if freq.size < 3 or freq.size != loop.size:
+        raise MeasureError("loop gain has %d frequencies and %d values" % (freq.size, loop.size))
+    mag = 20 * np.log10(np.maximum(np.abs(loop), 1e-300))
+    ph = np.degrees(np.unwrap(np.angle(loop)))
+    ph -= 360.0 * round(ph[0] / 360.0)
+    if mag[0] > 0 and abs(ph[0]) > 90:
+        raise MeasureError("the loop gain is %.0f deg at the lowest frequency: positive feedback, or the wrong sign" % ph[0])
+    out = []
+    for i in range(freq.size - 1):
+        if mag[i] >= 0.0 > mag[i + 1]:
+            fc, frac = _crossing(freq[i], freq[i + 1], mag[i], mag[i + 1], 0.0)
+            out.append((fc, 180.0 + ph[i] + frac * (ph[i + 1] - ph[i])))
+    return out
+
+
+def worst_margin(margins):
+    """The smallest phase margin of a list of (frequency, margin) pairs."""
+    if not margins:
+        raise MeasureError("no falling 0 dB crossing: the loop's margin is undefined")
+    return min(margins, key=lambda fm: fm[1])
+
+
+# --------------------------------------------------------------------------
+# transients
+
+
+def value_at(t, v, when):
+    """Linear interpolation of a waveform at one time inside it."""
+    t = np.asarray(t, float)
+    if not (t[0] <= when <= t[-1]):
+        raise MeasureError("time %g s is outside the record %g-%g s" % (when, t[0], t[-1]))
+    return float(np.interp(when, t, v))
+
+
+def window_mean(t, v, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("window %g-%g s is outside the record %g-%g s" % (start, stop, t[0], t[-1]))
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
+
+
+def settling_error(t, v, t_check, final_start, final_stop):
+    """|v(t_check) - settled value|, the settled value being the mean over
+    the final window."""
+    if not final_start > t_check:
+        raise MeasureError("the settled window must lie after the checked time")
+    return abs(value_at(t, v, t_check) - window_mean(t, v, final_start, final_stop))
+
+
+def prbs7(nbits, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) bits, starting from a non-zero 7-bit seed."""
+    if not 0 < seed < 128:
+        raise MeasureError("PRBS7 seed must be 1-127")
+    state = seed
+    bits = []
+    for _ in range(nbits):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(state & 1)
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def eye(t, v, bits, t_first, t_bit, phases=40, max_delay_bits=2):
+    """Vertical eye opening and errors of an on-off-keyed record.
+
+    t, v: the differential output; bits: the transmitted bits, bit k driven
+    from t_first + k t_bit. The channel's delay is unknown: every sampling
+    instant t_first + (k + d) t_bit, for d from 0 to max_delay_bits in
+    1/phases steps, is tried, and the eye centre is the d with the widest
+    opening (lowest one minus highest zero). Returns (eye_pct, errors, d):
+    the opening as a share of the settled swing (the largest mean one minus
+    mean zero over the instants tried) in percent, and the bits on the wrong
+    side of zero at the eye centre. A closed eye gives a negative share.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    bits = np.asarray(bits, int)
+    if bits.size < 16 or not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasureError("need at least 16 bits with both ones and zeros")
+    last = t_first + (bits.size + max_delay_bits) * t_bit
+    if t[0] > t_first or t[-1] < last:
+        raise MeasureError("record %g-%g s does not cover the burst to %g s" % (t[0], t[-1], last))
+    best = None
+    swing = None
+    for step in range(int(max_delay_bits * phases) + 1):
+        d = step / phases
+        s = np.interp(t_first + (np.arange(bits.size) + d) * t_bit, t, v)
+        ones, zeros = s[bits == 1], s[bits == 0]
+        opening = ones.min() - zeros.max()
+        diff = ones.mean() - zeros.mean()
+        swing = diff if swing is None else max(swing, diff)
+        if best is None or opening > best[0]:
+            errors = int(np.sum(ones <= 0) + np.sum(zeros >= 0))
+            best = (opening, errors, d)
+    opening, errors, d = best
+    if swing <= 0:
+        raise MeasureError("mean one is never above mean zero: no eye (swing %g V)" % swing)
+    return 100.0 * opening / swing, errors, d
+
+
+def vce_extremes(names, vc, ve):
+    """Largest and smallest collector-emitter voltage over devices and time.
+
+    names: device names; vc, ve: arrays (devices x samples). Returns
+    (vmax, name_of_max, vmin, name_of_min).
+    """
+    vc = np.atleast_2d(np.asarray(vc, float))
+    ve = np.atleast_2d(np.asarray(ve, float))
+    if vc.shape != ve.shape or vc.shape[0] != len(names) or vc.size == 0:
+        raise MeasureError("collector and emitter records do not match the %d devices" % len(names))
+    vce = vc - ve
+    peak = vce.max(axis=1)
+    low = vce.min(axis=1)
+    imax = int(np.argmax(peak))
+    imin = int(np.argmin(low))
+    return float(peak[imax]), names[imax], float(low[imin]), names[imin]
+
+
+# --------------------------------------------------------------------------
+# netlists, for the command benches
+
+
+SUBCKT_RE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
+
+
+def read_subckts(text):
+    """Map each .subckt name (lower case) to (ports, body lines)."""
+    cells = {}
+    name = None
+    for raw in text.splitlines():
+        line = raw.strip()
+        m = SUBCKT_RE.match(line)
+        if m:
+            name = m.group(1).lower()
+            cells[name] = (m.group(2).split(), [])
+            continue
+        if name and line.lower().startswith(".ends"):
+            name = None
+            continue
+        if name is not None:
+            cells[name][1].append(raw)
+    return cells
+
+
+def instances(body):
+    """(name, nodes, subcircuit) of every X line of a subcircuit body,
+    continuation lines joined; parameters (a=b) are left out."""
+    joined = []
+    for raw in body:
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    out = []
+    for line in joined:
+        if not line[0] in "xX":
+            continue
+        words = [w for w in line.split() if "=" not in w]
+        out.append((words[0], words[1:-1], words[-1]))
+    return out
+
+
+def hbt_nodes(cells, top, prefix, top_nodes, model="npn13g2"):
+    """Every HBT below `top`: (path, collector node, emitter node).
+
+    Walks the hierarchy from cell `top`, instantiated as `prefix` (e.g.
+    'xdut') on the nets `top_nodes` (in port order), mapping each cell's
+    ports to the nets of its parent.
+    """
+    found = []
+
+    def walk(cell, path, portmap):
+        if cell not in cells:
+            raise MeasureError("cell %s is not in the netlist" % cell)
+        ports, body = cells[cell]
+
+        def net(n):
+            return portmap.get(n, "%s.%s" % (path, n))
+
+        for name, nodes, sub in instances(body):
+            sub = sub.lower()
+            if sub == model:
+                if len(nodes) < 3:
+                    raise MeasureError("HBT %s.%s has %d nodes" % (path, name, len(nodes)))
+                found.append(("%s.%s" % (path, name), net(nodes[0]), net(nodes[2])))
+            elif sub in cells:
+                sports = cells[sub][0]
+                if len(sports) != len(nodes):
+                    raise MeasureError("%s.%s has %d nodes for the %d ports of %s" % (path, name, len(nodes), len(sports), sub))
+                walk(sub, "%s.%s" % (path, name), {p: net(n) for p, n in zip(sports, nodes)})
+
+    if top.lower() not in cells:
+        raise MeasureError("cell %s is not in the netlist" % top)
+    tports = cells[top.lower()][0]
+    if len(tports) != len(top_nodes):
+        raise MeasureError("%s has %d ports, the instance %d nodes" % (top, len(tports), len(top_nodes)))
+    walk(top.lower(), prefix, dict(zip(tports, top_nodes)))
+    return found
+
+
+# --------------------------------------------------------------------------
+# running ngspice from a command bench
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise MeasureError("environment variable %s is not set: run this bench through signoff" % name)
+    return value
+
+
+def run_ngspice(deck_text, workdir, name):
+    """Write deck NAME.sp in workdir and run ngspice on it, single-threaded.
+
+    The kit's start-up file is copied beside the deck. A non-zero exit or an
+    'Error' line in the log raises MeasureError. Returns the log text.
+    """
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(init):
+        raise MeasureError("the kit's ngspice start-up file %s is missing" % init)
+    shutil.copy(init, os.path.join(workdir, ".spiceinit"))
+    deck = os.path.join(workdir, name + ".sp")
+    with open(deck, "w") as fh:
+        fh.write(deck_text)
+    environ = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
+    proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, env=environ,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1700)
+    log = proc.stdout
+    with open(os.path.join(workdir, name + ".log"), "w") as fh:
+        fh.write(log)
+    bad = [l for l in log.splitlines() if re.match(r"^\s*Error", l) or "simulation(s) aborted" in l]
+    if proc.returncode != 0 or bad:
+        raise MeasureError("ngspice failed on %s (exit %d): %s" % (deck, proc.returncode, "; ".join(bad[:3])))
+    return log
+
+
+def report(name, value):
+    """Print a figure the way signoff reads it."""
+    if value is None or not math.isfinite(value):
+        raise MeasureError("figure %s has no finite value" % name)
+    print("%s = %.6g" % (name, value))
+
+
+def main_guard(fn):
+    """Run a command bench's main; any MeasureError exits non-zero."""
+    try:
+        fn()
+    except MeasureError as err:
+        print("measurement failed: %s" % err, file=sys.stderr)
+        sys.exit(1)

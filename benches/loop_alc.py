@@ -1,0 +1,94 @@
+"""loop_alc: phase margin of the ambient-light cancellation loop.
+
+The loop runs outp/outn -> alc (Miller OTA integrator) -> vctl -> ALC sink
+in the core -> in -> core and post-amp -> outp/outn. In a copy of the channel
+(channel/gerca.spice) the core's vctl input is moved to a new node joined to
+the alc's output by a 0 V source; Tian's double injection there gives the
+loop gain, swept 100 Hz to 200 MHz, with ambient {iamb} (SIGNOFF_IAMB) and
+the loop settled in the operating point. Prints pm_deg (worst falling
+crossing), fu_khz (its frequency) and the number of crossings.
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gerca_bench as gb  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def break_vctl(channel_text):
+    """Move the core instance's vctl port to node vctl_inj and join it to
+    vctl through the injection sources. The core's ports are taken from the
+    instance line (xcore ... core); vctl must be its ninth node."""
+    out = []
+    found = 0
+    for line in channel_text.splitlines():
+        m = re.match(r"^(\s*xcore)\s+(.*)\s+(core)\s*$", line, re.I)
+        if m:
+            nodes = m.group(2).split()
+            if len(nodes) != 10 or nodes[8] != "vctl":
+                raise gb.MeasureError("core instance does not have vctl as its ninth of ten ports: %r" % line)
+            nodes[8] = "vctl_inj"
+            line = "%s %s %s" % (m.group(1), " ".join(nodes), m.group(3))
+            found += 1
+        elif re.match(r"^\s*\.ends", line, re.I) and found == 1:
+            out.append("Vinj vctl_inj vctl dc 0 ac {vac}")
+            out.append("Iinj 0 vctl dc 0 ac {iac}")
+        out.append(line)
+    if found != 1:
+        raise gb.MeasureError("found %d core instances in the channel, expected 1" % found)
+    return "\n".join(out) + "\n"
+
+
+DECK = """* loop_alc: Tian double injection at vctl
+.include {header}
+{cells}
+.param vac=0 iac=0
+{channel}
+{fixture}
+Ven enx 0 {{vdd}}
+.control
+set num_threads=1
+op
+alterparam vac=1
+reset
+ac dec 40 100 200meg
+let tv = -v(xdut.vctl)/v(xdut.vctl_inj)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 100 200meg
+let ti = (1+i(v.xdut.vinj))/(-1*i(v.xdut.vinj))
+let tv2 = ac1.tv
+wrdata loop_alc_ac.txt tv2 ti
+.endc
+.end
+"""
+
+
+def main():
+    work = gb.env("SIGNOFF_DIR")
+    header = gb.env("SIGNOFF_HEADER")
+    iamb = float(gb.env("SIGNOFF_IAMB"))
+    with open(gb.env("SIGNOFF_NETLIST")) as fh:
+        cells = fh.read()
+    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
+        channel = break_vctl(fh.read())
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
+        fixture = fh.read().replace("{iamb}", repr(iamb))
+    gb.run_ngspice(DECK.format(header=header, cells=cells, channel=channel, fixture=fixture), work, "loop_alc_ac")
+    data = gb.read_wrdata(os.path.join(work, "loop_alc_ac.txt"), ncols=6)
+    loop = gb.tian_loop_gain(gb.complex_columns(data, 1), gb.complex_columns(data, 4))
+    margins = gb.phase_margins(data[:, 0], loop)
+    for fc, pm in margins:
+        print("crossing: %.4g Hz, %.1f deg" % (fc, pm))
+    fc, pm = gb.worst_margin(margins)
+    gb.report("pm_deg", pm)
+    gb.report("fu_khz", margins[0][0] / 1e3)
+    gb.report("crossings", len(margins))
+
+
+if __name__ == "__main__":
+    gb.main_guard(main)

@@ -1,0 +1,152 @@
+"""loop_rgc: regulating-loop phase margin of the main and dummy MRGC.
+
+Tian's double injection at B1 (architecture.md, Loops): in a copy of the core
+netlist that signoff hands over ($SIGNOFF_NETLIST, schematic or extracted),
+the base of Q1m (Q1d) is moved to a new node and a 0 V source joins it to
+B1; an ac voltage in that source, then an ac current into B1, give the
+voltage and current ratios whose combination is the loop gain. Swept to
+20 GHz; every falling 0 dB crossing is found and the worst margin printed:
+pm_deg (worst of both), pm_main_deg, pm_dummy_deg, and the crossing
+frequencies. Then a 1 ns, 100 uA current kick into `in` in transient, whose
+ringing must decay: kick_decay is the largest |v(in) - v(in, before)| from
+60 to 100 ns after the kick over the largest in the first 20 ns.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gerca_bench as gb  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def break_core(netlist_text):
+    """Insert the injection points at B1 of main and dummy in the core cell.
+
+    The base node of instance Q1m (Q1d) becomes b1?_inj; the injection
+    sources join it to the original base net. Returns the new netlist text.
+    Fails if the core or either Q1 is not found exactly once.
+    """
+    lines = netlist_text.splitlines()
+    out = []
+    in_core = False
+    done = {"m": False, "d": False}
+    for line in lines:
+        if re.match(r"^\s*\.subckt\s+core\s", line, re.I):
+            in_core = True
+        elif in_core and re.match(r"^\s*\.ends", line, re.I):
+            for side in "md":
+                if not done[side]:
+                    raise gb.MeasureError("Q1%s not found in the core netlist" % side)
+                base = done[side]
+                out.append("Vinj%s b1%s_inj %s dc 0 ac {vac%s}" % (side, side, base, side))
+                out.append("Iinj%s 0 %s dc 0 ac {iac%s}" % (side, base, side))
+            in_core = False
+        m = re.match(r"^(\s*X\S*Q1(m|d))\s+(\S+)\s+(\S+)\s+(.*)$", line, re.I) if in_core else None
+        if m and m.group(1).strip().lower().endswith("q1" + m.group(2).lower()):
+            side = m.group(2).lower()
+            if done[side]:
+                raise gb.MeasureError("Q1%s appears twice in the core netlist" % side)
+            done[side] = m.group(4)
+            line = "%s %s b1%s_inj %s" % (m.group(1), m.group(3), side, m.group(5))
+        out.append(line)
+    if not all(done.values()):
+        raise gb.MeasureError("no core cell with Q1m and Q1d in the netlist")
+    return "\n".join(out) + "\n"
+
+
+DECK_AC = """* loop_rgc: Tian double injection at B1 of main and dummy
+.include {header}
+.include cells_broken.spice
+.param vacm=0 iacm=0 vacd=0 iacd=0
+{channel}
+{fixture}
+Ven enx 0 {{vdd}}
+.control
+set num_threads=1
+op
+alterparam vacm=1
+alterparam vacd=1
+reset
+ac dec 40 100k 20G
+let tvm = -v(xdut.xcore.b1m)/v(xdut.xcore.b1m_inj)
+let tvd = -v(xdut.xcore.b1d)/v(xdut.xcore.b1d_inj)
+alterparam vacm=0
+alterparam vacd=0
+alterparam iacm=1
+alterparam iacd=1
+reset
+ac dec 40 100k 20G
+let tim = (1+i(v.xdut.xcore.vinjm))/(-1*i(v.xdut.xcore.vinjm))
+let tid = (1+i(v.xdut.xcore.vinjd))/(-1*i(v.xdut.xcore.vinjd))
+let tvm2 = ac1.tvm
+let tvd2 = ac1.tvd
+wrdata loop_rgc_ac.txt tvm2 tim tvd2 tid
+.endc
+.end
+"""
+
+DECK_KICK = """* loop_rgc: current kick into in
+.include {header}
+{cells}
+{channel}
+{fixture}
+Ven enx 0 {{vdd}}
+Ikick 0 in PULSE(0 100u 5n 0.1n 0.1n 1n 1)
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(in)
+tran 2p 110n 0 5p
+wrdata loop_rgc_kick.txt v(in)
+.endc
+.end
+"""
+
+
+def include_text(path):
+    with open(os.path.join(ROOT, path)) as fh:
+        return fh.read()
+
+
+def main():
+    work = gb.env("SIGNOFF_DIR")
+    header = gb.env("SIGNOFF_HEADER")
+    with open(gb.env("SIGNOFF_NETLIST")) as fh:
+        cells = fh.read()
+    with open(os.path.join(work, "cells_broken.spice"), "w") as fh:
+        fh.write(break_core(cells))
+    channel = include_text("channel/gerca.spice")
+    fixture = include_text("benches/fixture.spice").replace("{iamb}", "0")
+    gb.run_ngspice(DECK_AC.format(header=header, channel=channel, fixture=fixture), work, "loop_rgc_ac")
+    data = gb.read_wrdata(os.path.join(work, "loop_rgc_ac.txt"), ncols=12)
+    freq = data[:, 0]
+    tmain = gb.tian_loop_gain(gb.complex_columns(data, 1), gb.complex_columns(data, 4))
+    tdummy = gb.tian_loop_gain(gb.complex_columns(data, 7), gb.complex_columns(data, 10))
+    worst = {}
+    for name, loop in (("main", tmain), ("dummy", tdummy)):
+        margins = gb.phase_margins(freq, loop)
+        for fc, pm in margins:
+            print("crossing_%s: %.4g Hz, %.1f deg" % (name, fc, pm))
+        worst[name] = gb.worst_margin(margins)
+        gb.report("pm_%s_deg" % name, worst[name][1])
+        gb.report("f_%s_mhz" % name, worst[name][0] / 1e6)
+    gb.report("pm_deg", min(worst["main"][1], worst["dummy"][1]))
+
+    gb.run_ngspice(DECK_KICK.format(header=header, cells=cells, channel=channel, fixture=fixture), work, "loop_rgc_kick")
+    kick = gb.read_wrdata(os.path.join(work, "loop_rgc_kick.txt"), ncols=2)
+    t, vin = kick[:, 0], kick[:, 1]
+    before = gb.window_mean(t, vin, 0.5e-9, 4.5e-9)
+    dev = np.abs(vin - before)
+    early = dev[(t >= 5e-9) & (t <= 25e-9)].max()
+    late = dev[(t >= 65e-9) & (t <= 105e-9)].max()
+    if early <= 0:
+        raise gb.MeasureError("the kick did not move in")
+    gb.report("kick_decay", late / early)
+
+
+if __name__ == "__main__":
+    gb.main_guard(main)

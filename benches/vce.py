@@ -1,0 +1,104 @@
+"""vce: the largest collector-emitter voltage of every HBT of the IP.
+
+Every npn13G2 below the channel instance is found in the netlist that
+signoff hands over (schematic or extracted), and its collector and emitter
+nodes are saved through one transient that covers, with ambient {iamb}
+(SIGNOFF_IAMB) flowing throughout:
+  - the DC state with EN low (the operating point at t = 0);
+  - EN rising at 1 us (10 ns edge through 1 kohm), design review R6;
+  - the settled enabled state (DC);
+  - a 20 uA, 50 MHz light burst from 16 to 18 us (signal);
+  - at 22 us, the ambient stepped to 200 uA - {iamb} with 10 ns edges, so
+    200 uA is switched off after the loop settled on it, or switched on after
+    it settled on none (a case from the plan's second review, and R8);
+  - at 34 us, the ambient stepped back;
+  - EN falling at 46 us, design review R7; the record ends at 56 us.
+Prints vce_max_v (over every HBT of the IP, DC and transient), the device and
+time of it, vce_min_enabled_v (smallest VCE over the enabled, settled
+window, for saturation), and vce_load_v, the next-stage replica's largest
+VCE, apart from the IP's (design review R2).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gerca_bench as gb  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+DECK = """* vce: every HBT through enable, ambient steps and disable
+.include {header}
+{cells}
+{channel}
+{fixture}
+Ven enx 0 PWL(0 0 1u 0 1.01u {{vdd}} 46u {{vdd}} 46.01u 0)
+Istep 0 pd PWL(0 0 22u 0 22.01u {step} 34u {step} 34.01u 0)
+Iburst 0 pd PULSE(0 20u 16u 1n 1n 9n 20n 100)
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save {saves}
+tran 5n 56u 0 10n
+wrdata vce.txt {vectors}
+.endc
+.end
+"""
+
+T_SETTLED = (12e-6, 15.5e-6)   # enabled and settled, before the burst
+
+
+def main():
+    work = gb.env("SIGNOFF_DIR")
+    header = gb.env("SIGNOFF_HEADER")
+    iamb = float(gb.env("SIGNOFF_IAMB"))
+    with open(gb.env("SIGNOFF_NETLIST")) as fh:
+        cells_text = fh.read()
+    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
+        channel = fh.read()
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
+        fixture = fh.read().replace("{iamb}", repr(iamb))
+    cells = gb.read_subckts(cells_text + "\n" + channel)
+    dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]
+    if len(dut) != 1:
+        raise gb.MeasureError("the fixture has no single Xdut line")
+    hbts = gb.hbt_nodes(cells, "gerca", "xdut", dut[0][1:-1])
+    if len(hbts) < 10:
+        raise gb.MeasureError("found only %d HBTs in the channel" % len(hbts))
+    load = [("XQLp", "vnext", "ltail"), ("XQLn", "vnext", "ltail")]
+    devices = hbts + load
+    nodes = sorted({n for _, c, e in devices for n in (c, e) if n not in ("0", "gnd")})
+    saves = " ".join("v(%s)" % n for n in nodes)
+    deck = DECK.format(header=header, cells=cells_text, channel=channel, fixture=fixture,
+                       step="%g" % (2e-4 - iamb), saves=saves, vectors=saves)
+    gb.run_ngspice(deck, work, "vce")
+    data = gb.read_wrdata(os.path.join(work, "vce.txt"), ncols=2 * len(nodes))
+    t = data[:, 0]
+    col = {n: data[:, 2 * k + 1] for k, n in enumerate(nodes)}
+    zero = np.zeros_like(t)
+
+    def wave(n):
+        return zero if n in ("0", "gnd") else col[n]
+
+    names = [d[0] for d in hbts]
+    vc = np.array([wave(c) for _, c, _ in hbts])
+    ve = np.array([wave(e) for _, _, e in hbts])
+    vmax, dmax, _, _ = gb.vce_extremes(names, vc, ve)
+    k = int(np.argmax((vc - ve)[names.index(dmax)]))
+    print("vce_max at %s, t = %.3f us" % (dmax, t[k] * 1e6))
+    gb.report("vce_max_v", vmax)
+    win = (t >= T_SETTLED[0]) & (t <= T_SETTLED[1])
+    if win.sum() < 10:
+        raise gb.MeasureError("the settled window holds too few points")
+    _, _, vmin, dmin = gb.vce_extremes(names, vc[:, win], ve[:, win])
+    print("vce_min_enabled at %s" % dmin)
+    gb.report("vce_min_enabled_v", vmin)
+    lvc = np.array([wave(c) for _, c, _ in load])
+    lve = np.array([wave(e) for _, _, e in load])
+    lmax, _, _, _ = gb.vce_extremes([d[0] for d in load], lvc[:, win], lve[:, win])
+    gb.report("vce_load_v", lmax)
+
+
+if __name__ == "__main__":
+    gb.main_guard(main)

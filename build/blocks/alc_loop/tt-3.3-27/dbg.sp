@@ -1,0 +1,2 @@
+dbg
+.include run.sp

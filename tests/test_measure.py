@@ -1,0 +1,272 @@
+"""Tests of the GERCA bench measurements (benches/gerca_bench.py)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import gerca_bench as gb  # noqa: E402
+import loop_alc  # noqa: E402
+import loop_rgc  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# ---------------------------------------------------------------- reading
+
+def test_read_wrdata_reads_columns():
+    d = gb.read_wrdata(os.path.join(CASES, "wrdata_small.txt"), ncols=3)
+    assert d.shape == (3, 3)
+    assert d[1, 2] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_ragged.txt", "wrdata_empty.txt", "no_such_file.txt"])
+def test_read_wrdata_rejects_bad_files(name):
+    with pytest.raises(gb.MeasureError):
+        gb.read_wrdata(os.path.join(CASES, name))
+
+
+def test_read_wrdata_rejects_wrong_width():
+    with pytest.raises(gb.MeasureError):
+        gb.read_wrdata(os.path.join(CASES, "wrdata_small.txt"), ncols=5)
+
+
+# ---------------------------------------------------------------- ac
+
+def one_pole(f, r0, fp):
+    return r0 / (1 + 1j * f / fp)
+
+
+def test_transimpedance_known_answer():
+    f = np.logspace(3, 9, 601)
+    z = one_pole(f, 2000.0, 40e6)
+    zt, bw, pk = gb.transimpedance(f, z, 1e6)
+    assert zt == pytest.approx(20 * np.log10(2000.0), abs=0.01)
+    assert bw == pytest.approx(40e6, rel=0.01)
+    assert pk == pytest.approx(0.0, abs=0.01)
+
+
+def test_transimpedance_sees_peaking_and_high_pass():
+    f = np.logspace(3, 9, 1201)
+    s = 1j * f
+    wn, q = 50e6, 1.0            # 1.25 dB of peaking for Q = 1
+    z = 1000.0 / (1 + s / (wn * q) + (s / wn) ** 2)
+    z = z * s / (s + 5e3)        # high-pass far below midband
+    zt, bw, pk = gb.transimpedance(f, z, 1e6)
+    assert pk == pytest.approx(1.25, abs=0.05)
+    assert bw > wn
+    assert zt == pytest.approx(60.0, abs=0.01)
+
+
+def test_transimpedance_fails_without_a_roll_off():
+    f = np.logspace(3, 7, 100)
+    with pytest.raises(gb.MeasureError):
+        gb.transimpedance(f, np.full(f.size, 100.0 + 0j), 1e6)
+
+
+def test_transimpedance_fails_on_short_or_unordered_input():
+    with pytest.raises(gb.MeasureError):
+        gb.transimpedance([1e6, 1e5, 1e7], [1, 1, 1], 1e6)
+    with pytest.raises(gb.MeasureError):
+        gb.transimpedance([1e6, 2e6], [1, 1], 1e6)
+
+
+# ---------------------------------------------------------------- loops
+
+def test_tian_combination_recovers_the_loop_gain():
+    # side A: i_a = Ya v_a + G v_b; side B: i_b = Yb v_b (see tian_loop_gain)
+    ya, yb, g = 1e-3 + 2e-4j, 3e-4 - 1e-4j, 0.05
+    tv = (g + yb) / ya
+    ti = (ya + g) / yb
+    assert gb.tian_loop_gain(tv, ti) == pytest.approx(g / (ya + yb))
+
+
+def test_phase_margin_of_two_pole_loop():
+    f = np.logspace(3, 10, 2001)
+    s = 2j * np.pi * f
+    t = 1e4 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e8)))
+    m = gb.phase_margins(f, t)
+    assert len(m) == 1
+    fc, pm = m[0]
+    # unity near 100 MHz x 0.786, margin 90 - atan(fc/100 MHz)
+    assert pm == pytest.approx(180 - 90 - np.degrees(np.arctan(fc / 1e8)), abs=0.3)
+    assert 50 < pm < 60
+
+
+def test_phase_margin_sign_of_positive_feedback_is_caught():
+    f = np.logspace(3, 9, 601)
+    s = 2j * np.pi * f
+    t = -1e3 / (1 + s / (2 * np.pi * 1e4))
+    with pytest.raises(gb.MeasureError):
+        gb.phase_margins(f, t)
+
+
+def test_worst_margin_in_both_orders():
+    a, b = (1e6, 70.0), (5e9, 52.0)
+    assert gb.worst_margin([a, b]) == b
+    assert gb.worst_margin([b, a]) == b
+
+
+def test_worst_margin_without_crossing_fails():
+    with pytest.raises(gb.MeasureError):
+        gb.worst_margin([])
+
+
+# ---------------------------------------------------------------- transients
+
+def test_settling_error_known_answer():
+    t = np.linspace(0, 40e-6, 4001)
+    v = 0.1 + 0.5 * np.exp(-t / 4e-6)
+    err = gb.settling_error(t, v, 20e-6, 35e-6, 40e-6)
+    assert err == pytest.approx(0.5 * np.exp(-5) - (gb.window_mean(t, v, 35e-6, 40e-6) - 0.1), rel=1e-3)
+    assert 3.0e-3 < err < 3.4e-3
+
+
+def test_settling_error_sign_does_not_matter():
+    t = np.linspace(0, 40e-6, 4001)
+    up = 0.2 * np.exp(-t / 5e-6)
+    assert gb.settling_error(t, up, 20e-6, 35e-6, 40e-6) == pytest.approx(
+        gb.settling_error(t, -up, 20e-6, 35e-6, 40e-6))
+
+
+def test_settling_error_outside_record_fails():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(gb.MeasureError):
+        gb.settling_error(t, t, 20e-6, 35e-6, 40e-6)
+
+
+def test_prbs7_period_and_balance():
+    b = gb.prbs7(254)
+    assert b[:127] == b[127:]
+    assert sum(b[:127]) == 64
+
+
+def synthetic_ook(bits, t_first, t_bit, delay, swing, tau):
+    t = np.arange(0, t_first + (len(bits) + 4) * t_bit, t_bit / 50)
+    target = np.full(t.size, 0.5)
+    for k, bit in enumerate(bits):
+        target[(t >= t_first + k * t_bit + delay)] = bit
+    v = np.empty_like(t)
+    y = 0.5
+    dt = t[1] - t[0]
+    for i, x in enumerate(target):
+        y += (x - y) * dt / tau
+        v[i] = swing * (y - 0.5)
+    return t, v
+
+
+def test_eye_known_answer():
+    bits = gb.prbs7(127)
+    t_bit = 20e-9
+    t, v = synthetic_ook(bits, 1e-6, t_bit, 5e-9, 0.05, 1e-9)
+    pct, errors, d = gb.eye(t, v, bits, 1e-6, t_bit)
+    assert errors == 0
+    assert pct > 95
+    t, v = synthetic_ook(bits, 1e-6, t_bit, 5e-9, 0.05, 15e-9)  # slow channel: ISI closes the eye
+    pct_slow, _, _ = gb.eye(t, v, bits, 1e-6, t_bit)
+    assert 20 < pct_slow < 80
+
+
+def test_eye_counts_errors_of_an_offset_record():
+    bits = gb.prbs7(127)
+    t, v = synthetic_ook(bits, 1e-6, 20e-9, 5e-9, 0.05, 1e-9)
+    pct, errors, _ = gb.eye(t, v + 0.03, bits, 1e-6, 20e-9)
+    assert errors == 127 - sum(bits)      # every zero now sits above threshold
+    assert pct > 95                       # the opening itself is unchanged
+
+
+def test_eye_inverted_record_is_closed_with_every_bit_wrong():
+    bits = gb.prbs7(127)
+    t, v = synthetic_ook(bits, 1e-6, 20e-9, 5e-9, 0.05, 1e-9)
+    pct, errors, _ = gb.eye(t, -v, bits, 1e-6, 20e-9)
+    assert pct < 0
+    assert errors > 30
+
+
+def test_eye_flat_record_fails():
+    bits = gb.prbs7(127)
+    t = np.linspace(0, 5e-6, 5000)
+    with pytest.raises(gb.MeasureError):
+        gb.eye(t, np.zeros(t.size), bits, 1e-6, 20e-9)
+
+
+def test_eye_short_record_fails():
+    bits = gb.prbs7(127)
+    t = np.linspace(0, 2e-6, 100)
+    with pytest.raises(gb.MeasureError):
+        gb.eye(t, np.zeros(100), bits, 1e-6, 20e-9)
+
+
+def test_vce_extremes_in_both_orders():
+    vc = np.array([[1.2, 1.4, 1.1], [0.9, 0.8, 1.0]])
+    ve = np.zeros((2, 3))
+    assert gb.vce_extremes(["a", "b"], vc, ve) == (1.4, "a", 0.8, "b")
+    assert gb.vce_extremes(["b", "a"], vc[::-1], ve) == (1.4, "a", 0.8, "b")
+
+
+def test_vce_extremes_mismatch_fails():
+    with pytest.raises(gb.MeasureError):
+        gb.vce_extremes(["a"], np.zeros((2, 3)), np.zeros((2, 3)))
+
+
+# ---------------------------------------------------------------- netlists
+
+NETLIST = """
+.subckt leaf vcca gnd in out
+XQ1 c1 b in gnd npn13G2 Nx=10
+XQ2 out in gnd gnd npn13G2
++ Nx=2
+XR1 vcca out gnd rppd w=1u l=2u
+.ends
+.subckt top vcc gnd a y
+xl vcc gnd a y leaf
+xl2 vcc gnd a n2 leaf
+.ends
+"""
+
+
+def test_hbt_nodes_walks_the_hierarchy():
+    cells = gb.read_subckts(NETLIST)
+    found = gb.hbt_nodes(cells, "top", "xdut", ["vcc", "0", "in", "out"])
+    assert ("xdut.xl.XQ1", "xdut.xl.c1", "in") in found
+    assert ("xdut.xl.XQ2", "out", "0") in found
+    assert ("xdut.xl2.XQ2", "xdut.n2", "0") in found
+    assert len(found) == 4
+
+
+def test_hbt_nodes_port_count_mismatch_fails():
+    cells = gb.read_subckts(NETLIST)
+    with pytest.raises(gb.MeasureError):
+        gb.hbt_nodes(cells, "top", "xdut", ["vcc", "0"])
+
+
+CORE = """.subckt core vcca gnd in outm outd vb3 vb4 nb_in vctl vped
+XQ1m c1m b1m in gnd npn13G2 Nx=10
+XQ1d c1d b1d ind gnd npn13G2 Nx=10
+XQ11m x y z gnd npn13G2 Nx=10
+.ends
+"""
+
+
+def test_break_core_moves_both_bases():
+    out = loop_rgc.break_core(CORE)
+    assert "XQ1m c1m b1m_inj in gnd" in out
+    assert "XQ1d c1d b1d_inj ind gnd" in out
+    assert "Vinjm b1m_inj b1m dc 0 ac {vacm}" in out
+    assert "XQ11m x y z gnd" in out
+
+
+def test_break_core_without_q1_fails():
+    with pytest.raises(gb.MeasureError):
+        loop_rgc.break_core(CORE.replace("XQ1d", "XQ9d"))
+
+
+def test_break_vctl():
+    ch = ".subckt gerca vcc gnd\nxcore vcca gnd in outm outd vb3 vb4 nb_in vctl vped core\n.ends gerca\n"
+    out = loop_alc.break_vctl(ch)
+    assert "xcore vcca gnd in outm outd vb3 vb4 nb_in vctl_inj vped core" in out
+    assert out.index("Vinj vctl_inj vctl") < out.index(".ends")
+    with pytest.raises(gb.MeasureError):
+        loop_alc.break_vctl(ch.replace("vctl vped", "vped vctl"))

@@ -1,0 +1,72 @@
+# GERCA block interfaces
+
+The contract between the four leaf cells and the channel (channel/gerca.spice).
+Figures are design targets at typical (tt, 3.3 V, 27 C) unless a corner is
+named; the limits are the specification's (signoff/gerca.limits.toml).
+
+Corners: tt (tt, 3.3 V, 27 C, typ), ss_cold (ss, 3.0 V, -40 C, res/cap/hbt
+wcs), ff_hot (ff, 3.6 V, 85 C, bcs). Every HBT is npn13G2 and must keep
+0.45 V <= VCE <= 1.35 V in DC and <= 1.45 V in any transient, at every corner.
+npn13G2 Vbe at 80 uA/Nx: about 0.85 V cold, 0.78 V typical, 0.72 V hot.
+
+## Supplies and enable
+
+- vcc: 3.0-3.6 V, the pad supply. The ALC and the bias cell run from vcc.
+- vcca: the analog rail of core and postamp, from the bias cell's header:
+  vcc - <= 60 mV at about 7 mA, pulled to ground while EN is low.
+- en: static pin, 0 / vcc, driven by the bench through 1 kohm with 10 ns
+  edges.
+- iref: 10 uA x T/300.15 K, sourced by the bench from vcc into the pin.
+
+EN rising: mirror lines start; vcca ramps up in about 1 us; vb3 and vb4
+follow vcca (they never lead it); the `in` holder keeps `in` near a Vbe until
+vcca is high enough for Q1 to conduct, then lets go; the ALC holds vctl at
+vped until the outputs' common mode has settled (about 3 us), then integrates.
+EN falling: vcca is pulled below 1 V before the mirror lines and cascode
+bases drop.
+
+## Bias lines (gate-voltage lines of hv NMOS mirrors)
+
+A line is the gate of a diode-connected sg13_hv_nmos array in bias; the sinks
+in the other cells are arrays of the same unit.
+
+| line | unit device | unit current | users |
+|---|---|---|---|
+| nb_in | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | core: Q1 sinks, 40 units each (0.8 mA) for main and dummy |
+| nb_pa | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | postamp: tail and follower sinks |
+| nb_ota | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | alc: OTA tails (smaller W at l=1u for smaller currents) |
+| vped | replica of the pedestal sink: sg13_hv_nmos w=20u l=1u m=3, source to gnd through rppd 800 ohm | 40 uA x T/300.15 K | core: pedestal sink (dummy), ALC sink preset; alc: vctl preset |
+
+All lines are pulled to ground while EN is low.
+
+- vb4 = 2 Vbe (two diode-connected npn13G2 in series), vb3 = vb4 + 0.6 x
+  (vcca - vb4), from one branch hung on vcca (about 80 uA), each loaded by at
+  most 15 uA of base current. Both fall with vcca.
+
+## Cells and ports (port order is the symbol's)
+
+| cell | ports |
+|---|---|
+| core | vcca gnd in outm outd vb3 vb4 nb_in vctl vped |
+| postamp | vcca gnd inp inn outp outn nb_pa |
+| alc | vcc gnd senp senn vctl en nb_ota vped |
+| bias | vcc gnd iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped |
+
+## Signal levels and polarities
+
+- core: `in` (Q1 emitter, Q2 base) sits at one Vbe; outm = vcca - Ic1 r1 with
+  r1 = 620 ohm rppd and Ic1 = 0.8 mA (about vcca - 0.5 V); outd is the dummy's
+  equal DC level. More light into `in` raises outm (about r1 = 620 ohm of
+  transimpedance).
+- postamp: inp = outm, inn = outd. Differential gain (outp - outn)/(inp - inn)
+  about +4.3; outp rises when inp rises. Output common mode is one Vbe below
+  the pair's collectors: about 2.1 V at tt, 1.6-1.7 V at ss_cold, 2.5 V at
+  ff_hot. Each output drives the next-stage input replica (an npn13G2 pair
+  input plus 100 fF of wire) and one ALC input.
+- alc: senp = outp, senn = outn. vctl rises while senp > senn (more light
+  raises outp - outn, and the sink must then sink more). vctl drives the gate
+  of the ALC sink in core (sg13_hv_nmos w=20u l=1u m=3 over rppd 800 ohm;
+  about 0.5 mS of transconductance from 40 to 260 uA). The loop gain is
+  Zt x (gm_ota/Cm) x gm_sink / s with Zt about 2.5 kohm: gm_ota/Cm about
+  4e5 1/s puts the unity frequency near 80 kHz (45-135 kHz over corners and
+  ambient), phase margin >= 80 deg, the OTA's own poles >= 10x that.
