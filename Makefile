@@ -17,7 +17,29 @@ build/%.spice: blocks/%.sch blocks/%.sym
 	@rm -f build/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+
+# the ook stimulus is generated; regenerate it when its generator changes
+benches/ook_stimulus.spice: benches/make_ook_stimulus.py benches/gerca_bench.py
+	$(PYTHON) benches/make_ook_stimulus.py
+
+# the channel at typical: ac and ook, figures printed
+run: all benches/ook_stimulus.spice
+	signoff sim signoff/gerca.toml ac --corner tt
+	signoff sim signoff/gerca.toml ook --corner tt
+
+# the project's tests, then signoff on every configuration
+test: all benches/ook_stimulus.spice
+	$(PYTHON) -m pytest -q tests
+	@for c in $(SIGNED); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# one block bench by hand: make block BENCH=benches/blocks/postamp_ac.sp CORNER=tt
+block: all
+	tools/runblock $(BENCH) $(or $(CORNER),tt)
+
 clean:
 	rm -rf build
 
-.PHONY: all clean
+.PHONY: all clean run test block

@@ -63,7 +63,7 @@ C {lab_pin.sym} 2060 780 0 0 {name=l34 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2100 810 0 1 {name=l35 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2100 780 0 1 {name=l36 sig_type=std_logic lab=vcc}
 T {PMOS unit 20 uA; l=2u keeps the Vds error} 2170 740 0 0 0.2 0.2 {}
-T {of the outputs (0.8 V vs 2.3 V) near 0.5 %} 2170 754 0 0 0.2 0.2 {}
+T {(outputs at 0.8 V, diode at vcc - 1 V) near 0.5 %} 2170 754 0 0 0.2 0.2 {}
 C {capa.sym} 2600 780 0 0 {name=Cw_pb m=1 value=50f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2600 750 0 1 {name=l37 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2600 810 0 1 {name=l38 sig_type=std_logic lab=gnd}
@@ -214,8 +214,8 @@ C {lab_pin.sym} 20 3870 0 1 {name=l127 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 3900 0 0 {name=l128 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 20 3930 0 1 {name=l129 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 20 3900 0 1 {name=l130 sig_type=std_logic lab=vcc}
-T {1200 um: ss_cold 3.0 V gives 6.5 ohm,} 90 3860 0 0 0.2 0.2 {}
-T {45 mV at 7 mA (limit 60 mV)} 90 3874 0 0 0.2 0.2 {}
+T {1200 um: 5.5 ohm at ss_cold 3.0 V,} 90 3860 0 0 0.2 0.2 {}
+T {38 mV at 7 mA (limit 60 mV)} 90 3874 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 3900 0 0 {name=MHU l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3870 0 1 {name=l131 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 500 3900 0 0 {name=l132 sig_type=std_logic lab=ent}
@@ -282,28 +282,30 @@ C {sg13g2_pr/rppd.sym} 520 4940 0 0 {name=RHS w=5e-07 l=0.0002333 model=rppd bod
 C {lab_pin.sym} 520 4910 0 1 {name=l167 sig_type=std_logic lab=hs}
 C {lab_pin.sym} 520 4970 0 1 {name=l168 sig_type=std_logic lab=in}
 T {120 k: (vcc - Vbe)/R = 15-27 uA over corners} 610 4900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 4940 0 0 {name=MHL l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 4940 0 0 {name=MHL l=0.45u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 4910 0 1 {name=l169 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1020 4940 0 0 {name=l170 sig_type=std_logic lab=hh}
 C {lab_pin.sym} 1060 4970 0 1 {name=l171 sig_type=std_logic lab=hl}
 C {lab_pin.sym} 1060 4940 0 1 {name=l172 sig_type=std_logic lab=vcc}
-T {main holder switch, about 170 ohm on} 1130 4900 0 0 0.2 0.2 {}
+T {main holder switch: gate held at 2 Vgs(n) (1.0-1.5 V),} 1130 4900 0 0 0.2 0.2 {}
+T {so RHL, not MHL, sets the current} 1130 4914 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 4940 0 0 {name=RHL w=4e-06 l=2.284e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 4910 0 1 {name=l173 sig_type=std_logic lab=hl}
 C {lab_pin.sym} 1560 4970 0 1 {name=l174 sig_type=std_logic lab=in}
-T {1.5 k: 1.1 mA at ss_cold 3.0 V, 2 mA at ff_hot;} 1650 4900 0 0 0.2 0.2 {}
-T {isolates MHL's drain from in} 1650 4914 0 0 0.2 0.2 {}
+T {1.5 k: 1.2 mA at ss_cold 3.0 V, 2.0 mA at ff_hot} 1650 4900 0 0 0.2 0.2 {}
+T {(Q1 sink 0.62-0.96 mA); isolates MHL's drain from in} 1650 4914 0 0 0.2 0.2 {}
 C {capa.sym} 2080 4940 0 0 {name=Cw_in m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2080 4910 0 1 {name=l175 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2080 4970 0 1 {name=l176 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2170 4900 0 0 0.2 0.2 {}
 T {holder gate hh: pulled low while EN high and vcca low (vlow); pulled up by 1 uA, or hard while EN low} -100 5090 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 5460 0 0 {name=MSP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5460 0 0 {name=MSP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5430 0 1 {name=l177 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 5460 0 0 {name=l178 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 20 5490 0 1 {name=l179 sig_type=std_logic lab=vlow}
 C {lab_pin.sym} 20 5460 0 1 {name=l180 sig_type=std_logic lab=vcc}
-T {senses vcc - vcca: on while vcca < vcc - |Vtp|} 90 5420 0 0 0.2 0.2 {}
+T {senses vcc - vcca against MSN's 1 uA: vlow falls} 90 5420 0 0 0.2 0.2 {}
+T {at vcca = 2.4 V (ss_cold), 2.8 V (tt), 3.25 V (ff_hot)} 90 5434 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 5460 0 0 {name=MSN l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 5430 0 1 {name=l181 sig_type=std_logic lab=vlow}
 C {lab_pin.sym} 500 5460 0 0 {name=l182 sig_type=std_logic lab=nref}
@@ -332,13 +334,26 @@ T {series pull-down: hh low while EN high} 2170 5420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 5460 0 0 {name=MNA4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 5430 0 1 {name=l197 sig_type=std_logic lab=hhn}
 C {lab_pin.sym} 2580 5460 0 0 {name=l198 sig_type=std_logic lab=vlow}
-C {lab_pin.sym} 2620 5490 0 1 {name=l199 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 5490 0 1 {name=l199 sig_type=std_logic lab=hhk}
 C {lab_pin.sym} 2620 5460 0 1 {name=l200 sig_type=std_logic lab=gnd}
 T {and vcca still low} 2690 5420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 5460 0 0 {name=CHH model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3120 5430 0 1 {name=l201 sig_type=std_logic lab=hh}
 C {lab_pin.sym} 3120 5490 0 1 {name=l202 sig_type=std_logic lab=gnd}
 T {0.5 pF on hh: slow release} 3210 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5720 0 0 {name=MNK1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5690 0 1 {name=l203 sig_type=std_logic lab=hhk}
+C {lab_pin.sym} -20 5720 0 0 {name=l204 sig_type=std_logic lab=hhk}
+C {lab_pin.sym} 20 5750 0 1 {name=l205 sig_type=std_logic lab=hhk2}
+C {lab_pin.sym} 20 5720 0 1 {name=l206 sig_type=std_logic lab=gnd}
+T {two NMOS diodes: hh sits at 1.0-1.5 V while holding,} 90 5680 0 0 0.2 0.2 {}
+T {so its 1 uA ramp reaches the holder's knee in ~0.3 us} 90 5694 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 5720 0 0 {name=MNK2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5690 0 1 {name=l207 sig_type=std_logic lab=hhk2}
+C {lab_pin.sym} 500 5720 0 0 {name=l208 sig_type=std_logic lab=hhk2}
+C {lab_pin.sym} 540 5750 0 1 {name=l209 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 5720 0 1 {name=l210 sig_type=std_logic lab=gnd}
+T {wide: pull hh down in ns at EN rising} 610 5680 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=iref}

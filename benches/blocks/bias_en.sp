@@ -83,8 +83,14 @@ let vb3_target_v = vb4_v + 0.6*(vcca_s - vb4_v)
 echo "vb3_v = $&vb3_v"
 echo "vb4_v = $&vb4_v"
 echo "vb3_target_v = $&vb3_target_v"
-let vblead = v(vb3) - v(vcca)
-meas tran vb_lead_max_v max vblead from=0 to=42u
+let vblead3 = v(vb3) - v(vcca)
+let vblead4 = v(vb4) - v(vcca)
+meas tran vl3 max vblead3 from=0 to=42u
+meas tran vl4 max vblead4 from=0 to=42u
+let vb_lead_max_v = vl3
+if vl4 > vl3
+  let vb_lead_max_v = vl4
+end
 echo "vb_lead_max_v = $&vb_lead_max_v"
 * EN rising (mid-edge 2.005 us)
 let v90 = 0.9*vcca_s
@@ -109,7 +115,8 @@ let t_vcca_1v_ns = 1e9*(tv1 - 32.015e-6)
 let t_lines_off_ns = 1e9*(tnb03 - 32.015e-6)
 echo "t_vcca_1v_ns = $&t_vcca_1v_ns"
 echo "t_lines_off_ns = $&t_lines_off_ns"
-* in holder
+* in holder (its minimum current from the nb_in line's 90 % point, when Q1's
+* sink is up, until vcca reaches 2.2 V)
 meas tran in_dis_v find v(in) at=1.99u
 meas tran in_min_v min v(in) from=2u to=$&tv22
 meas tran in_max_v max v(in) from=2u to=$&tv22
@@ -118,8 +125,7 @@ echo "in_min_v = $&in_min_v"
 echo "in_max_v = $&in_max_v"
 let ihold = i(vmin)
 meas tran ih_dis find ihold at=1.99u
-let tmh = 2.05e-6
-meas tran ih_min min ihold from=$&tmh to=$&tv22
+meas tran ih_min min ihold from=$&tnb90 to=$&tv22
 meas tran ih_22 find ihold at=$&tv22
 let i_hold_dis_ua = 1e6*ih_dis
 let i_hold_min_ma = 1e3*ih_min

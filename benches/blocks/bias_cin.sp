@@ -1,0 +1,31 @@
+bias: capacitance the in holder adds on `in`, enabled (AC at 10 MHz)
+* The cell enabled and settled (EN high, vcca loaded by 470 ohm and 100 pF,
+* lines loaded by their far sinks); `in` held at its working level (a Vbe,
+* 0.8 V) by an ideal source carrying the AC test voltage.
+.option method=gear reltol=1e-4
+Vvcc vcc 0 {vdd}
+Bref vcc iref i=10u*(temper+273.15)/300.15
+Ven ens 0 {vdd}
+Ren ens en 1k
+Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped bias
+Rl vcca 0 470
+Cl vcca 0 100p
+Vdin din 0 0.8
+XSIN din nb_in 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=80
+Vdpa dpa 0 0.8
+XSPA dpa nb_pa 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=60
+Vdot dot 0 0.8
+XSOT dot nb_ota 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=4
+Ivb3 vb3 0 15u
+Ivb4 vb4 0 15u
+Vin in 0 dc 0.8 ac 1
+.control
+set num_threads=1
+op
+let i_hold_off_ua = 1e6*i(vin)
+echo "i_hold_off_ua = $&i_hold_off_ua"
+ac lin 1 10meg 10meg
+let c_in_ff = 1e15*abs(imag(i(vin)))/(2*pi*10e6)
+echo "c_in_ff = $&c_in_ff"
+.endc
+.end

@@ -1,76 +1,0 @@
-* alc_loop at ss_cold, 3.0 V, -40 C (tools/runblock)
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
-.temp -40
-.param vdd=3.0
-.include /work/main/build/alc.spice
-.include /work/main/build/bias.spice
-.include /work/main/build/core.spice
-.include /work/main/build/postamp.spice
-* The OTA is closed around itself through an ideal level shift, so that vctl
-* follows vset over its whole range while the inputs stay at the outputs'
-* common mode: senp = vcm, senn = vcm + v(fbn) - vset. In AC the loop is
-* broken at fbn (L closes it in DC, C injects in AC): A = -v(vctl)/v(fbn).
-.option method=gear reltol=1e-4
-Vvcc vcc 0 {vdd}
-* nb_ota: a diode-connected unit fed with 20 uA x T/300.15 K from its own rail
-Vvb vb 0 {vdd}
-Bnb vb nbo I = 20u*(temper+273.15)/300.15
-XMb nbo nbo 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-* EN high through 1 kohm; vped at its running level
-Ven enx 0 {vdd}
-Ren enx en 1k
-Vped vped 0 0.8
-* inputs: common mode one Vbe-ish below the rail, as the post-amp's EFs set it
-Vcm cm 0 {vdd-1.2}
-Vset vset 0 1.2
-Bsp senp 0 V = v(cm)
-Bsn senn 0 V = v(cm) + v(fbn) - v(vset)
-Lb vctl fbn 1e6
-Cb fbn inj 1e-3
-Vinj inj 0 0 ac 1
-* load: ALC sink gate (0.1 pF) plus wire
-Cl vctl 0 0.15p
-X1 vcc 0 senp senn vctl en nbo vped alc
-.control
-set num_threads=1
-save v(vctl) v(fbn) v(vset) v(vcc) i(Vvcc)
-op
-let cmhi = v(vcc) - 1.0
-set cmhiv = "$&cmhi"
-let vos_sys = 1000*(v(vset) - v(vctl))
-echo "vos_sys_mv = $&vos_sys"
-let ivcc = -1000*i(Vvcc)
-echo "i_vcc_op_ma = $&ivcc"
-* output range: where the OTA's DC gain (1 over the slope of the input error
-* against vctl) stays above 1000; the error itself is printed at the ends
-dc Vset 0 3 0.005
-let err = v(vctl) - v(vset)
-let g = abs(deriv(err))
-meas dc vlo when g=1e-3 fall=1
-meas dc vhi when g=1e-3 rise=1 from=1.2
-echo "vctl_lo_v = $&vlo"
-echo "vctl_hi_v = $&vhi"
-* local loop (unity-gain buffer through the level shift) and K = |A| w
-ac dec 20 1 1g
-let a = -v(vctl)/v(fbn)
-let ma = mag(a)
-let ph = 180*cph(a)/pi
-print ma ph > acdump.txt
-meas ac fu when ma=1 fall=1
-meas ac phu find ph at=fu
-let pm = 180 + phu
-let fuk = fu/1000
-echo "fu_local_khz = $&fuk"
-echo "pm_local_deg = $&pm"
-meas ac f135 when ph=-135 fall=1
-let fnd = f135/1e6
-echo "f_nondominant_mhz = $&fnd"
-meas ac m1k find ma at=1000
-let kac = m1k*2*pi*1000
-echo "k_ac_per_s = $&kac"
-.endc
-.end

@@ -1,2 +1,0 @@
-dbg
-.include run.sp
