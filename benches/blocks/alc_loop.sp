@@ -60,7 +60,14 @@ echo "f_nondominant_mhz = $&fnd"
 meas ac m1k find ma at=1000
 let kac = m1k*2*pi*1000
 echo "k_ac_per_s = $&kac"
-* K at the common-mode extremes: 1.5 V and vcc - 1.0 V
+* K at the common-mode extremes: 1.2 V (margin under 1.55 V), 1.5 V and vcc - 1.0 V
+alter Vcm dc = 1.2
+ac dec 20 1 1g
+let a = -v(vctl)/v(fbn)
+let ma = mag(a)
+meas ac m1k find ma at=1000
+let kac = m1k*2*pi*1000
+echo "k_ac_cm1p2_per_s = $&kac"
 alter Vcm dc = 1.5
 ac dec 20 1 1g
 let a = -v(vctl)/v(fbn)
