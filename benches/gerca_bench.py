@@ -370,6 +370,54 @@ def run_ngspice(deck_text, workdir, name):
     return log
 
 
+OP_DECK = """* operating point, for the nodesets of a deck with injection sources
+.include {header}
+{cells}
+{channel}
+{fixture}
+{stimulus}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+"""
+
+NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def nodesets(log_text, max_depth=2):
+    """.nodeset lines from the `print all` of an operating point.
+
+    Keeps node voltages of the top level, the channel and its leaf cells
+    (at most max_depth dots in the name); leaves out branch currents and the
+    kit devices' internal nodes. Fails if no node is found.
+    """
+    out = []
+    for line in log_text.splitlines():
+        m = NODE_LINE.match(line)
+        if not m:
+            continue
+        name = m.group(1)
+        if name.count(".") > max_depth or name.lower() in ("doing",):
+            continue
+        out.append(".nodeset v(%s)=%s" % (name, m.group(2)))
+    if len(out) < 5:
+        raise MeasureError("the operating point printed %d node voltages" % len(out))
+    return "\n".join(out) + "\n"
+
+
+def op_nodesets(header, cells, channel, fixture, stimulus, workdir):
+    """Solve the intact channel's operating point and return it as .nodeset
+    lines, so that a deck whose loop carries 0 V injection sources (which
+    upset ngspice's operating-point search) starts from the same state."""
+    log = run_ngspice(OP_DECK.format(header=header, cells=cells, channel=channel,
+                                     fixture=fixture, stimulus=stimulus), workdir, "op_nodesets")
+    return nodesets(log)
+
+
 def report(name, value):
     """Print a figure the way signoff reads it."""
     if value is None or not math.isfinite(value):

@@ -45,10 +45,12 @@ def break_vctl(channel_text):
 DECK = """* loop_alc: Tian double injection at vctl
 .include {header}
 {cells}
+{nodesets}
 .param vac=0 iac=0
 {channel}
 {fixture}
 Ven enx 0 {{vdd}}
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 op
@@ -78,7 +80,11 @@ def main():
         channel = break_vctl(fh.read())
     with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
         fixture = fh.read().replace("{iamb}", repr(iamb))
-    gb.run_ngspice(DECK.format(header=header, cells=cells, channel=channel, fixture=fixture), work, "loop_alc_ac")
+    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
+        intact = fh.read()
+    ns = gb.op_nodesets(header, cells, intact, fixture, "Ven enx 0 {vdd}", work)
+    gb.run_ngspice(DECK.format(header=header, cells=cells, channel=channel, fixture=fixture, nodesets=ns),
+                   work, "loop_alc_ac")
     data = gb.read_wrdata(os.path.join(work, "loop_alc_ac.txt"), ncols=6)
     loop = gb.tian_loop_gain(gb.complex_columns(data, 1), gb.complex_columns(data, 4))
     margins = gb.phase_margins(data[:, 0], loop)

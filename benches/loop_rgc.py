@@ -27,7 +27,8 @@ def break_core(netlist_text):
     """Insert the injection points at B1 of main and dummy in the core cell.
 
     The base node of instance Q1m (Q1d) becomes b1?_inj; the injection
-    sources join it to the original base net. Returns the new netlist text.
+    sources join it to the original base net. Returns the new netlist text
+    and the original base nets of Q1m and Q1d (the loop's return side).
     Fails if the core or either Q1 is not found exactly once.
     """
     lines = netlist_text.splitlines()
@@ -55,16 +56,18 @@ def break_core(netlist_text):
         out.append(line)
     if not all(done.values()):
         raise gb.MeasureError("no core cell with Q1m and Q1d in the netlist")
-    return "\n".join(out) + "\n"
+    return "\n".join(out) + "\n", done["m"], done["d"]
 
 
 DECK_AC = """* loop_rgc: Tian double injection at B1 of main and dummy
 .include {header}
 .include cells_broken.spice
+{nodesets}
 .param vacm=0 iacm=0 vacd=0 iacd=0
 {channel}
 {fixture}
 Ven enx 0 {{vdd}}
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 op
@@ -72,8 +75,8 @@ alterparam vacm=1
 alterparam vacd=1
 reset
 ac dec 40 100k 20G
-let tvm = -v(xdut.xcore.b1m)/v(xdut.xcore.b1m_inj)
-let tvd = -v(xdut.xcore.b1d)/v(xdut.xcore.b1d_inj)
+let tvm = -v(xdut.xcore.{retm})/v(xdut.xcore.b1m_inj)
+let tvd = -v(xdut.xcore.{retd})/v(xdut.xcore.b1d_inj)
 alterparam vacm=0
 alterparam vacd=0
 alterparam iacm=1
@@ -117,11 +120,14 @@ def main():
     header = gb.env("SIGNOFF_HEADER")
     with open(gb.env("SIGNOFF_NETLIST")) as fh:
         cells = fh.read()
+    broken, retm, retd = break_core(cells)
     with open(os.path.join(work, "cells_broken.spice"), "w") as fh:
-        fh.write(break_core(cells))
+        fh.write(broken)
     channel = include_text("channel/gerca.spice")
     fixture = include_text("benches/fixture.spice").replace("{iamb}", "0")
-    gb.run_ngspice(DECK_AC.format(header=header, channel=channel, fixture=fixture), work, "loop_rgc_ac")
+    ns = gb.op_nodesets(header, cells, channel, fixture, "Ven enx 0 {vdd}", work)
+    gb.run_ngspice(DECK_AC.format(header=header, channel=channel, fixture=fixture, retm=retm, retd=retd,
+                                  nodesets=ns), work, "loop_rgc_ac")
     data = gb.read_wrdata(os.path.join(work, "loop_rgc_ac.txt"), ncols=12)
     freq = data[:, 0]
     tmain = gb.tian_loop_gain(gb.complex_columns(data, 1), gb.complex_columns(data, 4))

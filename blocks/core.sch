@@ -123,18 +123,18 @@ C {sg13g2_pr/rppd.sym} 980 340 0 0 {name=Rped w=1e-6 l=3e-6 model=rppd body=gnd 
 C {lab_pin.sym} 980 310 0 0 {name=l67 sig_type=std_logic lab=sped}
 C {lab_pin.sym} 980 370 0 0 {name=l68 sig_type=std_logic lab=gnd}
 T {as Ralc} 940 385 0 0 0.13 0.13 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 340 0 0 {name=Ccm model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 340 0 0 {name=Ccm model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 310 0 0 {name=l69 sig_type=std_logic lab=b1m}
 C {lab_pin.sym} 1240 370 0 0 {name=l70 sig_type=std_logic lab=ccm}
-T {main B1 compensation, 150 fF in series with 330 ohm: lowers A above 1 GHz, +10 deg at the GHz crossing} 1200 385 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1500 340 0 0 {name=Rcm w=1e-6 l=1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {main B1 compensation, 1.0 pF + 95 ohm: A above 1.7 GHz falls to 95 ohm x gm2, so the loop crosses near 7 GHz with 88 deg; r2 || 1 pF stays above 100 MHz} 1200 385 0 0 0.13 0.13 {}
+C {sg13g2_pr/rppd.sym} 1500 340 0 0 {name=Rcm w=4e-6 l=1.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 310 0 0 {name=l71 sig_type=std_logic lab=ccm}
 C {lab_pin.sym} 1500 370 0 0 {name=l72 sig_type=std_logic lab=gnd}
-T {series R of the B1 compensation} 1460 385 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1760 340 0 0 {name=Rd w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {series R of the B1 compensation, 95 ohm} 1460 385 0 0 0.13 0.13 {}
+C {sg13g2_pr/rppd.sym} 1760 340 0 0 {name=Rd w=4e-6 l=0.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 310 0 0 {name=l73 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1760 370 0 0 {name=l74 sig_type=std_logic lab=dmp}
-T {pad damping: 100 ohm in series with 1.35 pF damps the lead (1 nH) and pad tank near 5 GHz} 1720 385 0 0 0.13 0.13 {}
+T {pad damping: 34 ohm (about sqrt(1 nH / 1 pF)) in series with 1.35 pF damps the lead and pad tank near 5 GHz} 1720 385 0 0 0.13 0.13 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 340 0 0 {name=Cd model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 310 0 0 {name=l75 sig_type=std_logic lab=dmp}
 C {lab_pin.sym} 2020 370 0 0 {name=l76 sig_type=std_logic lab=gnd}

@@ -251,7 +251,8 @@ XQ11m x y z gnd npn13G2 Nx=10
 
 
 def test_break_core_moves_both_bases():
-    out = loop_rgc.break_core(CORE)
+    out, retm, retd = loop_rgc.break_core(CORE)
+    assert (retm, retd) == ("b1m", "b1d")
     assert "XQ1m c1m b1m_inj in gnd" in out
     assert "XQ1d c1d b1d_inj ind gnd" in out
     assert "Vinjm b1m_inj b1m dc 0 ac {vacm}" in out
@@ -270,3 +271,25 @@ def test_break_vctl():
     assert out.index("Vinj vctl_inj vctl") < out.index(".ends")
     with pytest.raises(gb.MeasureError):
         loop_alc.break_vctl(ch.replace("vctl vped", "vped vctl"))
+
+
+def test_nodesets_keep_circuit_nodes_only():
+    log = "\n".join([
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "in = 7.7e-01",
+        "xdut.vcca = 3.27",
+        "xdut.xcore.c1m = 1.79",
+        "xdut.xcore.xq1m.t = 0.1",
+        "vcc#branch = -6e-03",
+        "xdut.xpa.tl = 1.0",
+        "outp = 1.9", "outn = 1.9",
+    ])
+    ns = gb.nodesets(log)
+    assert ".nodeset v(xdut.xcore.c1m)=1.79" in ns
+    assert "xq1m" not in ns and "branch" not in ns and "Doing" not in ns
+    assert ns.count(".nodeset") == 6
+
+
+def test_nodesets_of_an_empty_log_fail():
+    with pytest.raises(gb.MeasureError):
+        gb.nodesets("Error: no operating point\n")
