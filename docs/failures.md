@@ -1,0 +1,81 @@
+# Design failures
+
+Each failure met while designing GERCA, with its cause and fix. Figures are
+from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
+"block bench" means a deck in benches/blocks/ run with tools/runblock,
+"channel" a bench of signoff/gerca.toml run with `signoff sim`.
+
+## core
+
+1. **Regulating loop with 36 deg of margin at 10.7 GHz** (channel, loop_rgc,
+   tt; a prototype with ideal surroundings had shown 60 deg). Cause: above the
+   lead's series resonance (80 MHz) the photodiode branch is inductive, the
+   loop gain stays above 0 dB up to the lead/pad tank (4-10 GHz), and with
+   only 150 fF + 330 ohm at B1 and 100 ohm of pad damping the last falling
+   crossing came with the B1 pole and the tank's capacitive side. Fix: B1
+   compensation 1.0 pF + 95 ohm (A at GHz falls to about 95 ohm x gm2), pad
+   damping 34 ohm (about sqrt(1 nH / 1 pF)) + 1.35 pF: 81-89 deg at all three
+   corners, bandwidth unchanged (57-62 MHz).
+2. **Base stoppers made it worse**: 165 ohm and 400 ohm in series with Q1's
+   base (channel, loop_rgc, tt) gave 23 and 14 deg. Cause: the stopper adds
+   phase lag inside the loop at the tank frequency instead of damping it.
+   Not used.
+3. **Decoupling vb3/vb4 made it worse**: 1.35 pF on each (channel, loop_rgc,
+   tt) gave 26 deg. Cause: a resistive cascode base impedance damps Q3/Q4 at
+   GHz; a capacitive one removes that damping. vb3/vb4 stay undecoupled.
+
+## benches
+
+4. **loop_rgc gave no operating point at ff_hot** ("Transient op failed").
+   Cause: the two 0 V injection sources in the loop upset ngspice's gmin and
+   source stepping; the intact channel converges. Fix: the loop benches first
+   solve the intact channel and start the broken one from its node voltages
+   (.nodeset), benches/gerca_bench.py `op_nodesets`.
+
+## postamp
+
+5. **Pair's off side at 1.48 V** (block bench postamp_vce, tt and ff_hot,
+   inputs driven 0.4 V apart). Cause: at 1.2 mA and Nx = 2 the pair's Vbe is
+   0.87 V at tt, not the 0.72 V of the plan, and the degeneration drop adds
+   to it. Fix: a common 90 ohm resistor in the loads' supply feed (lowers the
+   collectors 0.1 V) and follower collector resistors raised to 1.43 kohm:
+   1.34-1.37 V.
+6. **Follower at 1.50-1.53 V during a 1 ns full switch** (block bench
+   postamp_vce, ss_cold). Cause: the pair's collector falls faster than the
+   follower's load can slew on 0.4 mA; the follower cuts off, its collector
+   resistor stops carrying current and the collector rises to vcca. Fix: a
+   1.35 pF cap_cmim from vcca to each follower collector holds it: 1.34 V.
+
+## alc
+
+7. **Integrator gain 3.2e5 /s instead of 4e5 /s** (block bench alc_loop, tt).
+   Cause: the pair's 1/gm added to the 103 kohm degeneration. Fix: 81 kohm.
+8. **vctl fell to 0 at the preset's release** (block bench alc_enable, kick
+   -530 mV). Cause: the Miller cap's other end was tied only to the PMOS
+   mirror's diode node, which can only source current; vctl rising with vped
+   pushed it above vcc through Cm. Fix: a full-size replica of the second
+   stage holds that node at its balance level during the preset.
+9. **Kick -68 mV, then -29 mV at ff_hot 3.0 V, then a 23 mV release glitch**
+   (block bench alc_enable). Causes: replica and second stage unmatched (l = 1
+   um sinks at different Vds); the preset not settled at the short 3.0 V
+   delay; channel charge of large switches with fast edges. Fixes: l = 4 um
+   sinks and a 1:1 replica; a slower release (about 5 V/us) with the Miller
+   node freed first; switches back to 4/1 um: kick under 10 mV at every corner.
+10. **The ALC block bench's loop break gave nonsense above 2 kHz at ss_cold.**
+    Cause: a break made of 1e9 H and 1 F left the matrix ill-conditioned. Fix:
+    1 Gohm and 1 F.
+
+## bias
+
+11. **Line currents 7.6 % high, then 2.4 % low** (block bench bias_en, tt).
+    Causes: the hv NMOS at l = 1 um reads 9 % more current at 2.3 V of drain
+    than at 0.8 V; then a w = 5 um reference diode is about 3 % stronger per
+    um than the w = 10 um unit. Fixes: the reference copy cascoded at equal
+    density; the reference built from the unit itself. Now within 1.5 %.
+12. **vcca reached 90 % in 0.38 us** (block bench bias_en): a 5 uA discharge
+    of the header gate; cut to 2 uA, about 0.7-1.0 us.
+13. **The `in` holder let go in 28 ns, then 1.4 us late, then was off for the
+    first 0.4 us at ss_cold** (block bench bias_en). Causes: a switched 20 uA
+    pull-up on the holder gate; its gate ramping from 0 V; slow l = 1 um
+    diodes. Fixes: a 1 uA PTAT charge into 0.5 pF, the gate held at 2 Vgs,
+    w = 10 um l = 0.45 um diodes.
