@@ -39,7 +39,11 @@ test: all benches/ook_stimulus.spice
 block: all
 	tools/runblock $(BENCH) $(or $(CORNER),tt)
 
+# the datasheet's plots, from the run folders of signoff sim (see tools/plots.py)
+plots:
+	$(PYTHON) tools/plots.py
+
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block
+.PHONY: all clean run test block plots

@@ -3,7 +3,7 @@
 Every npn13G2 below the channel instance is found in the netlist that
 signoff hands over (schematic or extracted), and its collector and emitter
 nodes are saved through one transient that covers, with ambient {iamb}
-(SIGNOFF_IAMB) flowing throughout:
+(SIGNOFF_IAMB) flowing but for the step:
   - the DC state with EN low (the operating point at t = 0);
   - EN rising at 1 us (10 ns edge through 1 kohm), design review R6;
   - the settled enabled state (DC);
@@ -16,7 +16,7 @@ nodes are saved through one transient that covers, with ambient {iamb}
 Prints vce_max_v (over every HBT of the IP, DC and transient), the device and
 time of it, vce_min_enabled_v (smallest VCE over the enabled, settled
 window, for saturation), and vce_load_v, the next-stage replica's largest
-VCE, apart from the IP's (design review R2).
+VCE over that settled window, apart from the IP's (design review R2).
 """
 import os
 import sys
@@ -47,6 +47,16 @@ wrdata vce.txt {vectors}
 """
 
 T_SETTLED = (12e-6, 15.5e-6)   # enabled and settled, before the burst
+I_STEP_TO = 2e-4                # the ambient's other level, A
+
+
+def ambient_step(iamb):
+    """Amplitude of the step source that takes the ambient from iamb to
+    200 uA - iamb: +200 uA from 0 (light on), -200 uA from 200 uA (light
+    off, the second review's case 1). iamb must lie in 0..200 uA."""
+    if not 0 <= iamb <= I_STEP_TO:
+        raise gb.MeasureError("ambient %g A is outside 0..%g A" % (iamb, I_STEP_TO))
+    return (I_STEP_TO - iamb) - iamb
 
 
 def main():
@@ -71,7 +81,7 @@ def main():
     nodes = sorted({n for _, c, e in devices for n in (c, e) if n not in ("0", "gnd")})
     saves = " ".join("v(%s)" % n for n in nodes)
     deck = DECK.format(header=header, cells=cells_text, channel=channel, fixture=fixture,
-                       step="%g" % (2e-4 - iamb), saves=saves, vectors=saves)
+                       step="%g" % ambient_step(iamb), saves=saves, vectors=saves)
     gb.run_ngspice(deck, work, "vce")
     data = gb.read_wrdata(os.path.join(work, "vce.txt"), ncols=2 * len(nodes))
     t = data[:, 0]

@@ -271,89 +271,163 @@ C {capa.sym} 2600 4420 0 0 {name=Cw_vb4 m=1 value=50f footprint=1206 device="est
 C {lab_pin.sym} 2600 4390 0 1 {name=l161 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 2600 4450 0 1 {name=l162 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 4380 0 0 0.2 0.2 {}
-T {in holder: small current while EN low; >= 1 mA from EN rising until vcca is up, released smoothly, off while enabled} -100 4570 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3120 3900 0 0 {name=CHM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3120 3870 0 1 {name=l20001 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 3120 3930 0 1 {name=l20002 sig_type=std_logic lab=vcca}
+T {Miller capacitor hg to vcca: MHD's 2 uA sets the ramp,} 3210 3860 0 0 0.2 0.2 {}
+T {dvcca/dt = 2 uA / C, whatever the load on vcca} 3210 3874 0 0 0.2 0.2 {}
+T {in holder. EN low: 15-27 uA (MHS, RHS). From EN rising until vcca is up: a floor clamp (flipped follower MX, MXP) that sources} -100 4570 0 0 0.3 0.3 {}
+T {into in only while in is below a Vbe-tracking floor, about 25 mV under in's enabled level, so Q2 is never driven into saturation,} -100 4600 0 0 0.3 0.3 {}
+T {even with 200 uA of ambient; limited to about 3 mA by RXS. Hands over to Q1 as vcca rises; off while enabled} -100 4630 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4940 0 0 {name=MHS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4910 0 1 {name=l163 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 4940 0 0 {name=l164 sig_type=std_logic lab=ent}
-C {lab_pin.sym} 20 4970 0 1 {name=l165 sig_type=std_logic lab=hs}
-C {lab_pin.sym} 20 4940 0 1 {name=l166 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 4910 0 1 {name=l10001 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 4940 0 0 {name=l10002 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 20 4970 0 1 {name=l10003 sig_type=std_logic lab=hs}
+C {lab_pin.sym} 20 4940 0 1 {name=l10004 sig_type=std_logic lab=vcc}
 T {EN low: small path on; EN high: off (Vsg = 0)} 90 4900 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 4940 0 0 {name=RHS w=5e-07 l=0.0002333 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4910 0 1 {name=l167 sig_type=std_logic lab=hs}
-C {lab_pin.sym} 520 4970 0 1 {name=l168 sig_type=std_logic lab=in}
+C {lab_pin.sym} 520 4910 0 1 {name=l10005 sig_type=std_logic lab=hs}
+C {lab_pin.sym} 520 4970 0 1 {name=l10006 sig_type=std_logic lab=in}
 T {120 k: (vcc - Vbe)/R = 15-27 uA over corners} 610 4900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 4940 0 0 {name=MHL l=0.45u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 4910 0 1 {name=l169 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1020 4940 0 0 {name=l170 sig_type=std_logic lab=hh}
-C {lab_pin.sym} 1060 4970 0 1 {name=l171 sig_type=std_logic lab=hl}
-C {lab_pin.sym} 1060 4940 0 1 {name=l172 sig_type=std_logic lab=vcc}
-T {main holder switch: gate held at 2 Vgs(n) (1.0-1.5 V),} 1130 4900 0 0 0.2 0.2 {}
-T {so RHL, not MHL, sets the current} 1130 4914 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 4940 0 0 {name=RHL w=4e-06 l=2.284e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 4910 0 1 {name=l173 sig_type=std_logic lab=hl}
-C {lab_pin.sym} 1560 4970 0 1 {name=l174 sig_type=std_logic lab=in}
-T {1.5 k: 1.2 mA at ss_cold 3.0 V, 2.0 mA at ff_hot} 1650 4900 0 0 0.2 0.2 {}
-T {(Q1 sink 0.62-0.96 mA); isolates MHL's drain from in} 1650 4914 0 0 0.2 0.2 {}
-C {capa.sym} 2080 4940 0 0 {name=Cw_in m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2080 4910 0 1 {name=l175 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2080 4970 0 1 {name=l176 sig_type=std_logic lab=gnd}
-T {estimated wire load} 2170 4900 0 0 0.2 0.2 {}
-T {holder gate hh: pulled low while EN high and vcca low (vlow); pulled up by 1 uA, or hard while EN low} -100 5090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 4940 0 0 {name=MX l=0.7u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 4910 0 1 {name=l10007 sig_type=std_logic lab=hxd}
+C {lab_pin.sym} 1020 4940 0 0 {name=l10008 sig_type=std_logic lab=hx}
+C {lab_pin.sym} 1060 4970 0 1 {name=l10009 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1060 4940 0 1 {name=l10010 sig_type=std_logic lab=gnd}
+T {clamp sense: common gate from in; conducts} 1130 4900 0 0 0.2 0.2 {}
+T {8 uA (1/5 of MXR) when in equals hre} 1130 4914 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 4940 0 0 {name=MXI l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 4910 0 1 {name=l10011 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1540 4940 0 0 {name=l10012 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1580 4970 0 1 {name=l10013 sig_type=std_logic lab=hxd}
+C {lab_pin.sym} 1580 4940 0 1 {name=l10014 sig_type=std_logic lab=vcc}
+T {10 uA from pb; MXR (x5 of MX) carries MUP's 40 uA, so MX} 1650 4900 0 0 0.2 0.2 {}
+T {exceeds it only below the floor; only the excess flows} 1650 4914 0 0 0.2 0.2 {}
+T {in MXB (a current comparator, no offset of Vt)} 1650 4928 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 5200 0 0 {name=MXB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 5170 0 1 {name=l10015 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1540 5200 0 0 {name=l10016 sig_type=std_logic lab=hxd}
+C {lab_pin.sym} 1580 5230 0 1 {name=l10017 sig_type=std_logic lab=hxd}
+C {lab_pin.sym} 1580 5200 0 1 {name=l10018 sig_type=std_logic lab=vcc}
+T {PMOS diode: MX's excess current; MXP copies it x178,} 1650 5160 0 0 0.2 0.2 {}
+T {so the holder rises by ~0.3 mA per 10 mV below the floor} 1650 5174 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 4940 0 0 {name=MXP l=0.45u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 4910 0 1 {name=l10019 sig_type=std_logic lab=hxs}
+C {lab_pin.sym} 2060 4940 0 0 {name=l10020 sig_type=std_logic lab=hxd}
+C {lab_pin.sym} 2100 4970 0 1 {name=l10021 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2100 4940 0 1 {name=l10022 sig_type=std_logic lab=vcc}
+T {clamp output: x178 of MXB into in;} 2170 4900 0 0 0.2 0.2 {}
+T {off while in is above the floor (MXB carries nothing)} 2170 4914 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 4940 0 0 {name=RXS w=4e-06 l=4.5e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 4910 0 1 {name=l10023 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2600 4970 0 1 {name=l10024 sig_type=std_logic lab=hxs}
+T {300 ohm: limits the clamp to about 3 mA if in starts} 2690 4900 0 0 0.2 0.2 {}
+T {far below its floor (EN soon after a disable)} 2690 4914 0 0 0.2 0.2 {}
+C {capa.sym} 4680 4940 0 0 {name=Cw_in m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 4680 4910 0 1 {name=l10025 sig_type=std_logic lab=in}
+C {lab_pin.sym} 4680 4970 0 1 {name=l10026 sig_type=std_logic lab=gnd}
+T {estimated wire load} 4770 4900 0 0 0.2 0.2 {}
+C {capa.sym} 5200 4940 0 0 {name=Cw_hxd m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 5200 4910 0 1 {name=l10027 sig_type=std_logic lab=hxd}
+C {lab_pin.sym} 5200 4970 0 1 {name=l10028 sig_type=std_logic lab=gnd}
+T {estimated wire load} 5290 4900 0 0 0.2 0.2 {}
+T {hx = Vgs + Vbe (replica of the floor), fed by 40 uA while the lines are on and vcca is low (vlow high); then opened, held on CHN and ramped down} -100 5090 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 5460 0 0 {name=MSP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5430 0 1 {name=l177 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 5460 0 0 {name=l178 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 20 5490 0 1 {name=l179 sig_type=std_logic lab=vlow}
-C {lab_pin.sym} 20 5460 0 1 {name=l180 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 5430 0 1 {name=l10029 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 5460 0 0 {name=l10030 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 20 5490 0 1 {name=l10031 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} 20 5460 0 1 {name=l10032 sig_type=std_logic lab=vcc}
 T {senses vcc - vcca against MSN's 1 uA: vlow falls} 90 5420 0 0 0.2 0.2 {}
 T {at vcca = 2.4 V (ss_cold), 2.8 V (tt), 3.25 V (ff_hot)} 90 5434 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 5460 0 0 {name=MSN l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5430 0 1 {name=l181 sig_type=std_logic lab=vlow}
-C {lab_pin.sym} 500 5460 0 0 {name=l182 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 540 5490 0 1 {name=l183 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 540 5460 0 1 {name=l184 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 5430 0 1 {name=l10033 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} 500 5460 0 0 {name=l10034 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 540 5490 0 1 {name=l10035 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 5460 0 1 {name=l10036 sig_type=std_logic lab=gnd}
 T {1 uA PTAT pull-down: vlow low once vcca is up} 610 5420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 5460 0 0 {name=MNA1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 5430 0 1 {name=l185 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1020 5460 0 0 {name=l186 sig_type=std_logic lab=ent}
-C {lab_pin.sym} 1060 5490 0 1 {name=l187 sig_type=std_logic lab=hh}
-C {lab_pin.sym} 1060 5460 0 1 {name=l188 sig_type=std_logic lab=vcc}
-T {EN low: holder gate high (off)} 1130 5420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 5460 0 0 {name=MNA2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 5430 0 1 {name=l189 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1540 5460 0 0 {name=l190 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1580 5490 0 1 {name=l191 sig_type=std_logic lab=hh}
-C {lab_pin.sym} 1580 5460 0 1 {name=l192 sig_type=std_logic lab=vcc}
-T {1 uA PTAT from pb (1/20 of MP0): charges hh} 1650 5420 0 0 0.2 0.2 {}
-T {(0.5 pF) at 2 V/us, so the holder lets go in ~0.4 us} 1650 5434 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 5460 0 0 {name=MNA3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 5430 0 1 {name=l193 sig_type=std_logic lab=hh}
-C {lab_pin.sym} 2060 5460 0 0 {name=l194 sig_type=std_logic lab=ent}
-C {lab_pin.sym} 2100 5490 0 1 {name=l195 sig_type=std_logic lab=hhn}
-C {lab_pin.sym} 2100 5460 0 1 {name=l196 sig_type=std_logic lab=gnd}
-T {series pull-down: hh low while EN high} 2170 5420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 5460 0 0 {name=MNA4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 5430 0 1 {name=l197 sig_type=std_logic lab=hhn}
-C {lab_pin.sym} 2580 5460 0 0 {name=l198 sig_type=std_logic lab=vlow}
-C {lab_pin.sym} 2620 5490 0 1 {name=l199 sig_type=std_logic lab=hhk}
-C {lab_pin.sym} 2620 5460 0 1 {name=l200 sig_type=std_logic lab=gnd}
-T {and vcca still low} 2690 5420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3120 5460 0 0 {name=CHH model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 5430 0 1 {name=l201 sig_type=std_logic lab=hh}
-C {lab_pin.sym} 3120 5490 0 1 {name=l202 sig_type=std_logic lab=gnd}
-T {0.5 pF on hh: slow release} 3210 5420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5720 0 0 {name=MNK1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5690 0 1 {name=l203 sig_type=std_logic lab=hhk}
-C {lab_pin.sym} -20 5720 0 0 {name=l204 sig_type=std_logic lab=hhk}
-C {lab_pin.sym} 20 5750 0 1 {name=l205 sig_type=std_logic lab=hhk2}
-C {lab_pin.sym} 20 5720 0 1 {name=l206 sig_type=std_logic lab=gnd}
-T {two NMOS diodes: hh sits at 1.0-1.5 V while holding,} 90 5680 0 0 0.2 0.2 {}
-T {so its 1 uA ramp reaches the holder's knee in ~0.3 us} 90 5694 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 5720 0 0 {name=MNK2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5690 0 1 {name=l207 sig_type=std_logic lab=hhk2}
-C {lab_pin.sym} 500 5720 0 0 {name=l208 sig_type=std_logic lab=hhk2}
-C {lab_pin.sym} 540 5750 0 1 {name=l209 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 540 5720 0 1 {name=l210 sig_type=std_logic lab=gnd}
-T {wide: pull hh down in ns at EN rising} 610 5680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 5460 0 0 {name=MUP l=2u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 5430 0 1 {name=l10037 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1020 5460 0 0 {name=l10038 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1060 5490 0 1 {name=l10039 sig_type=std_logic lab=hu}
+C {lab_pin.sym} 1060 5460 0 1 {name=l10040 sig_type=std_logic lab=vcc}
+T {40 uA from pb (on with the lines): the replica's} 1130 5420 0 0 0.2 0.2 {}
+T {current, 4 x MXI's (copies of the same unit)} 1130 5434 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 5460 0 0 {name=MUS l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 5430 0 1 {name=l10041 sig_type=std_logic lab=hu}
+C {lab_pin.sym} 1540 5460 0 0 {name=l10042 sig_type=std_logic lab=vlb}
+C {lab_pin.sym} 1580 5490 0 1 {name=l10043 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 1580 5460 0 1 {name=l10044 sig_type=std_logic lab=vcc}
+T {switch: feeds the replica while vcca is low (vlb low);} 1650 5420 0 0 0.2 0.2 {}
+T {open, hu sits at vcc (MUP in triode)} 1650 5434 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 5460 0 0 {name=MUK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4700 5430 0 1 {name=l10045 sig_type=std_logic lab=hu}
+C {lab_pin.sym} 4660 5460 0 0 {name=l10046 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4700 5490 0 1 {name=l10047 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4700 5460 0 1 {name=l10048 sig_type=std_logic lab=gnd}
+T {EN low: holds hu at ground (no floating node)} 4770 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 5460 0 0 {name=MXR l=0.7u w=30u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 5430 0 1 {name=l10049 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 2060 5460 0 0 {name=l10050 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 2100 5490 0 1 {name=l10051 sig_type=std_logic lab=hre}
+C {lab_pin.sym} 2100 5460 0 1 {name=l10052 sig_type=std_logic lab=gnd}
+T {replica of MX at 40 uA, its source at a Vbe as MX's} 2170 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2600 5460 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2620 5430 0 1 {name=l10053 sig_type=std_logic lab=hre}
+C {lab_pin.sym} 2580 5460 0 0 {name=l10054 sig_type=std_logic lab=hre}
+C {lab_pin.sym} 2620 5490 0 1 {name=l10055 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 5460 0 1 {name=l10056 sig_type=std_logic lab=gnd}
+T {floor: Vbe at 40 uA in Nx=1, 40 uA per emitter against Q2's} 2690 5420 0 0 0.2 0.2 {}
+T {50: the clamp turns on just under in's enabled level} 2690 5434 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 5460 0 0 {name=MIVP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 5430 0 1 {name=l10057 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3620 5460 0 0 {name=l10058 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} 3660 5490 0 1 {name=l10059 sig_type=std_logic lab=vlb}
+C {lab_pin.sym} 3660 5460 0 1 {name=l10060 sig_type=std_logic lab=vcc}
+T {vlb = not vlow (small: vlow moves slowly)} 3730 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4160 5460 0 0 {name=MIVN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 5430 0 1 {name=l10061 sig_type=std_logic lab=vlb}
+C {lab_pin.sym} 4140 5460 0 0 {name=l10062 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} 4180 5490 0 1 {name=l10063 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4180 5460 0 1 {name=l10064 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5720 0 0 {name=MUT l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5690 0 1 {name=l10065 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 5720 0 0 {name=l10066 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 20 5750 0 1 {name=l10067 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 20 5720 0 1 {name=l10068 sig_type=std_logic lab=vcc}
+T {~1 uA trickle from pb while enabled: keeps QR} 90 5680 0 0 0.2 0.2 {}
+T {conducting, so its VCE stays a Vbe (>= 0.58 V)} 90 5694 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 5460 0 0 {name=MSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 5430 0 1 {name=l10069 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 3100 5460 0 0 {name=l10070 sig_type=std_logic lab=vlb}
+C {lab_pin.sym} 3140 5490 0 1 {name=l10071 sig_type=std_logic lab=hx}
+C {lab_pin.sym} 3140 5460 0 1 {name=l10072 sig_type=std_logic lab=vcc}
+T {passes hr to MX's gate while holding (vlb low);} 3210 5420 0 0 0.2 0.2 {}
+T {open once vcca is up} 3210 5434 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 5720 0 0 {name=MUD l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5690 0 1 {name=l10073 sig_type=std_logic lab=hx}
+C {lab_pin.sym} 500 5720 0 0 {name=l10074 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 540 5750 0 1 {name=l10075 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 5720 0 1 {name=l10076 sig_type=std_logic lab=gnd}
+T {0.5 uA PTAT: then takes hx to ground (in ~0.5 us),} 610 5680 0 0 0.2 0.2 {}
+T {so MX and MXP are off (< 0.1 uA into in)} 610 5694 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2860 0 0 {name=MOPV1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 2830 0 1 {name=l10077 sig_type=std_logic lab=nb_pa}
+C {lab_pin.sym} 2580 2860 0 0 {name=l10078 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 2620 2890 0 1 {name=l10079 sig_type=std_logic lab=npv}
+C {lab_pin.sym} 2620 2860 0 1 {name=l10080 sig_type=std_logic lab=gnd}
+T {nb_pa held at ground from EN rising until vcca is up} 2690 2820 0 0 0.2 0.2 {}
+T {(vlow low): the post-amp stays off while Q1 is held off} 2690 2834 0 0 0.2 0.2 {}
+T {by the in holder, so it cannot slam to one side} 2690 2848 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 2860 0 0 {name=MOPV2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 2830 0 1 {name=l10081 sig_type=std_logic lab=npv}
+C {lab_pin.sym} 3100 2860 0 0 {name=l10082 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} 3140 2890 0 1 {name=l10083 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3140 2860 0 1 {name=l10084 sig_type=std_logic lab=gnd}
+T {(series with EN: at EN falling nb_pa drops with ldis)} 3210 2820 0 0 0.2 0.2 {}
+C {capa.sym} 1040 5720 0 0 {name=Cw_hx m=1 value=50f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1040 5690 0 1 {name=l10085 sig_type=std_logic lab=hx}
+C {lab_pin.sym} 1040 5750 0 1 {name=l10086 sig_type=std_logic lab=gnd}
+T {estimated wire load} 1130 5680 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=iref}

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import gerca_bench as gb  # noqa: E402
 import loop_alc  # noqa: E402
 import loop_rgc  # noqa: E402
+import vce  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -293,3 +294,18 @@ def test_nodesets_keep_circuit_nodes_only():
 def test_nodesets_of_an_empty_log_fail():
     with pytest.raises(gb.MeasureError):
         gb.nodesets("Error: no operating point\n")
+
+
+# ---------------------------------------------------------------- vce stimulus
+
+def test_ambient_step_switches_the_light_on_and_off():
+    # from no light the step turns 200 uA on; from 200 uA it turns it off
+    assert vce.ambient_step(0.0) == pytest.approx(2e-4, rel=1e-9)
+    assert vce.ambient_step(2e-4) == pytest.approx(-2e-4, rel=1e-9)
+    assert vce.ambient_step(5e-5) == pytest.approx(1e-4, rel=1e-9)
+
+
+@pytest.mark.parametrize("iamb", [-1e-6, 3e-4, float("nan")])
+def test_ambient_step_rejects_an_ambient_out_of_range(iamb):
+    with pytest.raises(gb.MeasureError):
+        vce.ambient_step(iamb)

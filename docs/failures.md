@@ -79,3 +79,36 @@ from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
     pull-up on the holder gate; its gate ramping from 0 V; slow l = 1 um
     diodes. Fixes: a 1 uA PTAT charge into 0.5 pF, the gate held at 2 Vgs,
     w = 10 um l = 0.45 um diodes.
+
+## channel
+
+14. **Q1 at 1.70 V just after enable** (channel, vce, tt; 1.62 V and more
+    at the other corners). Cause: the first `in` holder pushed a fixed
+    1.2-2 mA into `in` from EN rising until vcca was up, more than Q1's sink
+    takes; the surplus drove Q2 and Q4 into saturation and held B1 low, and
+    when the holder let go Q1 was driven hard to recover, with its collector
+    near vcca. Fix: the holder became a floor clamp that sources into `in`
+    only while `in` is below a Vbe-tracking floor set by a replica HBT (QR),
+    about 10-30 mV under `in`'s enabled level (block bench bias_clamp), and
+    is limited to about 3 mA by RXS: 1.26-1.29 V over the three corners.
+15. **A post-amp follower at 1.56 V during enable** (channel, vce, tt, with
+    the floor clamp of 14). Cause: the post-amp lines came on with the other
+    lines while the core was still held off, so the pair slammed to one side
+    with vcca still rising. Fix: nb_pa is held at ground from EN rising until
+    vcca is up (MOPV1, MOPV2 in bias).
+16. **`in` at 0.05 V with EN low at ss_cold** (channel, vce, ss_cold, the
+    operating point at t = 0). Cause: with every device off at -40 C,
+    ngspice's gmin and source stepping failed and it fell back to a
+    transient ramp of the supplies, which leaves the 4 nF photodiode
+    uncharged; the bench then started from a state that the circuit never
+    holds in DC. Fix: rshunt = 1e12 (1 Tohm, 1 pA per volt, to ground from
+    every node) in the [spice] options of signoff/gerca.toml: the operating
+    point converges by gmin stepping, `in` at 0.89 V (holder at about 23 uA).
+17. **The vce bench never switched the light off** (channel, vce, every
+    corner at 200 uA). Cause: the step source was given the amplitude
+    200 uA - iamb, which is the ambient's new level, not the change, so at
+    iamb = 200 uA the step was zero and the second review's case (200 uA
+    switched off after the loop settled on it) was not applied. Fix:
+    `ambient_step` in benches/vce.py returns (200 uA - iamb) - iamb, with a
+    test for both directions; with the light switched off the post-amp's
+    worst VCE is 1.27 V (ss_cold, QA), the IP's 1.29 V.

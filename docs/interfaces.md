@@ -19,8 +19,11 @@ npn13G2 Vbe at 80 uA/Nx: about 0.85 V cold, 0.78 V typical, 0.72 V hot.
 - iref: 10 uA x T/300.15 K, sourced by the bench from vcc into the pin.
 
 EN rising: mirror lines start; vcca ramps up in about 1 us; vb3 and vb4
-follow vcca (they never lead it); the `in` holder keeps `in` near a Vbe until
-vcca is high enough for Q1 to conduct, then lets go; the ALC holds vctl at
+follow vcca (they never lead it); the `in` holder in bias (port `in`), which
+sources 15-27 uA into `in` while EN is low, becomes a floor clamp that sources
+only while `in` is below a Vbe-tracking floor until vcca is high enough for
+Q1 to conduct, then lets go; nb_pa is held at ground until then, so the
+post-amp comes on after the core; the ALC holds vctl at
 vped until the outputs' common mode has settled (about 3 us), then integrates.
 EN falling: vcca is pulled below 1 V before the mirror lines and cascode
 bases drop.
@@ -35,7 +38,7 @@ in the other cells are arrays of the same unit.
 | nb_in | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | core: Q1 sinks, 40 units each (0.8 mA) for main and dummy |
 | nb_pa | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | postamp: tail and follower sinks |
 | nb_ota | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | alc: OTA tails (smaller W at l=1u for smaller currents) |
-| vped | replica of the pedestal sink: sg13_hv_nmos w=20u l=1u m=3, source to gnd through rppd 800 ohm | 40 uA x T/300.15 K | core: pedestal sink (dummy), ALC sink preset; alc: vctl preset |
+| vped | replica of the pedestal sink: sg13_hv_nmos w=20u l=1u m=3, source to gnd through rppd of about 3 squares (about 845 ohm, as the ALC sink's) | 40 uA x T/300.15 K | core: pedestal sink (dummy), ALC sink preset; alc: vctl preset |
 
 All lines are pulled to ground while EN is low.
 
@@ -55,17 +58,17 @@ All lines are pulled to ground while EN is low.
 ## Signal levels and polarities
 
 - core: `in` (Q1 emitter, Q2 base) sits at one Vbe; outm = vcca - Ic1 r1 with
-  r1 = 620 ohm rppd and Ic1 = 0.8 mA (about vcca - 0.5 V); outd is the dummy's
-  equal DC level. More light into `in` raises outm (about r1 = 620 ohm of
+  r1 = 630 ohm rppd and Ic1 = 0.8 mA (about vcca - 0.5 V; outm 2.74 V at tt); outd is the dummy's
+  equal DC level. More light into `in` raises outm (about r1 = 630 ohm of
   transimpedance).
 - postamp: inp = outm, inn = outd. Differential gain (outp - outn)/(inp - inn)
   about +4.3; outp rises when inp rises. Output common mode is one Vbe below
-  the pair's collectors: about 2.1 V at tt, 1.6-1.7 V at ss_cold, 2.5 V at
-  ff_hot. Each output drives the next-stage input replica (an npn13G2 pair
+  the pair's collectors: 1.89 V at tt, 1.63 V at ss_cold, 2.18 V at ff_hot
+  (channel, bench vce, settled with EN high, in `signoff run` of 2026-12-23). Each output drives the next-stage input replica (an npn13G2 pair
   input plus 100 fF of wire) and one ALC input.
 - alc: senp = outp, senn = outn. vctl rises while senp > senn (more light
   raises outp - outn, and the sink must then sink more). vctl drives the gate
-  of the ALC sink in core (sg13_hv_nmos w=20u l=1u m=3 over rppd 800 ohm;
+  of the ALC sink in core (sg13_hv_nmos w=20u l=1u m=3 over rppd 845 ohm;
   about 0.5 mS of transconductance from 40 to 260 uA). The loop gain is
   Zt x (gm_ota/Cm) x gm_sink / s with Zt about 2.5 kohm: gm_ota/Cm about
   4e5 1/s puts the unity frequency near 80 kHz (45-135 kHz over corners and
