@@ -64,8 +64,16 @@ All lines are pulled to ground while EN is low.
 - postamp: inp = outm, inn = outd. Differential gain (outp - outn)/(inp - inn)
   about +4.3; outp rises when inp rises. Output common mode is one Vbe below
   the pair's collectors: 1.89 V at tt, 1.63 V at ss_cold, 2.18 V at ff_hot
-  (channel, bench vce, settled with EN high, in `signoff run` of 2026-12-23). Each output drives the next-stage input replica (an npn13G2 pair
-  input plus 100 fF of wire) and one ALC input.
+  (channel, bench vce, settled with EN high, in `signoff run` of
+  2026-12-23). Each output drives the next-stage input replica (an npn13G2
+  pair input plus 100 fF of wire) and one ALC input.
+- Headroom of the post-amp pair: when the pair is switched by a full
+  ambient step (the ALC sink still drawing 200 uA after the light goes off,
+  so outm falls by 200 uA x r1 while outd stays), the off transistor's VCE is
+  about Ic1 r1 + Vbe + its degeneration drop, less the drop of the loads'
+  common feed. The rule is Ic1 r1 + Vbe + degeneration drop <= 1.45 V at
+  every corner; with r1 = 630 ohm it is at most 1.27 V in the channel (bench
+  vce, ss_cold).
 - alc: senp = outp, senn = outn. vctl rises while senp > senn (more light
   raises outp - outn, and the sink must then sink more). vctl drives the gate
   of the ALC sink in core (sg13_hv_nmos w=20u l=1u m=3 over rppd 845 ohm;
