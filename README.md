@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout is drawn or extracted yet): 
 | regulating-loop phase margin, worst over every 0 dB crossing of the main (with the photodiode) and the dummy MRGC | at least 50 | 81.421 | deg | ff_hot | 81.421 | 83.214 | met on the schematic |
 | cancellation-loop phase margin, with 0 and 200 uA of ambient photocurrent | at least 60 | 88.925 | deg | ff_hot iamb=0.0002 | 88.925 | 90.181 | met on the schematic |
 | distance of the differential output from its settled value 20 us after enable, with 0 and 200 uA of ambient photocurrent | at most 20 | 0.085868 | mV | ss_cold iamb=0.0002 | 0.0024094 | 0.085868 | met on the schematic |
-| largest collector-emitter voltage of any HBT, in DC and in transient, through enable and signal | at most 1.5 | 1.2856 | V | ff_hot iamb=0 | 1.2513 | 1.2856 | met on the schematic |
+| largest collector-emitter voltage of any HBT, in DC and in transient, through enable and signal | at most 1.5 | 1.2856 | V | ff_hot iamb=0.0002 | 1.2513 | 1.2856 | met on the schematic |
 | untrimmed differential output offset, mean +/- 3 sigma, loop settled, no ambient light, fixed-seed mismatch at typical | at least -30, at most 30 | 3.5481 | mV | tt, 3sigma of 30 samples | -3.0824 | 3.5481 | met on the schematic |
 | input-referred noise current, 100 kHz to 30 MHz, from .noise | at most 6 | 1.4362 | uA | tt | 1.4362 | 1.4362 | met on the schematic |
 | stretch: input-referred noise current, 100 kHz to 30 MHz | at most 4 | 1.4362 | uA | tt | 1.4362 | 1.4362 | met on the schematic (stretch) |
