@@ -310,7 +310,7 @@ C {lab_pin.sym} 1540 5200 0 0 {name=l10016 sig_type=std_logic lab=hxd}
 C {lab_pin.sym} 1580 5230 0 1 {name=l10017 sig_type=std_logic lab=hxd}
 C {lab_pin.sym} 1580 5200 0 1 {name=l10018 sig_type=std_logic lab=vcc}
 T {PMOS diode: MX's excess current; MXP copies it x178,} 1650 5160 0 0 0.2 0.2 {}
-T {so the holder rises by ~0.3 mA per 10 mV below the floor} 1650 5174 0 0 0.2 0.2 {}
+T {so the holder rises by about 0.2 mA per 10 mV below the floor (bias_clamp)} 1650 5174 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 4940 0 0 {name=MXP l=0.45u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 4910 0 1 {name=l10019 sig_type=std_logic lab=hxs}
 C {lab_pin.sym} 2060 4940 0 0 {name=l10020 sig_type=std_logic lab=hxd}
@@ -440,3 +440,11 @@ C {opin.sym} -400 320 0 0 {name=p9 lab=nb_in}
 C {opin.sym} -400 360 0 0 {name=p10 lab=nb_pa}
 C {opin.sym} -400 400 0 0 {name=p11 lab=nb_ota}
 C {opin.sym} -400 440 0 0 {name=p12 lab=vped}
+T {as MOIN, for nb_pa} 1110 2900 0 0 0.2 0.2 {}
+T {as MOIN, for nb_ota} 1630 2900 0 0 0.2 0.2 {}
+T {as MOIN, for vped} 2150 2900 0 0 0.2 0.2 {}
+T {inverter with MD1N: ldis = not dly} 1630 3420 0 0 0.2 0.2 {}
+T {second Vbe of vb4, as QV1} 1630 4460 0 0 0.2 0.2 {}
+T {with MIVP: the inverter's pull-down} 4230 5500 0 0 0.2 0.2 {}
+T {second inverter with MD2N} 2670 3420 0 0 0.2 0.2 {}
+T {with MI2P} 1630 300 0 0 0.2 0.2 {}
