@@ -12,7 +12,7 @@ Isig 0 pd dc 0 ac 1
 .control
 set num_threads=1
 op
-let vos = v(outp)-v(outn)
+let vos = 1000*(v(outp)-v(outn))
 echo "op_vdiff_mv = $&vos"
 ac dec 40 1k 2G
 let zt = v(outp)-v(outn)

@@ -131,10 +131,10 @@ C {sg13g2_pr/rppd.sym} 1500 340 0 0 {name=Rcm w=4e-6 l=1.2e-6 model=rppd body=gn
 C {lab_pin.sym} 1500 310 0 0 {name=l71 sig_type=std_logic lab=ccm}
 C {lab_pin.sym} 1500 370 0 0 {name=l72 sig_type=std_logic lab=gnd}
 T {series R of the B1 compensation, 95 ohm} 1460 385 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1760 340 0 0 {name=Rd w=4e-6 l=0.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 340 0 0 {name=Rd w=8e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 310 0 0 {name=l73 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1760 370 0 0 {name=l74 sig_type=std_logic lab=dmp}
-T {pad damping: 34 ohm (about sqrt(1 nH / 1 pF)) in series with 1.35 pF damps the lead and pad tank near 5 GHz} 1720 385 0 0 0.13 0.13 {}
+T {pad damping: w=8u l=0.5u, the squares of 4u x 0.25u (the PCell draws l >= 0.5u); 25 ohm with its contacts (sqrt(1 nH / 1 pF) is 32 ohm) in series with 1.35 pF damps the lead and pad tank near 5 GHz} 1720 385 0 0 0.13 0.13 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 340 0 0 {name=Cd model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 310 0 0 {name=l75 sig_type=std_logic lab=dmp}
 C {lab_pin.sym} 2020 370 0 0 {name=l76 sig_type=std_logic lab=gnd}
