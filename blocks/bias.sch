@@ -94,12 +94,12 @@ C {lab_pin.sym} 1580 1330 0 1 {name=l53 sig_type=std_logic lab=vped}
 C {lab_pin.sym} 1580 1300 0 1 {name=l54 sig_type=std_logic lab=vcc}
 T {40 uA for the pedestal replica} 1650 1260 0 0 0.2 0.2 {}
 T {Line diodes: arrays of the unit; far sinks of N units copy N x 20 uA} -100 1450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=MNIN l=1u w=10u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=MNIN l=2u w=20u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l55 sig_type=std_logic lab=nb_in}
 C {lab_pin.sym} -20 1820 0 0 {name=l56 sig_type=std_logic lab=nb_in}
 C {lab_pin.sym} 20 1850 0 1 {name=l57 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 1820 0 1 {name=l58 sig_type=std_logic lab=gnd}
-T {4 units: nb_in feeds 80 units (two Q1 sinks)} 90 1780 0 0 0.2 0.2 {}
+T {4 units of 20u x 2u, as the Q1 sinks: nb_in feeds 80 units} 90 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1820 0 0 {name=MNPA l=1u w=10u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1790 0 1 {name=l59 sig_type=std_logic lab=nb_pa}
 C {lab_pin.sym} 500 1820 0 0 {name=l60 sig_type=std_logic lab=nb_pa}
