@@ -56,18 +56,18 @@ C {lab_pin.sym} 1380 -200 0 0 {name=l24 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1420 -170 0 1 {name=l25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1420 -200 0 1 {name=l26 sig_type=std_logic lab=gnd}
 T {EF to outp (outp follows cp: + polarity)} 1470 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l27 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 180 0 0 0 {name=l28 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 0 1 {name=l29 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 220 0 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {pair side at 0.6 mA; Nx=2: RE 14 ohm, small Ccs/Cbc} 270 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=2}
+T {pair side at 0.6 mA as four Nx=1 instances (QA1-QA4): four mismatch draws halve the Vbe offset} 270 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 580 0 0 0 {name=l32 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 30 0 1 {name=l33 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 620 0 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {separate instance: own mismatch draw} 670 -40 0 0 0.2 0.2 {}
+T {as QA1-QA4 (QB1-QB4)} 670 -40 0 0 0.2 0.2 {}
 C {capa.sym} 1100 0 0 0 {name=Cw_outn m=1 value=30f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1100 -30 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1100 30 0 0 {name=l36 sig_type=std_logic lab=gnd}
@@ -111,3 +111,34 @@ C {opin.sym} -300 -160 0 0 {name=p5 lab=outp}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=outn}
 C {ipin.sym} -300 -40 0 0 {name=p7 lab=nb_pa}
 T {postamp: degenerated npn13G2 pair, rppd loads, emitter followers; gain +4.3, >= 500 MHz} -300 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 200 500 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 470 0 1 {name=l200 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 180 500 0 0 {name=l201 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 220 530 0 1 {name=l202 sig_type=std_logic lab=ea}
+C {lab_pin.sym} 220 500 0 1 {name=l203 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 500 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 470 0 1 {name=l204 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 580 500 0 0 {name=l205 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 620 530 0 1 {name=l206 sig_type=std_logic lab=eb}
+C {lab_pin.sym} 620 500 0 1 {name=l207 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 700 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 670 0 1 {name=l208 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 180 700 0 0 {name=l209 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 220 730 0 1 {name=l210 sig_type=std_logic lab=ea}
+C {lab_pin.sym} 220 700 0 1 {name=l211 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 700 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 670 0 1 {name=l212 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 580 700 0 0 {name=l213 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 620 730 0 1 {name=l214 sig_type=std_logic lab=eb}
+C {lab_pin.sym} 620 700 0 1 {name=l215 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 900 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 870 0 1 {name=l216 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 180 900 0 0 {name=l217 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 220 930 0 1 {name=l218 sig_type=std_logic lab=ea}
+C {lab_pin.sym} 220 900 0 1 {name=l219 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 900 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 870 0 1 {name=l220 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 580 900 0 0 {name=l221 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 620 930 0 1 {name=l222 sig_type=std_logic lab=eb}
+C {lab_pin.sym} 620 900 0 1 {name=l223 sig_type=std_logic lab=gnd}
+T {QA2-QA4, QB2-QB4: the rest of the pair, separate instances} 100 440 0 0 0.2 0.2 {}
