@@ -1,0 +1,130 @@
+# ---------------------------------------------------------------------------
+# offset.py: output offset and ALC sink current, loop settled
+# ---------------------------------------------------------------------------
+"""offset: differential output offset and the ALC sink's current.
+
+One mismatch sample per run (signoff sets the seed in the header); .op with
+EN high and no light, the cancellation loop settled. The ALC sink's current
+is read through a 0 V source that takes the drain of every core instance
+named Malc (Malc, or Malc with a suffix such as Malc_1 where a layout splits
+it): instance names and device terminals survive extraction, an inner net
+such as the sink's source does not. Prints vos_mv (outp - outn) and
+isink_ua (the current into Malc's drain).
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gerca_bench as gb  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PROBE = "Visink"
+PROBE_NODE = "isink_d"
+
+DECK = """* offset: output offset and ALC sink current, loop settled, no light
+.include {header}
+{cells}
+{channel}
+{fixture}
+Ven enx 0 {{vdd}}
+.control
+set num_threads=1
+op
+let vos = 1000*(v(outp)-v(outn))
+let isink = 1e6*i(v.xdut.xcore.{probe})
+echo "vos_mv = $&vos"
+echo "isink_ua = $&isink"
+.endc
+.end
+"""
+
+NAME_RE = re.compile(r"^x?malc(?:$|[_.:#@$<\[])", re.I)
+
+
+def _join(body):
+    """Body lines with continuations joined, comments dropped."""
+    out = []
+    for raw in body:
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def probe_sink(cells_text, cell="core", probe=PROBE, node=PROBE_NODE):
+    """Return the cells with a 0 V source in series with the drain of every
+    instance of `cell` named Malc (or Malc_N). Fails if there is none, if
+    their drains differ, or if the probe's names are already taken."""
+    lines = cells_text.splitlines()
+    out = []
+    inside = False
+    found = []
+    for raw in lines:
+        line = raw.strip()
+        m = gb.SUBCKT_RE.match(line)
+        if m:
+            inside = m.group(1).lower() == cell
+            out.append(raw)
+            continue
+        if inside and line.lower().startswith(".ends"):
+            if found:
+                drains = {d for _, d in found}
+                if len(drains) != 1:
+                    raise gb.MeasureError("the Malc pieces have different drains: %s" % sorted(drains))
+                out.append("%s %s %s 0" % (probe, drains.pop(), node))
+            inside = False
+            out.append(raw)
+            continue
+        if inside and line and not line.startswith(("*", "+")):
+            words = line.split()
+            if words[0].lower() in (probe.lower(),) or node.lower() in [w.lower() for w in words[1:]]:
+                raise gb.MeasureError("the name %s or node %s is already used in %s" % (probe, node, cell))
+            if NAME_RE.match(words[0]):
+                if len(words) < 5:
+                    raise gb.MeasureError("instance %s has too few nodes for a MOS" % words[0])
+                found.append((words[0], words[1]))
+                words[1] = node
+                raw = " ".join(words)
+        out.append(raw)
+    if not found:
+        raise gb.MeasureError("no instance named Malc in cell %s" % cell)
+    return "\n".join(out) + "\n"
+
+
+def parse_log(text):
+    """vos_mv and isink_ua from the log of the offset deck."""
+    vals = {}
+    for name in ("vos_mv", "isink_ua"):
+        hits = re.findall(r"^\s*%s\s*=\s*(\S+)\s*$" % name, text, re.M)
+        if len(hits) != 1:
+            raise gb.MeasureError("the log holds %d values of %s" % (len(hits), name))
+        try:
+            vals[name] = float(hits[0])
+        except ValueError:
+            raise gb.MeasureError("%s is not a number: %r" % (name, hits[0]))
+    return vals
+
+
+def main():
+    work = gb.env("SIGNOFF_DIR")
+    header = gb.env("SIGNOFF_HEADER")
+    with open(gb.env("SIGNOFF_NETLIST")) as fh:
+        cells = probe_sink(fh.read())
+    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
+        channel = fh.read()
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
+        fixture = fh.read().replace("{iamb}", "0")
+    log = gb.run_ngspice(DECK.format(header=header, cells=cells, channel=channel,
+                                     fixture=fixture, probe=PROBE), work, "offset")
+    vals = parse_log(log)
+    gb.report("vos_mv", vals["vos_mv"])
+    gb.report("isink_ua", vals["isink_ua"])
+
+
+if __name__ == "__main__":
+    gb.main_guard(main)
