@@ -39,6 +39,21 @@ test: all benches/ook_stimulus.spice
 block: all
 	tools/runblock $(BENCH) $(or $(CORNER),tt)
 
+# the offset bench with fixed-seed mismatch at the extremes (and tt): offset
+# and ALC sink range written to docs/mismatch.md, failures too; exits non-zero
+# where a sample failed or the sink's room is under 4 sigma
+MISMATCH_CORNERS := ss_cold ff_hot tt
+MISMATCH_SAMPLES := 30
+mismatch: all
+	@mkdir -p build/mismatch
+	@for c in $(MISMATCH_CORNERS); do \
+	  echo "== signoff sim offset --corner $$c --samples $(MISMATCH_SAMPLES)"; \
+	  signoff sim signoff/gerca.toml offset --corner $$c --samples $(MISMATCH_SAMPLES) \
+	    --out build/mismatch/$$c -j 2 > build/mismatch/$$c.log 2>&1 || echo "signoff sim failed at $$c (build/mismatch/$$c.log)"; \
+	done
+	$(PYTHON) tools/mismatch.py --samples $(MISMATCH_SAMPLES) --out docs/mismatch.md \
+	  $(MISMATCH_CORNERS:%=build/mismatch/%)
+
 # the datasheet's plots, from the run folders of signoff sim (see tools/plots.py)
 plots:
 	$(PYTHON) tools/plots.py
@@ -46,4 +61,4 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots
+.PHONY: all clean run test block plots mismatch

@@ -1,0 +1,101 @@
+# ---------------------------------------------------------------------------
+# mismatch_split.py: ALC sink spread from each device group alone
+# ---------------------------------------------------------------------------
+"""Which mismatch sets the ALC sink's spread: the offset deck with mismatch
+left on one group of devices only (mm_ok=0 on every other kit device), at
+the seeds of signoff's samples, in build/mismatch_split/. Reads the corner's
+header from a run of `make mismatch` (build/mismatch/CORNER). By hand:
+    python3 tools/mismatch_split.py CORNER [SAMPLES]
+Prints the sigma of isink_ua and vos_mv for each group.
+"""
+import concurrent.futures as cf
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import gerca_bench as gb  # noqa: E402
+import offset  # noqa: E402
+
+KIT = ("npn13g2", "rppd", "rsil", "rhigh", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
+# group: (cell, instance-name pattern)
+GROUPS = {
+    "all": [(".*", ".*")],
+    "core Q1 sinks Ms1m/Ms1d": [("core", "xms1[md]")],
+    "core r1 (R1m/R1d)": [("core", "xr1[md]")],
+    "core Q1/Q3": [("core", "xq[13][md]")],
+    "core Q2/Q4, r2": [("core", "xq2|xq4|xr2")],
+    "core ALC sink and pedestal": [("core", "xmalc|xralc|xmped|xrped")],
+    "postamp": [("postamp", ".*")],
+    "alc OTA": [("alc", ".*")],
+    "bias": [("bias", ".*")],
+}
+
+
+def keep_only(cells_text, group):
+    """mm_ok=0 on every kit instance outside the group."""
+    out = []
+    cell = None
+    for raw in cells_text.splitlines():
+        m = gb.SUBCKT_RE.match(raw.strip())
+        if m:
+            cell = m.group(1).lower()
+        words = raw.split()
+        if cell and words and words[0][0] in "xX" and any(w.lower() in KIT for w in words):
+            hit = any(re.fullmatch(c, cell) and re.match(p, words[0].lower()) for c, p in group)
+            if not hit:
+                raw = raw + " mm_ok=0"
+        out.append(raw)
+    return "\n".join(out) + "\n"
+
+
+def run_one(args):
+    group, seed, header_text, cells, work = args
+    os.makedirs(work, exist_ok=True)
+    header = os.path.join(work, "header.spice")
+    with open(header, "w") as fh:
+        fh.write(re.sub(r"seed=\d+", "seed=%d" % seed, header_text))
+    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
+        channel = fh.read()
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
+        fixture = fh.read().replace("{iamb}", "0")
+    log = gb.run_ngspice(offset.DECK.format(header=header, cells=cells, channel=channel,
+                                            fixture=fixture, probe=offset.PROBE), work, "offset")
+    return group, offset.parse_log(log)
+
+
+def main():
+    corner = sys.argv[1]
+    n = int(sys.argv[2]) if len(sys.argv) > 2 else 30
+    src = os.path.join(ROOT, "build", "mismatch", corner, "spec", "offset", "%s_sample_1" % corner, "header.spice")
+    with open(src) as fh:
+        header_text = fh.read()
+    base = ""
+    for c in ("core", "postamp", "alc", "bias"):
+        with open(os.path.join(ROOT, "build", "%s.spice" % c)) as fh:
+            base += fh.read() + "\n"
+    base = offset.probe_sink(base)
+    jobs = []
+    for g, spec in GROUPS.items():
+        cells = keep_only(base, spec)
+        slug = re.sub(r"[^a-z0-9]+", "_", g.lower())
+        for s in range(1, n + 1):
+            jobs.append((g, s, header_text, cells,
+                         os.path.join(ROOT, "build", "mismatch_split", corner, slug, str(s))))
+    res = {g: [] for g in GROUPS}
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        for g, v in ex.map(run_one, jobs):
+            res[g].append(v)
+    print("| group with mismatch (%s, %d samples) | sigma isink_ua | sigma vos_mv |" % (corner, n))
+    print("|---|---|---|")
+    for g, vals in res.items():
+        i = np.array([v["isink_ua"] for v in vals])
+        vo = np.array([v["vos_mv"] for v in vals])
+        print("| %s | %.2f | %.3f |" % (g, i.std(ddof=1), vo.std(ddof=1)))
+
+
+if __name__ == "__main__":
+    gb.main_guard(main)
