@@ -192,6 +192,40 @@ def prbs7(nbits, seed=0x7F):
     return bits
 
 
+PRBS15_PERIOD = 2 ** 15 - 1
+
+
+def prbs15(nbits, start=0):
+    """PRBS15 (x^15 + x^14 + 1) bits start .. start + nbits - 1 of the
+    sequence from the all-ones seed, taken cyclically over its period of
+    32767 bits. From that seed the run of 15 ones ends the period and the
+    run of 14 zeros begins it."""
+    if nbits < 1 or not 0 <= start < PRBS15_PERIOD:
+        raise MeasureError("PRBS15 needs nbits >= 1 and start in 0..%d" % (PRBS15_PERIOD - 1))
+    state = 0x7FFF
+    period = []
+    for _ in range(PRBS15_PERIOD):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        period.append(state & 1)
+        state = ((state << 1) | new) & 0x7FFF
+    if state != 0x7FFF:
+        raise MeasureError("PRBS15 register did not return to its seed")
+    return [period[(start + k) % PRBS15_PERIOD] for k in range(nbits)]
+
+
+def longest_runs(bits):
+    """(longest run of ones, longest run of zeros) of a bit list."""
+    best = {0: 0, 1: 0}
+    run, last = 0, None
+    if not bits or any(b not in (0, 1) for b in bits):
+        raise MeasureError("longest_runs needs a non-empty list of 0 and 1")
+    for b in bits:
+        run = run + 1 if b == last else 1
+        last = b
+        best[b] = max(best[b], run)
+    return best[1], best[0]
+
+
 def eye(t, v, bits, t_first, t_bit, phases=40, max_delay_bits=2):
     """Vertical eye opening and errors of an on-off-keyed record.
 
