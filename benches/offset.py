@@ -11,6 +11,7 @@ it): instance names and device terminals survive extraction, an inner net
 such as the sink's source does not. Prints vos_mv (outp - outn) and
 isink_ua (the current into Malc's drain).
 """
+import math
 import os
 import re
 import sys
@@ -42,17 +43,16 @@ echo "isink_ua = $&isink"
 NAME_RE = re.compile(r"^x?malc(?:$|[_.:#@$<\[])", re.I)
 
 
-def _join(body):
-    """Body lines with continuations joined, comments dropped."""
+def _join_continuations(lines):
+    """Lines with each '+' continuation joined to the line it continues
+    (an extracted netlist may break an instance over several lines)."""
     out = []
-    for raw in body:
+    for raw in lines:
         line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
         if line.startswith("+") and out:
             out[-1] += " " + line[1:].strip()
         else:
-            out.append(line)
+            out.append(raw)
     return out
 
 
@@ -60,7 +60,7 @@ def probe_sink(cells_text, cell="core", probe=PROBE, node=PROBE_NODE):
     """Return the cells with a 0 V source in series with the drain of every
     instance of `cell` named Malc (or Malc_N). Fails if there is none, if
     their drains differ, or if the probe's names are already taken."""
-    lines = cells_text.splitlines()
+    lines = _join_continuations(cells_text.splitlines())
     out = []
     inside = False
     found = []
@@ -107,6 +107,8 @@ def parse_log(text):
             vals[name] = float(hits[0])
         except ValueError:
             raise gb.MeasureError("%s is not a number: %r" % (name, hits[0]))
+        if not math.isfinite(vals[name]):
+            raise gb.MeasureError("%s is not finite: %r" % (name, hits[0]))
     return vals
 
 
