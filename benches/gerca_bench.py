@@ -198,8 +198,8 @@ PRBS15_PERIOD = 2 ** 15 - 1
 def prbs15(nbits, start=0):
     """PRBS15 (x^15 + x^14 + 1) bits start .. start + nbits - 1 of the
     sequence from the all-ones seed, taken cyclically over its period of
-    32767 bits. From that seed the run of 15 ones ends the period and the
-    run of 14 zeros begins it."""
+    32767 bits. From that seed the run of 15 ones is the period's last 14
+    bits and its bit 0, and the run of 14 zeros is bits 1 to 14."""
     if nbits < 1 or not 0 <= start < PRBS15_PERIOD:
         raise MeasureError("PRBS15 needs nbits >= 1 and start in 0..%d" % (PRBS15_PERIOD - 1))
     state = 0x7FFF

@@ -144,6 +144,68 @@ def test_prbs7_period_and_balance():
     assert sum(b[:127]) == 64
 
 
+def prbs15_by_recurrence(nbits):
+    """PRBS15 written another way: a_k = a_(k-14) xor a_(k-15) from fifteen
+    ones, the seed's last bit first."""
+    a = [1] * 15
+    while len(a) < nbits + 14:
+        a.append(a[-14] ^ a[-15])
+    return a[14:14 + nbits]
+
+
+def test_prbs15_known_first_bits():
+    # the seed's 1, fourteen 0s (x^14 and x^15 agree), a 1, thirteen 0s, 1 1 0
+    first = [1] + [0] * 14 + [1] + [0] * 13 + [1, 1, 0]
+    assert gb.prbs15(32) == first
+    assert gb.prbs15(400) == prbs15_by_recurrence(400)
+
+
+def test_prbs15_period_balance_and_wrap():
+    p = gb.prbs15(gb.PRBS15_PERIOD)
+    assert sum(p) == 2 ** 14                      # one more 1 than 0s
+    assert gb.prbs15(100, gb.PRBS15_PERIOD - 50) == p[-50:] + p[:50]
+    assert gb.prbs15(gb.PRBS15_PERIOD + 10)[-10:] == p[:10]
+    assert p[1000:1100] != p[1001:1101]
+
+
+def test_prbs15_longest_runs_over_the_period():
+    # the run of 15 ones is the period's last 14 bits and its bit 0, the run
+    # of 14 zeros follows it; cut at the seed, the record holds 14 and 14
+    p = gb.prbs15(gb.PRBS15_PERIOD)
+    assert gb.longest_runs(p) == (14, 14)
+    assert p[-14:] == [1] * 14 and p[:15] == [1] + [0] * 14
+    assert gb.longest_runs(gb.prbs15(29, gb.PRBS15_PERIOD - 14)) == (15, 14)
+
+
+@pytest.mark.parametrize("nbits, start", [(0, 0), (10, -1), (10, 2 ** 15 - 1)])
+def test_prbs15_rejects_bad_arguments(nbits, start):
+    with pytest.raises(gb.MeasureError):
+        gb.prbs15(nbits, start)
+
+
+def test_longest_runs_known_answer_in_both_orders():
+    assert gb.longest_runs([1, 1, 1, 0, 0, 1, 0]) == (3, 2)
+    assert gb.longest_runs([0, 0, 0, 1, 1, 0, 1]) == (2, 3)
+    assert gb.longest_runs([0, 1, 1, 0, 0, 0, 0, 1]) == (2, 4)
+    assert gb.longest_runs([1]) == (1, 0)
+    assert gb.longest_runs([0, 0]) == (0, 2)
+
+
+@pytest.mark.parametrize("bits", [[], [1, 2, 0], [1, "0"], None])
+def test_longest_runs_rejects_garbled_input(bits):
+    with pytest.raises(gb.MeasureError):
+        gb.longest_runs(bits)
+
+
+def test_ook_burst_holds_the_longest_runs():
+    import make_ook_stimulus as stim
+    b = stim.bits()
+    assert len(b) == stim.N_BITS >= 1000
+    assert gb.longest_runs(b) == (15, 14)
+    assert b[stim.LEAD:stim.LEAD + 15] == [1] * 15
+    assert b[stim.LEAD + 15:stim.LEAD + 29] == [0] * 14
+
+
 def synthetic_ook(bits, t_first, t_bit, delay, swing, tau):
     t = np.arange(0, t_first + (len(bits) + 4) * t_bit, t_bit / 50)
     target = np.full(t.size, 0.5)
