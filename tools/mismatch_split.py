@@ -36,9 +36,12 @@ GROUPS = {
 
 
 def keep_only(cells_text, group):
-    """mm_ok=0 on every kit instance outside the group."""
+    """mm_ok=0 on every kit instance outside the group. Fails if the group
+    holds no kit instance (a pattern that matches nothing would read as a
+    group without spread)."""
     out = []
     cell = None
+    kept = 0
     for raw in cells_text.splitlines():
         m = gb.SUBCKT_RE.match(raw.strip())
         if m:
@@ -46,9 +49,13 @@ def keep_only(cells_text, group):
         words = raw.split()
         if cell and words and words[0][0] in "xX" and any(w.lower() in KIT for w in words):
             hit = any(re.fullmatch(c, cell) and re.match(p, words[0].lower()) for c, p in group)
-            if not hit:
+            if hit:
+                kept += 1
+            else:
                 raw = raw + " mm_ok=0"
         out.append(raw)
+    if not kept:
+        raise gb.MeasureError("no kit instance in the group %s" % (group,))
     return "\n".join(out) + "\n"
 
 
