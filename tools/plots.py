@@ -4,11 +4,12 @@ Reads the data that the benches wrote in their run folders, so run first:
     signoff sim signoff/gerca.toml ac
     signoff sim signoff/gerca.toml ook --corner tt
     signoff sim signoff/gerca.toml settle --corner tt
-then `make plots`. Every PNG it writes says in its title which bench, corner
+then `make plots` (or `python3 tools/plots.py eye wander` for some). Every PNG it writes says in its title which bench, corner
 and netlist (schematic) it comes from.
 """
 import os
 import sys
+import time
 
 import matplotlib
 
@@ -62,10 +63,37 @@ def plot_eye():
     ax.axvline(stim.T_BIT * 1e9, color="k", lw=0.6, ls="--")
     ax.set_xlabel("time (ns), eye centre at 20 ns")
     ax.set_ylabel("outp - outn (mV)")
-    ax.set_title("50 Mb/s PRBS7, 20 uA over 100 uA ambient, tt (bench ook, schematic)\n"
-                 "eye %.1f %%, %d errors" % (pct, errors), fontsize=9)
+    date = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(run_file("ook", "ook", "tt", "ook.txt"))))
+    ax.set_title("50 Mb/s PRBS15, %d bits with its runs of 15 and 14, 20 uA over 100 uA,\n"
+                 "tt, schematic (signoff sim ... ook --corner tt, %s): eye %.1f %%, %d errors"
+                 % (len(bits), date, pct, errors), fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "eye.png"))
+
+
+def plot_wander():
+    """Each bit's sample at the eye centre over the burst: the baseline
+    wander of the ALC high-pass under the PRBS15 runs."""
+    path = run_file("ook", "ook", "tt", "ook.txt")
+    d = gb.read_wrdata(path, ncols=2)
+    t, v = d[:, 0], d[:, 1]
+    bits = np.asarray(stim.bits())
+    pct, errors, delay = gb.eye(t, v, bits, stim.T_BURST, stim.T_BIT)
+    s = np.interp(stim.T_BURST + (np.arange(bits.size) + delay) * stim.T_BIT, t, v) * 1e3
+    k = np.arange(bits.size)
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=90)
+    ax.plot(k[bits == 1], s[bits == 1], ".", ms=1.5, color="tab:red", label="ones")
+    ax.plot(k[bits == 0], s[bits == 0], ".", ms=1.5, color="tab:blue", label="zeros")
+    ax.axvspan(stim.LEAD, stim.LEAD + 29, color="0.85", label="runs of 15 ones, 14 zeros")
+    ax.axhline(0, color="k", lw=0.6)
+    ax.set_xlabel("bit of the burst")
+    ax.set_ylabel("outp - outn at eye centre (mV)")
+    ax.legend(fontsize=7, loc="lower left", markerscale=4)
+    date = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(path)))
+    ax.set_title("Samples at the eye centre, PRBS15 burst, tt, schematic\n"
+                 "(signoff sim ... ook --corner tt, %s): eye %.1f %%, %d errors" % (date, pct, errors), fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "wander.png"))
 
 
 def plot_enable():
@@ -84,11 +112,18 @@ def plot_enable():
     fig.savefig(os.path.join(OUT, "enable.png"))
 
 
+PLOTS = {"zt": plot_ac, "eye": plot_eye, "wander": plot_wander, "enable": plot_enable}
+
+
 def main():
+    """All plots, or those named: python3 tools/plots.py eye"""
+    names = sys.argv[1:] or list(PLOTS)
+    unknown = [n for n in names if n not in PLOTS]
+    if unknown:
+        raise gb.MeasureError("no plot named %s (plots: %s)" % (", ".join(unknown), ", ".join(PLOTS)))
     os.makedirs(OUT, exist_ok=True)
-    plot_ac()
-    plot_eye()
-    plot_enable()
+    for n in names:
+        PLOTS[n]()
 
 
 if __name__ == "__main__":
