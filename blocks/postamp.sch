@@ -61,7 +61,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l27 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 180 0 0 0 {name=l28 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 0 1 {name=l29 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 220 0 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {pair side at 0.6 mA as four Nx=1 instances (QA1-QA4): four mismatch draws halve the Vbe offset} 270 -40 0 0 0.2 0.2 {}
+T {pair side at 0.6 mA as four Nx=1 instances (QA1-QA4): the kit draws one area per instance whatever Nx, so four draws halve the Vbe offset} 270 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 580 0 0 0 {name=l32 sig_type=std_logic lab=inn}
@@ -79,7 +79,7 @@ T {estimated wire load} 1570 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 200 0 0 {name=REA w=4e-6 l=1.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 170 0 0 {name=l39 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 220 230 0 0 {name=l40 sig_type=std_logic lab=tail}
-T {RE ~90 ohm each side: sets the gain to 4.3 with Rc (both rppd: the res corner} 290 160 0 0 0.2 0.2 {}
+T {RE ~90 ohm each side: sets the gain to 4.6 with Rc (both rppd: the res corner} 290 160 0 0 0.2 0.2 {}
 T {cancels); 1.2 mA x RE = 0.11 V adds to the off side's VCE when switched} 290 174 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=REB w=4e-6 l=1.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l41 sig_type=std_logic lab=eb}
@@ -110,7 +110,7 @@ C {ipin.sym} -300 -220 0 0 {name=p4 lab=inn}
 C {opin.sym} -300 -160 0 0 {name=p5 lab=outp}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=outn}
 C {ipin.sym} -300 -40 0 0 {name=p7 lab=nb_pa}
-T {postamp: degenerated npn13G2 pair, rppd loads, emitter followers; gain +4.3, >= 500 MHz} -300 -560 0 0 0.3 0.3 {}
+T {postamp: degenerated npn13G2 pair, rppd loads, emitter followers; gain +4.6, >= 500 MHz} -300 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 200 500 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 470 0 1 {name=l200 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 180 500 0 0 {name=l201 sig_type=std_logic lab=inp}
