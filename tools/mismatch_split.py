@@ -6,7 +6,8 @@ left on one group of devices only (mm_ok=0 on every other kit device), at
 the seeds of signoff's samples, in build/mismatch_split/. Reads the corner's
 header from a run of `make mismatch` (build/mismatch/CORNER). By hand:
     python3 tools/mismatch_split.py CORNER [SAMPLES]
-Prints the sigma of isink_ua and vos_mv for each group.
+Prints the sigma of isink_ua and vos_mv for each group, and each run that
+failed (the table stands; the exit is then non-zero).
 """
 import concurrent.futures as cf
 import os
@@ -69,9 +70,12 @@ def run_one(args):
         channel = fh.read()
     with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
         fixture = fh.read().replace("{iamb}", "0")
-    log = gb.run_ngspice(offset.DECK.format(header=header, cells=cells, channel=channel,
-                                            fixture=fixture, probe=offset.PROBE), work, "offset")
-    return group, offset.parse_log(log)
+    try:
+        log = gb.run_ngspice(offset.DECK.format(header=header, cells=cells, channel=channel,
+                                                fixture=fixture, probe=offset.PROBE), work, "offset")
+        return group, seed, offset.parse_log(log)
+    except gb.MeasureError as err:
+        return group, seed, str(err)
 
 
 def main():
@@ -93,15 +97,25 @@ def main():
             jobs.append((g, s, header_text, cells,
                          os.path.join(ROOT, "build", "mismatch_split", corner, slug, str(s))))
     res = {g: [] for g in GROUPS}
+    failed = {g: [] for g in GROUPS}
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        for g, v in ex.map(run_one, jobs):
-            res[g].append(v)
-    print("| group with mismatch (%s, %d samples) | sigma isink_ua | sigma vos_mv |" % (corner, n))
-    print("|---|---|---|")
+        for g, seed, v in ex.map(run_one, jobs):
+            if isinstance(v, dict):
+                res[g].append(v)
+            else:
+                failed[g].append((seed, v))
+    print("| group with mismatch (%s, %d samples) | failed | sigma isink_ua | sigma vos_mv |" % (corner, n))
+    print("|---|---|---|---|")
     for g, vals in res.items():
         i = np.array([v["isink_ua"] for v in vals])
         vo = np.array([v["vos_mv"] for v in vals])
-        print("| %s | %.2f | %.3f |" % (g, i.std(ddof=1), vo.std(ddof=1)))
+        sd = lambda x: "%.3f" % x.std(ddof=1) if x.size > 1 else "-"  # noqa: E731
+        print("| %s | %d | %s | %s |" % (g, len(failed[g]), sd(i), sd(vo)))
+    for g, f in failed.items():
+        for seed, why in f:
+            print("- %s, sample %d failed: %s" % (g, seed, why[:200]))
+    if any(failed.values()):
+        raise gb.MeasureError("%d runs failed" % sum(len(f) for f in failed.values()))
 
 
 if __name__ == "__main__":
