@@ -371,3 +371,15 @@ def test_ambient_step_switches_the_light_on_and_off():
 def test_ambient_step_rejects_an_ambient_out_of_range(iamb):
     with pytest.raises(gb.MeasureError):
         vce.ambient_step(iamb)
+
+
+def test_ook_tran_reaches_the_end_of_the_burst():
+    import re
+    import make_ook_stimulus as stim
+    with open(os.path.join(ROOT, "benches", "ook.sp")) as fh:
+        tran = re.findall(r"^\s*tran\s+\S+\s+(\S+)", fh.read(), re.M)
+    assert len(tran) == 1
+    stop = float(tran[0].lower().rstrip("u")) * 1e-6
+    assert stop >= stim.T_STOP
+    # the last scored sample (two bits of delay) lies inside the record
+    assert stop >= stim.T_BURST + (stim.N_BITS + 2) * stim.T_BIT
