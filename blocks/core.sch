@@ -45,14 +45,14 @@ C {lab_pin.sym} 1220 -100 0 0 {name=l18 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1260 -70 0 1 {name=l19 sig_type=std_logic lab=c2m}
 C {lab_pin.sym} 1260 -100 0 1 {name=l20 sig_type=std_logic lab=gnd}
 T {Q4m cascode on Q2: holds VCE2 near one Vbe (vb4 = 2 Vbe), else VCE2 = B1 = 1.5-1.9 V} 1200 -55 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R1m w=2e-6 l=4.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R1m w=1e-6 l=4.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1500 -130 0 0 {name=l21 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1500 -70 0 0 {name=l22 sig_type=std_logic lab=outm}
-T {r1 = 630 ohm: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; Zt of this stage} 1460 -55 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1760 -100 0 0 {name=R2m w=1e-6 l=5.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {r1 = 626 ohm as two 1u x 4.6u units: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; Zt of this stage} 1460 -55 0 0 0.13 0.13 {}
+C {sg13g2_pr/rppd.sym} 1760 -100 0 0 {name=R2m w=0.5e-6 l=5.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1760 -130 0 0 {name=l23 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1760 -70 0 0 {name=l24 sig_type=std_logic lab=b1m}
-T {r2 = 1.54 kohm: (vcca - 2 Vbe)/r2 = 1 mA in Q2, A = 50-60} 1720 -55 0 0 0.13 0.13 {}
+T {r2 = 1.54 kohm as two 0.5u x 5.77u units (l +1 % for the 6 nm width gain): (vcca - 2 Vbe)/r2 = 1 mA in Q2, A = 50-60} 1720 -55 0 0 0.13 0.13 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -100 0 0 {name=Ms1m l=1u w=10u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 -130 0 1 {name=l25 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2000 -100 0 0 {name=l26 sig_type=std_logic lab=nb_in}
@@ -89,14 +89,14 @@ C {lab_pin.sym} 1220 120 0 0 {name=l46 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1260 150 0 1 {name=l47 sig_type=std_logic lab=c2d}
 C {lab_pin.sym} 1260 120 0 1 {name=l48 sig_type=std_logic lab=gnd}
 T {Q4d cascode on Q2: holds VCE2 near one Vbe (vb4 = 2 Vbe), else VCE2 = B1 = 1.5-1.9 V} 1200 165 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1500 120 0 0 {name=R1d w=2e-6 l=4.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 120 0 0 {name=R1d w=1e-6 l=4.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1500 90 0 0 {name=l49 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1500 150 0 0 {name=l50 sig_type=std_logic lab=outd}
-T {r1 = 630 ohm: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; Zt of this stage} 1460 165 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1760 120 0 0 {name=R2d w=1e-6 l=5.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {r1 = 626 ohm as two 1u x 4.6u units: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; Zt of this stage} 1460 165 0 0 0.13 0.13 {}
+C {sg13g2_pr/rppd.sym} 1760 120 0 0 {name=R2d w=0.5e-6 l=5.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1760 90 0 0 {name=l51 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1760 150 0 0 {name=l52 sig_type=std_logic lab=b1d}
-T {r2 = 1.54 kohm: (vcca - 2 Vbe)/r2 = 1 mA in Q2, A = 50-60} 1720 165 0 0 0.13 0.13 {}
+T {r2 = 1.54 kohm as two 0.5u x 5.77u units (l +1 % for the 6 nm width gain): (vcca - 2 Vbe)/r2 = 1 mA in Q2, A = 50-60} 1720 165 0 0 0.13 0.13 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 120 0 0 {name=Ms1d l=1u w=10u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 90 0 1 {name=l53 sig_type=std_logic lab=ind}
 C {lab_pin.sym} 2000 120 0 0 {name=l54 sig_type=std_logic lab=nb_in}
@@ -143,24 +143,3 @@ C {sg13g2_pr/cap_cmim.sym} 200 560 0 0 {name=Ccd model=cap_cmim w=60e-6 l=60e-6 
 C {lab_pin.sym} 200 530 0 0 {name=l77 sig_type=std_logic lab=b1d}
 C {lab_pin.sym} 200 590 0 0 {name=l78 sig_type=std_logic lab=gnd}
 T {dummy compensation: 5.4 pF at B1d makes the dominant pole (no photodiode on the dummy); crossing near 1 GHz, 79 deg} 160 605 0 0 0.13 0.13 {}
-C {capa.sym} 460 560 0 0 {name=Cw_in m=1 value=150f footprint=1206 device=\"estimated wire load\"}
-C {lab_pin.sym} 460 530 0 0 {name=l79 sig_type=std_logic lab=in}
-C {lab_pin.sym} 460 590 0 0 {name=l80 sig_type=std_logic lab=gnd}
-T {wide input metal} 420 605 0 0 0.13 0.13 {}
-C {capa.sym} 720 560 0 0 {name=Cw_ind m=1 value=50f footprint=1206 device=\"estimated wire load\"}
-C {lab_pin.sym} 720 530 0 0 {name=l81 sig_type=std_logic lab=ind}
-C {lab_pin.sym} 720 590 0 0 {name=l82 sig_type=std_logic lab=gnd}
-C {capa.sym} 980 560 0 0 {name=Cw_b1m m=1 value=20f footprint=1206 device=\"estimated wire load\"}
-C {lab_pin.sym} 980 530 0 0 {name=l83 sig_type=std_logic lab=b1m}
-C {lab_pin.sym} 980 590 0 0 {name=l84 sig_type=std_logic lab=gnd}
-C {capa.sym} 1240 560 0 0 {name=Cw_b1d m=1 value=20f footprint=1206 device=\"estimated wire load\"}
-C {lab_pin.sym} 1240 530 0 0 {name=l85 sig_type=std_logic lab=b1d}
-C {lab_pin.sym} 1240 590 0 0 {name=l86 sig_type=std_logic lab=gnd}
-C {capa.sym} 1500 560 0 0 {name=Cw_outm m=1 value=30f footprint=1206 device=\"estimated wire load\"}
-C {lab_pin.sym} 1500 530 0 0 {name=l87 sig_type=std_logic lab=outm}
-C {lab_pin.sym} 1500 590 0 0 {name=l88 sig_type=std_logic lab=gnd}
-T {to the post-amp} 1460 605 0 0 0.13 0.13 {}
-C {capa.sym} 1760 560 0 0 {name=Cw_outd m=1 value=30f footprint=1206 device=\"estimated wire load\"}
-C {lab_pin.sym} 1760 530 0 0 {name=l89 sig_type=std_logic lab=outd}
-C {lab_pin.sym} 1760 590 0 0 {name=l90 sig_type=std_logic lab=gnd}
-T {to the post-amp} 1720 605 0 0 0.13 0.13 {}
