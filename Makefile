@@ -5,8 +5,15 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := core postamp alc bias
 NETLISTS := $(CELLS:%=build/%.spice)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: $(NETLISTS)
+all: $(NETLISTS) build/core.gds
+
+# the drawn core: the kit's parametric cells placed by one KLayout script
+build/core.gds: layout/core.py
+	@mkdir -p build
+	klayout -zz -r layout/core.py -rd out=$@
 
 # xschem writes the top level as a commented subcircuit; the sed makes it a
 # real .subckt so that signoff and the channel can instantiate it.
@@ -43,7 +50,11 @@ block: all
 plots:
 	$(PYTHON) tools/plots.py
 
+# the layout's picture in docs/img (tools/layout_png.py)
+layout-png: build/core.gds
+	klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=docs/img/core_layout.png
+
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots
+.PHONY: all clean run test block plots layout-png
