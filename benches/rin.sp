@@ -13,7 +13,7 @@ Rhdr    vsup   vcca   4
 
 * nb_in: 80 uA PTAT into the bias cell's diode (XMNIN)
 Bnbin   vsup   nb_in  I = 80u*(temper+273.15)/300.15
-XMNIN   nb_in  nb_in  0     0  sg13_hv_nmos w=10u l=1u ng=1 m=4
+XMNIN   nb_in  nb_in  0     0  sg13_hv_nmos w=20u l=2u ng=1 m=4
 
 * vb3, vb4: the bias cell's divider on two stacked Vbe (XRVA, XRVB, XQV1, XQV2)
 XRVA    vcca   vb3    0     rppd w=1e-6 l=32.62e-6 m=1 b=0

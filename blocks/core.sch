@@ -45,20 +45,20 @@ C {lab_pin.sym} 1220 -100 0 0 {name=l18 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1260 -70 0 1 {name=l19 sig_type=std_logic lab=c2m}
 C {lab_pin.sym} 1260 -100 0 1 {name=l20 sig_type=std_logic lab=gnd}
 T {Q4m cascode on Q2: holds VCE2 near one Vbe (vb4 = 2 Vbe), else VCE2 = B1 = 1.5-1.9 V} 1200 -55 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R1m w=1e-6 l=4.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=R1m w=2e-6 l=9.44e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1500 -130 0 0 {name=l21 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1500 -70 0 0 {name=l22 sig_type=std_logic lab=outm}
-T {r1 = 626 ohm as two 1u x 4.6u units: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; Zt of this stage} 1460 -55 0 0 0.13 0.13 {}
+T {r1 = 630 ohm as two 2u x 9.44u units: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; 4x area: main-dummy mismatch about 0.35 %} 1460 -55 0 0 0.13 0.13 {}
 C {sg13g2_pr/rppd.sym} 1760 -100 0 0 {name=R2m w=0.5e-6 l=5.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1760 -130 0 0 {name=l23 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1760 -70 0 0 {name=l24 sig_type=std_logic lab=b1m}
 T {r2 = 1.54 kohm as two 0.5u x 5.77u units (l +1 % for the 6 nm width gain): (vcca - 2 Vbe)/r2 = 1 mA in Q2, A = 50-60} 1720 -55 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -100 0 0 {name=Ms1m l=1u w=10u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -100 0 0 {name=Ms1m l=2u w=20u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 -130 0 1 {name=l25 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2000 -100 0 0 {name=l26 sig_type=std_logic lab=nb_in}
 C {lab_pin.sym} 2040 -70 0 1 {name=l27 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2040 -100 0 1 {name=l28 sig_type=std_logic lab=gnd}
-T {Q1m bias sink: 40 units of nb_in = 0.8 mA PTAT; Vdsat 0.15 V under in = 0.7 V hot} 1980 -55 0 0 0.13 0.13 {}
+T {Q1m bias sink: 40 units of 20u/2u mirror nb_in to 0.8 mA PTAT; 3 nm of dL and Vt over 1600 um2 hold main-dummy to 0.2 %; Vdsat 0.15 V under in = 0.7 V hot} 1980 -55 0 0 0.13 0.13 {}
 C {sg13g2_pr/npn13G2.sym} 200 120 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 220 90 0 1 {name=l29 sig_type=std_logic lab=c1d}
 C {lab_pin.sym} 180 120 0 0 {name=l30 sig_type=std_logic lab=b1d}
@@ -89,20 +89,20 @@ C {lab_pin.sym} 1220 120 0 0 {name=l46 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1260 150 0 1 {name=l47 sig_type=std_logic lab=c2d}
 C {lab_pin.sym} 1260 120 0 1 {name=l48 sig_type=std_logic lab=gnd}
 T {Q4d cascode on Q2: holds VCE2 near one Vbe (vb4 = 2 Vbe), else VCE2 = B1 = 1.5-1.9 V} 1200 165 0 0 0.13 0.13 {}
-C {sg13g2_pr/rppd.sym} 1500 120 0 0 {name=R1d w=1e-6 l=4.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 1500 120 0 0 {name=R1d w=2e-6 l=9.44e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1500 90 0 0 {name=l49 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1500 150 0 0 {name=l50 sig_type=std_logic lab=outd}
-T {r1 = 626 ohm as two 1u x 4.6u units: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; Zt of this stage} 1460 165 0 0 0.13 0.13 {}
+T {r1 = 630 ohm as two 2u x 9.44u units: Ic1 r1 = 0.5 V keeps the post-amp pair and Q3 under 1.45 V when switched; 4x area: main-dummy mismatch about 0.35 %} 1460 165 0 0 0.13 0.13 {}
 C {sg13g2_pr/rppd.sym} 1760 120 0 0 {name=R2d w=0.5e-6 l=5.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1760 90 0 0 {name=l51 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1760 150 0 0 {name=l52 sig_type=std_logic lab=b1d}
 T {r2 = 1.54 kohm as two 0.5u x 5.77u units (l +1 % for the 6 nm width gain): (vcca - 2 Vbe)/r2 = 1 mA in Q2, A = 50-60} 1720 165 0 0 0.13 0.13 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 120 0 0 {name=Ms1d l=1u w=10u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 120 0 0 {name=Ms1d l=2u w=20u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 90 0 1 {name=l53 sig_type=std_logic lab=ind}
 C {lab_pin.sym} 2000 120 0 0 {name=l54 sig_type=std_logic lab=nb_in}
 C {lab_pin.sym} 2040 150 0 1 {name=l55 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2040 120 0 1 {name=l56 sig_type=std_logic lab=gnd}
-T {Q1d bias sink: 40 units of nb_in = 0.8 mA PTAT; Vdsat 0.15 V under in = 0.7 V hot} 1980 165 0 0 0.13 0.13 {}
+T {Q1d bias sink: 40 units of 20u/2u mirror nb_in to 0.8 mA PTAT; 3 nm of dL and Vt over 1600 um2 hold main-dummy to 0.2 %; Vdsat 0.15 V under in = 0.7 V hot} 1980 165 0 0 0.13 0.13 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 340 0 0 {name=Malc l=1u w=20u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 310 0 1 {name=l57 sig_type=std_logic lab=in}
 C {lab_pin.sym} 180 340 0 0 {name=l58 sig_type=std_logic lab=vctl}

@@ -15,15 +15,14 @@ OUT = globals().get('out', 'build/core.gds')
 
 # sizes
 NX = 10                                   # npn13G2 emitters per device
-R1 = dict(w=1.0, l=4.6)                   # r1 unit, two per side
+R1 = dict(w=2.0, l=9.44)                  # r1 unit, two per side
 R2 = dict(w=0.5, l=5.77)                  # r2 unit, two per side
 RCM = dict(w=4.0, l=1.2)
 RD = dict(w=8.0, l=0.5)
 RALC = dict(w=1.0, l=3.0)                 # Ralc and Rped
 CCM, CD, CCD = 26.0, 30.0, 60.0           # cmim sides
-WS, NS_ROW, NS_ROWS = 10.0, 20, 4         # Q1 sinks: 10u/1u units, 80 in all
-WA, NA = 20.0, 6                          # Malc/Mped: 20u/1u units, 3 each
-LMOS = 1.0
+WS, LS, NS_ROW, NS_ROWS = 20.0, 2.0, 20, 4  # Q1 sinks: 20u/2u units, 80 in all
+WA, LA, NA = 20.0, 1.0, 6                 # Malc/Mped: 20u/1u units, 3 each
 
 # unit orders (D: shorted dummy unit)
 NPN_ROWS = ['Q1m', 'Q3m', 'Q4m', 'Q2ma', 'Q2da', 'Q2db', 'Q2mb', 'Q4d', 'Q3d', 'Q1d']
@@ -155,7 +154,8 @@ RAIL_Y0 = COL_H + 0.9
 RAILS = {n: RAIL_Y0 + 1.4 * i for i, n in enumerate(['outm', 'outd', 'b1m', 'b1d'])}
 RAIL_H = 0.8
 RES_Y = RAIL_Y0 + 1.4 * len(RAILS) + 1.6   # resistor bottoms
-TOP_Y = RES_Y + max(R1['l'], R2['l']) + 2.4
+RES_L = max(R1['l'], R2['l'])             # unit tops aligned under vcca
+TOP_Y = RES_Y + RES_L + 2.4
 
 # track plan: (track, net, landings, extra ends)
 TRACKS = [
@@ -192,7 +192,11 @@ IN_X1, IN_X2 = -1.55 - BUS_W, -1.55
 GND_X1, GND_X2 = COL_W + 0.65, COL_W + 0.65 + BUS_W
 
 # --- sinks, below left -----------------------------------------------------
-UNIT_P = 2.2                               # unit pitch in x
+def unit_p(l):
+    return l + 1.2                         # unit pitch in x: 0.52 between actives
+
+
+UNIT_P = unit_p(LS)
 IND_X1, IND_X2 = IN_X1 - 3.5, IN_X1 - 1.0  # ind riser (M3)
 SX0 = IND_X1 - 1.0 - NS_ROW * UNIT_P       # first unit's active left
 GR_X1, GR_X2 = SX0 - 5.0, SX0 - 2.0        # gnd riser (M3)
@@ -201,14 +205,14 @@ ROW_TOP = -9.7                             # first row's thick-oxide top
 GSTRAP = (-7.0, -4.0)                      # gnd strap (M4), y
 ISTRAP = (-3.0, -1.5)                      # ind strap (M4), y
 
-nm_s = pcell('nmosHV', w=um(WS), l=um(LMOS), ng=1)
-nm_a = pcell('nmosHV', w=um(WA), l=um(LMOS), ng=1)
+nm_s = pcell('nmosHV', w=um(WS), l=um(LS), ng=1)
+nm_a = pcell('nmosHV', w=um(WA), l=um(LA), ng=1)
 ptap = pcell('ptap1', w='1u', l='1u')
 rows = []                                  # (y bottom of active, W, order, rails)
 yb = ROW_TOP - WS - 1.3
 for r in range(NS_ROWS):
-    rows.append((yb, WS, SINK_ORDER, {'S': (0.4, 3.0), 'A': (3.6, 6.2), 'B': (6.8, 9.6)}))
-    yb -= 14.5
+    rows.append((yb, WS, SINK_ORDER, {'S': (0.4, 6.2), 'A': (6.8, 13.0), 'B': (13.6, 19.6)}))
+    yb -= WS + 4.5
 yb -= WA - WS + 0.5
 rows.append((yb, WA, ALC_ORDER, {'SA': (0.4, 4.4), 'SB': (5.0, 9.0), 'A': (9.6, 14.0), 'B': (14.6, 19.6)}))
 
@@ -221,22 +225,24 @@ def strip_vias(x, y1, y2):
 
 for yb, w, order, rails in rows:
     alc = 'SA' in rails
-    cell = nm_a if alc else nm_s
+    cell, lg = (nm_a, LA) if alc else (nm_s, LS)
+    up = unit_p(lg)
     n = len(order)
-    x_end = SX0 + n * UNIT_P
+    x_end = SX0 + n * up
     for i, u in enumerate(order):
-        x = SX0 + i * UNIT_P
+        x = SX0 + i * up
         place(cell, x - 0.27, yb - 0.52)
-        xs, xd = x + 0.15, x + 1.53        # source, drain strips
+        xs, xd = x + 0.15, x + lg + 0.53   # source, drain strips
         ry = rails['S' + u] if alc else rails['S']
         strip_vias(xs, yb + ry[0] + 0.3, yb + ry[1] - 0.3)
         strip_vias(xd, yb + rails[u][0] + 0.3, yb + rails[u][1] - 0.3)
         # gate contact past the top end; Mped's reaches one rail higher
         gtop = w + (1.95 if alc and u == 'B' else 0.95)
-        box('GatPoly', x + 0.34, yb + w, x + 1.34, yb + gtop)
-        for cx in (x + 0.5, x + 1.02):
+        box('GatPoly', x + 0.34, yb + w, x + 0.34 + lg, yb + gtop)
+        for k in range(int((lg - 0.32) / 0.52) + 1):
+            cx = x + 0.5 + 0.52 * k
             box('Cont', cx, yb + gtop - 0.35, cx + 0.16, yb + gtop - 0.19)
-    box('TGO', SX0 - 0.27, yb - 0.52, x_end - UNIT_P + 1.95, yb + w + (2.3 if alc else 1.3))
+    box('TGO', SX0 - 0.27, yb - 0.52, x_end - up + lg + 0.95, yb + w + (2.3 if alc else 1.3))
     # gate rails (M1)
     if alc:
         box('M1', SX0 - 1.0, yb + w + 0.45, x_end, yb + w + 0.95)
@@ -254,7 +260,7 @@ for yb, w, order, rails in rows:
         for key, rr, rx in [('SA', RALC, SX0 - 3.5), ('SB', RALC, SX0 - 6.0)]:
             ry0 = yb + rails[key][1] - rr['l'] - 0.8
             place(pcell('rppd', w=um(rr['w']), l=um(rr['l']), b='0'), rx - 0.2, ry0 - 0.61)
-            box('M2', rx, yb + rails[key][0], x_end - UNIT_P + 1.7, yb + rails[key][1])
+            box('M2', rx, yb + rails[key][0], x_end - up + lg + 0.7, yb + rails[key][1])
             vias('V1', rx + 0.1, ry0 + rr['l'] + 0.18, rx + rr['w'] - 0.1, ry0 + rr['l'] + 0.38)
             box('M1', rx + 0.2, yb - 2.2, rx + rr['w'] - 0.2, ry0 - 0.2)   # to the ties
     else:
@@ -262,7 +268,7 @@ for yb, w, order, rails in rows:
         vias('V2', GR_X1 + 0.1, yb + rails['S'][0] + 0.1, GR_X2 - 0.1, yb + rails['S'][1] - 0.1)
     # substrate ties below the row, joined on Metal1 to the gnd riser
     for j in range(0, n, 4):
-        place(ptap, SX0 + j * UNIT_P + 0.3 - 0.03, yb - 2.33)
+        place(ptap, SX0 + j * up + 0.3 - 0.03, yb - 2.33)
     box('M1', GR_X1 - 1.5, yb - 2.2, x_end, yb - 1.4)
     stack('M1', 'M3', GR_X1, yb - 2.2, GR_X2, yb - 1.4)
 label('M2', (NB_X1 + NB_X2) / 2, rows[0][0] + WS + 0.7, 'nb_in')
@@ -299,26 +305,31 @@ def rgroup(x0, r, nets):
     """D A B B A D units: bottoms to rails nets[A], nets[B]; tops to vcca."""
     cell = pcell('rppd', w=um(r['w']), l=um(r['l']), b='0')
     pitch = r['w'] + 1.0
+    y0 = RES_Y + RES_L - r['l']            # tops level with the longest unit's
     xs = {}
     for i, u in enumerate(R_ORDER):
         x = x0 + i * pitch
-        place(cell, x - 0.2, RES_Y - 0.61)
+        place(cell, x - 0.2, y0 - 0.61)
         cx = x + r['w'] / 2
-        vias('V1', cx - 0.1, RES_Y + r['l'] + 0.18, cx + 0.1, RES_Y + r['l'] + 0.38)
+        vias('V1', cx - 0.1, y0 + r['l'] + 0.18, cx + 0.1, y0 + r['l'] + 0.38)
         if u == 'D':                       # shorted dummy: bottom to vcca on M2
-            stack('M1', 'M2', cx - 0.2, RES_Y - 0.43, cx + 0.2, RES_Y - 0.13)
-            box('M2', cx - 0.3, RES_Y - 0.43, cx + 0.3, RES_Y + r['l'])
+            stack('M1', 'M2', cx - 0.2, y0 - 0.43, cx + 0.2, y0 - 0.13)
+            box('M2', cx - 0.3, y0 - 0.43, cx + 0.3, y0 + r['l'])
             continue
         net = nets[u]
         yr = RAILS[net]
-        box('M1', cx - 0.15, yr, cx + 0.15, RES_Y - 0.13)
+        box('M1', cx - 0.15, yr, cx + 0.15, y0 - 0.13)
         stack('M1', 'M3', cx - 0.3, yr, cx + 0.3, yr + RAIL_H)
         xs.setdefault(net, []).append(cx)
     return xs
 
 
-xs = rgroup(1.0, R1, {'A': 'outm', 'B': 'outd'})
-xs.update(rgroup(1.0 + 6 * (R1['w'] + 1.0) + 0.5, R2, {'A': 'b1m', 'B': 'b1d'}))
+# r1 starts left of the column (over the in bus's end) so that r1 and r2
+# stay clear of Rcm on the right
+R1_X0 = -6.0
+R2_X0 = R1_X0 + 6 * (R1['w'] + 1.0) + 0.5
+xs = rgroup(R1_X0, R1, {'A': 'outm', 'B': 'outd'})
+xs.update(rgroup(R2_X0, R2, {'A': 'b1m', 'B': 'b1d'}))
 tk = {'b1m': 1, 'outm': 2, 'outd': 7, 'b1d': 8}
 for net, y in RAILS.items():
     x1 = min(xs[net] + [TX[tk[net]]]) - 0.3
@@ -326,9 +337,9 @@ for net, y in RAILS.items():
     box('M3', x1, y, x2, y + RAIL_H)
 label('M3', xs['outm'][0], RAILS['outm'] + 0.4, 'outm')
 label('M3', xs['outd'][0], RAILS['outd'] + 0.4, 'outd')
-VCCA_Y = RES_Y + R1['l'] - 0.1
-box('M2', 0.8, VCCA_Y, 22.0, VCCA_Y + 3.0)
-label('M2', 1.5, VCCA_Y + 1.5, 'vcca')
+VCCA_Y = RES_Y + RES_L - 0.1
+box('M2', R1_X0 - 0.2, VCCA_Y, R2_X0 + 6 * (R2['w'] + 1.0) - 0.8, VCCA_Y + 3.0)
+label('M2', R1_X0 + 0.5, VCCA_Y + 1.5, 'vcca')
 
 # --- capacitors ----------------------------------------------------------------
 def cmim(side, x, y):
