@@ -280,11 +280,12 @@ vias('V3', IND_X1 + 0.1, ISTRAP[0] + 0.1, IND_X2 - 0.1, ISTRAP[1] - 0.1)
 IN_Y1 = rows[-1][0] + rows[-1][3]['A'][0]
 
 # --- buses ------------------------------------------------------------------
-# in bus: M2+M3 full height, M4 above the straps; widened onto Q1m's emitter
+# in bus: M2+M3 full height, M4 above the straps; widened on M2-M4 onto Q1m's
+# emitter strip, whose end is 4 um from the bus (input metal in the report)
 stack('M2', 'M3', IN_X1, IN_Y1, IN_X2, COL_H)
 stack('M3', 'M4', IN_X1, 0.5, IN_X2, COL_H)
 y = oy['Q1m']
-stack('M2', 'M3', IN_X2 - 0.5, y - 2.4, EX1 + 0.175, COL_H)
+stack('M2', 'M4', IN_X2 - 0.5, y - 2.4, EX1 + 0.175, COL_H)  # M4 too: 22 mohm
 label('M2', IN_X2 - 0.5, COL_H - 0.2, 'in')
 for dev in ['Q2ma', 'Q2mb']:                # Q2m bases on Metal1 into the bus
     y = oy[dev]
@@ -295,7 +296,7 @@ box('M4', IN_X1, GSTRAP[0], GND_X2, GSTRAP[1])                      # gnd strap
 box('M4', IND_X1, ISTRAP[0], TX[9] + TW / 2, ISTRAP[1])             # ind strap
 # gnd bus: M2..M5, onto the four Q2 emitters
 stack('M2', 'M5', GND_X1, GSTRAP[0], GND_X2, COL_H)
-stack('M2', 'M3', EX2 - 0.325, oy['Q2mb'] - 2.4, GND_X1 + 0.5, oy['Q2ma'] + 2.4)
+stack('M2', 'M4', EX2 - 0.325, oy['Q2mb'] - 2.4, GND_X1 + 0.5, oy['Q2ma'] + 2.4)
 box('M2', GND_X1, COL_H, GND_X2, RAIL_Y0 + 2.8)                     # to Rcm
 label('M2', GND_X2 - 0.5, (oy['Q2ma'] + oy['Q2mb']) / 2, 'gnd')
 box('M4', SX0 - 5.0, GSTRAP[0], IN_X1, GSTRAP[1])
