@@ -26,7 +26,8 @@ WA, LA, NA = 20.0, 1.0, 6                 # Malc/Mped: 20u/1u units, 3 each
 
 # unit orders (D: shorted dummy unit)
 NPN_ROWS = ['Q1m', 'Q3m', 'Q4m', 'Q2ma', 'Q2da', 'Q2db', 'Q2mb', 'Q4d', 'Q3d', 'Q1d']
-R_ORDER = 'DABBAD'
+R1_ORDER = 'DABBAD'                       # r1: A R1m (outm), B R1d (outd)
+R2_ORDER = 'DABBAD'                       # r2: A R2m (b1m), B R2d (b1d)
 SINK_ORDER = 'ABBA' * (NS_ROW // 4)       # A Ms1m, B Ms1d
 ALC_ORDER = 'AB' * (NA // 2)              # A Malc, B Mped
 
@@ -302,13 +303,13 @@ label('M2', GND_X2 - 0.5, (oy['Q2ma'] + oy['Q2mb']) / 2, 'gnd')
 box('M4', SX0 - 5.0, GSTRAP[0], IN_X1, GSTRAP[1])
 
 # --- r1/r2 units and their rails ---------------------------------------------
-def rgroup(x0, r, nets):
+def rgroup(x0, r, order, nets):
     """D A B B A D units: bottoms to rails nets[A], nets[B]; tops to vcca."""
     cell = pcell('rppd', w=um(r['w']), l=um(r['l']), b='0')
     pitch = r['w'] + 1.0
     y0 = RES_Y + RES_L - r['l']            # tops level with the longest unit's
     xs = {}
-    for i, u in enumerate(R_ORDER):
+    for i, u in enumerate(order):
         x = x0 + i * pitch
         place(cell, x - 0.2, y0 - 0.61)
         cx = x + r['w'] / 2
@@ -329,8 +330,8 @@ def rgroup(x0, r, nets):
 # stay clear of Rcm on the right
 R1_X0 = -6.0
 R2_X0 = R1_X0 + 6 * (R1['w'] + 1.0) + 0.5
-xs = rgroup(R1_X0, R1, {'A': 'outm', 'B': 'outd'})
-xs.update(rgroup(R2_X0, R2, {'A': 'b1m', 'B': 'b1d'}))
+xs = rgroup(R1_X0, R1, R1_ORDER, {'A': 'outm', 'B': 'outd'})
+xs.update(rgroup(R2_X0, R2, R2_ORDER, {'A': 'b1m', 'B': 'b1d'}))
 tk = {'b1m': 1, 'outm': 2, 'outd': 7, 'b1d': 8}
 for net, y in RAILS.items():
     x1 = min(xs[net] + [TX[tk[net]]]) - 0.3
