@@ -189,8 +189,10 @@ for dev in STRAPPED:
 
 # --- in bus (left) and gnd bus (right) ------------------------------------
 BUS_W = 10.45
-IN_X1, IN_X2 = -1.55 - BUS_W, -1.55
-GND_X1, GND_X2 = COL_W + 0.65, COL_W + 0.65 + BUS_W
+# both buses reach into the npn cells' ends (no metal of theirs there), 0.925
+# and 0.575 um from the emitter strips: short feeds to Q1m and the four Q2
+IN_X1, IN_X2 = EX1 - 0.925 - BUS_W, EX1 - 0.925
+GND_X1, GND_X2 = EX2 + 0.575, EX2 + 0.575 + BUS_W
 
 # --- sinks, below left -----------------------------------------------------
 def unit_p(l):
@@ -281,12 +283,12 @@ vias('V3', IND_X1 + 0.1, ISTRAP[0] + 0.1, IND_X2 - 0.1, ISTRAP[1] - 0.1)
 IN_Y1 = rows[-1][0] + rows[-1][3]['A'][0]
 
 # --- buses ------------------------------------------------------------------
-# in bus: M2+M3 full height, M4 above the straps; widened on M2-M4 onto Q1m's
-# emitter strip, whose end is 4 um from the bus (input metal in the report)
+# in bus: M2+M3 full height, M4 above the straps; on M2-M4 over Q1m's row up
+# to its emitter strip's end, 0.925 um from the bus
 stack('M2', 'M3', IN_X1, IN_Y1, IN_X2, COL_H)
 stack('M3', 'M4', IN_X1, 0.5, IN_X2, COL_H)
 y = oy['Q1m']
-stack('M2', 'M4', IN_X2 - 0.5, y - 2.4, EX1 + 0.175, COL_H)  # M4 too: 22 mohm
+stack('M2', 'M4', IN_X2 - 0.5, y - 2.4, EX1 + 0.175, COL_H)
 label('M2', IN_X2 - 0.5, COL_H - 0.2, 'in')
 for dev in ['Q2ma', 'Q2mb']:                # Q2m bases on Metal1 into the bus
     y = oy[dev]
