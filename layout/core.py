@@ -6,7 +6,8 @@
 #
 # Floor plan (x right, y up, um):
 #   npn column (10 x npn13G2) at x 0..23.35, y 0..71.1, rows 0 (top) .. 9
-#   in bus left of it, gnd bus right of it; M4 tracks over it
+#   in bus left of it, gnd bus right of it, both reaching into the npn cells'
+#   ends up to the emitter strips; M4 tracks over it
 #   r1/r2 units and their rails above it; Ccm, Rcm, Ccd right; Cd, Rd left
 #   sinks (Ms1m/Ms1d, Malc/Mped, Ralc/Rped) below left
 import pya
