@@ -5,11 +5,11 @@
 
 One mismatch sample per run (signoff sets the seed in the header); .op with
 EN high and no light, the cancellation loop settled. The ALC sink's current
-is read through a 0 V source that takes the drain of every core instance
-named Malc (Malc, or Malc with a suffix such as Malc_1 where a layout splits
-it): instance names and device terminals survive extraction, an inner net
-such as the sink's source does not. Prints vos_mv (outp - outn) and
-isink_ua (the current into Malc's drain).
+is read through a 0 V source in the drain of every MOS of the core whose
+gate is vctl (the sink Malc, in the schematic one instance, in the
+extraction one per drawn unit, renamed by the extractor): device terminals
+and port nets survive extraction, instance names do not. Prints vos_mv
+(outp - outn) and isink_ua (the current into the sink's drains).
 """
 import math
 import os
@@ -40,7 +40,7 @@ echo "isink_ua = $&isink"
 .end
 """
 
-NAME_RE = re.compile(r"^x?malc(?:$|[_.:#@$<\[])", re.I)
+GATE = "vctl"
 
 
 def _join_continuations(lines):
@@ -58,8 +58,8 @@ def _join_continuations(lines):
 
 def probe_sink(cells_text, cell="core", probe=PROBE, node=PROBE_NODE):
     """Return the cells with a 0 V source in series with the drain of every
-    instance of `cell` named Malc (or Malc_N). Fails if there is none, if
-    their drains differ, or if the probe's names are already taken."""
+    MOS of `cell` whose gate is vctl. Fails if there is none, if their
+    drains differ, or if the probe's names are already taken."""
     lines = _join_continuations(cells_text.splitlines())
     out = []
     inside = False
@@ -75,7 +75,7 @@ def probe_sink(cells_text, cell="core", probe=PROBE, node=PROBE_NODE):
             if found:
                 drains = {d for _, d in found}
                 if len(drains) != 1:
-                    raise gb.MeasureError("the Malc pieces have different drains: %s" % sorted(drains))
+                    raise gb.MeasureError("the ALC sink's pieces have different drains: %s" % sorted(drains))
                 out.append("%s %s %s 0" % (probe, drains.pop(), node))
             inside = False
             out.append(raw)
@@ -84,15 +84,14 @@ def probe_sink(cells_text, cell="core", probe=PROBE, node=PROBE_NODE):
             words = line.split()
             if words[0].lower() in (probe.lower(),) or node.lower() in [w.lower() for w in words[1:]]:
                 raise gb.MeasureError("the name %s or node %s is already used in %s" % (probe, node, cell))
-            if NAME_RE.match(words[0]):
-                if len(words) < 5:
-                    raise gb.MeasureError("instance %s has too few nodes for a MOS" % words[0])
+            if words[0][0].lower() in "xm" and len(words) >= 6 and "mos" in words[5].lower() \
+                    and words[2].lower() == GATE:
                 found.append((words[0], words[1]))
                 words[1] = node
                 raw = " ".join(words)
         out.append(raw)
     if not found:
-        raise gb.MeasureError("no instance named Malc in cell %s" % cell)
+        raise gb.MeasureError("no MOS gated by %s in cell %s" % (GATE, cell))
     return "\n".join(out) + "\n"
 
 

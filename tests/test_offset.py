@@ -50,16 +50,19 @@ def test_probe_takes_the_drain_of_malc():
 
 def test_probe_leaves_other_cells_alone():
     lines = cell_lines(offset.probe_sink(case("core_one.spice")), "other")
-    assert lines == [["XMalc", "in", "gnd", "gnd", "gnd", "sg13_hv_nmos", "w=1u", "l=1u", "ng=1", "m=1"]]
+    assert lines == [["XMalc", "in", "vctl", "gnd", "gnd", "sg13_hv_nmos", "w=1u", "l=1u", "ng=1", "m=1"]]
 
 
-def test_probe_takes_every_piece_of_a_split_sink_and_no_other_device():
+def test_probe_takes_every_unit_of_an_extracted_sink_and_no_other_device():
     lines = cell_lines(offset.probe_sink(case("core_split.spice")), "core")
     by_name = {w[0]: w for w in lines}
-    assert by_name["XMalc_1"][1] == offset.PROBE_NODE
-    # the piece written over two lines is joined and probed too
-    assert by_name["XMalc_2"][1:5] == [offset.PROBE_NODE, "vctl", "salc", "gnd"]
-    assert by_name["XMalcx"][1] == "n2"
+    assert by_name["X2"][1] == offset.PROBE_NODE
+    # the unit written over two lines is joined and probed too
+    assert by_name["X41"][1:5] == [offset.PROBE_NODE, "vctl", "salc", "gnd"]
+    # a Q1 sink on the same drain, the pedestal and a capacitor on vctl stay
+    assert by_name["X0"][1:3] == ["in", "nb_in"]
+    assert by_name["X3"][1:3] == ["ind", "vped"]
+    assert by_name["Cw104"][1:3] == ["in", "vctl"]
     assert [w for w in lines if w[0] == offset.PROBE] == [[offset.PROBE, "in", offset.PROBE_NODE, "0"]]
 
 
