@@ -112,3 +112,45 @@ from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
     `ambient_step` in benches/vce.py returns (200 uA - iamb) - iamb, with a
     test for both directions; with the light switched off the post-amp's
     worst VCE is 1.27 V (ss_cold, QA), the IP's 1.29 V.
+
+## drawn core, mismatch and the landed channel's findings
+
+18. **The pad-damping resistor could not be drawn** (core, layout). XRd was
+    rppd w = 4 um, l = 0.25 um; the kit's rppd cell has a least l of 0.5 um.
+    Fix: the same squares at w = 8 um, l = 0.5 um (in the simulation the
+    resistor reads 25.0 ohm, not 33.7 ohm, since the end resistance is
+    shared over twice the width); loop_rgc 81.4-83.2 deg at the three
+    corners (`signoff sim signoff/gerca.toml loop_rgc`, 2026-12-23).
+19. **The ALC sink had about 1.2 sigma of room under mismatch** (channel,
+    offset, 30 samples at each corner, before the fix): least 9.78 uA,
+    sigma 8.18 uA at ss_cold; 12.91 uA and 10.3 uA at tt. Cause: the sink
+    corrects every main-to-dummy difference and the post-amp's Vbe offset;
+    the Q1 sinks and MNIN were 10u x 1u units, r1 was 2u x 4.6u, and each
+    side of the post-amp pair one Nx = 2 instance, which the kit draws as
+    one mismatch sample whatever its Nx. Fix: Q1 sinks and MNIN as 20u x 2u
+    units, r1 as 4u x 9.44u (two 2u x 9.44u units), each pair side four
+    Nx = 1 instances: least room 5.65 sigma at ss_cold (`make mismatch`,
+    schematic, 2026-12-23), 4.32 over 100 samples.
+20. **The ook bench could not see baseline wander** (channel, ook). Its
+    PRBS7 burst held nothing below about 390 kHz and runs of at most 7 bits.
+    Fix: 1,600 bits of PRBS15 holding its runs of 15 ones and 14 zeros and
+    the zero-heavy stretch after them. The eye fell from 83.6 % to 64.1 % at
+    tt (62.5 % with 200 uA of ambient), schematic, 2026-12-23.
+21. **The first planted circuit fault stopped being caught** (r1_rsil,
+    `signoff run signoff/gerca.toml --only faults`). Causes: its patch no
+    longer applied once r1 was redrawn as two units; and once the channel
+    simulated the extracted core, a slip in the schematic alone changed
+    nothing that was simulated. Fix: the patch makes the slip in both views
+    (blocks/core.sch and layout/core.py), so LVS still matches and the
+    extraction carries the rsil. Still open: with the 20u x 2u Q1 sinks the
+    faulted channel has no operating point at ff_hot (ngspice: "The
+    temperature limiting function received NaN", then gmin, source stepping
+    and the transient op fail; also with itl1 = 500, 100 gmin and source
+    steps, and with node sets from the faulted tt solution), and signoff
+    counts a corner without a value as no catch. At tt the faulted
+    transimpedance is 21.5 dBohm. Listed in signoff/pending.
+22. **The offset bench found no ALC sink in the extracted core** (channel,
+    offset, on the extraction). Cause: it probed the instance named Malc;
+    the extractor renames instances (X2, X41, X87), keeping only nets and
+    terminals. Fix: the probe takes every MOS of the core whose gate is
+    vctl.

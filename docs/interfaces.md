@@ -35,7 +35,7 @@ in the other cells are arrays of the same unit.
 
 | line | unit device | unit current | users |
 |---|---|---|---|
-| nb_in | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | core: Q1 sinks, 40 units each (0.8 mA) for main and dummy |
+| nb_in | sg13_hv_nmos w=20u l=2u ng=1 | 20 uA x T/300.15 K | core: Q1 sinks, 40 units each (0.8 mA) for main and dummy; 20u x 2u for main-dummy matching |
 | nb_pa | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | postamp: tail and follower sinks |
 | nb_ota | sg13_hv_nmos w=10u l=1u ng=1 | 20 uA x T/300.15 K | alc: OTA tails (smaller W at l=1u for smaller currents) |
 | vped | replica of the pedestal sink: sg13_hv_nmos w=20u l=1u m=3, source to gnd through rppd of about 3 squares (about 845 ohm, as the ALC sink's) | 40 uA x T/300.15 K | core: pedestal sink (dummy), ALC sink preset; alc: vctl preset |
@@ -58,11 +58,11 @@ All lines are pulled to ground while EN is low.
 ## Signal levels and polarities
 
 - core: `in` (Q1 emitter, Q2 base) sits at one Vbe; outm = vcca - Ic1 r1 with
-  r1 = 630 ohm rppd and Ic1 = 0.8 mA (about vcca - 0.5 V; outm 2.74 V at tt); outd is the dummy's
+  r1 = 630 ohm rppd (two 2u x 9.44u units) and Ic1 = 0.8 mA (about vcca - 0.5 V; outm 2.74 V at tt); outd is the dummy's
   equal DC level. More light into `in` raises outm (about r1 = 630 ohm of
   transimpedance).
 - postamp: inp = outm, inn = outd. Differential gain (outp - outn)/(inp - inn)
-  about +4.3; outp rises when inp rises. Output common mode is one Vbe below
+  about +4.6 (each side of the pair four Nx = 1 instances); outp rises when inp rises. Output common mode is one Vbe below
   the pair's collectors: 1.89 V at tt, 1.63 V at ss_cold, 2.18 V at ff_hot
   (channel, bench vce, settled with EN high, in `signoff run` of
   2026-12-23). Each output drives the next-stage input replica (an npn13G2
