@@ -10,7 +10,8 @@ nodes are saved through one transient that covers, with ambient {iamb}
   - a 20 uA, 50 MHz light burst from 16 to 18 us (signal);
   - at 22 us, the ambient stepped to 200 uA - {iamb} with 10 ns edges, so
     200 uA is switched off after the loop settled on it, or switched on after
-    it settled on none (a case from the plan's second review, and R8);
+    it settled on none (a case from the plan's second review, and R8); an
+    overload ambient above 200 uA (to 1 mA) is switched off to none;
   - at 34 us, the ambient stepped back;
   - EN falling at 46 us, design review R7; the record ends at 56 us.
 Prints vce_max_v (over every HBT of the IP, DC and transient), the device and
@@ -48,14 +49,18 @@ wrdata vce.txt {vectors}
 
 T_SETTLED = (12e-6, 15.5e-6)   # enabled and settled, before the burst
 I_STEP_TO = 2e-4                # the ambient's other level, A
+I_OVERLOAD = 1e-3               # largest overload ambient, A
 
 
 def ambient_step(iamb):
     """Amplitude of the step source that takes the ambient from iamb to
     200 uA - iamb: +200 uA from 0 (light on), -200 uA from 200 uA (light
-    off, the second review's case 1). iamb must lie in 0..200 uA."""
-    if not 0 <= iamb <= I_STEP_TO:
-        raise gb.MeasureError("ambient %g A is outside 0..%g A" % (iamb, I_STEP_TO))
+    off, the second review's case 1). An overload above 200 uA, up to 1 mA,
+    is switched off: the step is -iamb. Any other iamb fails."""
+    if not 0 <= iamb <= I_OVERLOAD:
+        raise gb.MeasureError("ambient %g A is outside 0..%g A" % (iamb, I_OVERLOAD))
+    if iamb > I_STEP_TO:
+        return -iamb
     return (I_STEP_TO - iamb) - iamb
 
 

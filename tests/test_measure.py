@@ -305,7 +305,13 @@ def test_ambient_step_switches_the_light_on_and_off():
     assert vce.ambient_step(5e-5) == pytest.approx(1e-4, rel=1e-9)
 
 
-@pytest.mark.parametrize("iamb", [-1e-6, 3e-4, float("nan")])
+def test_ambient_step_switches_an_overload_off():
+    assert vce.ambient_step(5e-4) == pytest.approx(-5e-4, rel=1e-9)
+    assert vce.ambient_step(2.01e-4) == pytest.approx(-2.01e-4, rel=1e-9)
+    assert vce.ambient_step(1e-3) == pytest.approx(-1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("iamb", [-1e-6, 1.01e-3, float("nan"), float("inf")])
 def test_ambient_step_rejects_an_ambient_out_of_range(iamb):
     with pytest.raises(gb.MeasureError):
         vce.ambient_step(iamb)
