@@ -39,6 +39,12 @@ test: all benches/ook_stimulus.spice
 block: all
 	tools/runblock $(BENCH) $(or $(CORNER),tt)
 
+# the channel at the crossings that the corners leave out (ss hot, ff cold,
+# passives at tt): every figure into docs/crossings.md; failures exit 1
+CROSS_JOBS ?= 2
+crossings: all benches/ook_stimulus.spice
+	$(PYTHON) tools/crossings.py -j $(CROSS_JOBS)
+
 # the datasheet's plots, from the run folders of signoff sim (see tools/plots.py)
 plots:
 	$(PYTHON) tools/plots.py
@@ -46,4 +52,4 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots
+.PHONY: all clean run test block plots crossings

@@ -1,0 +1,137 @@
+# ==========================================================================
+# test_crossings.py: reading signoff's output for the crossings table
+# ==========================================================================
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import crossings as cx  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as fh:
+        return fh.read()
+
+
+ROWS = {
+    "vce_max": ("vce.vce_max_v", "at most 1.5", False),
+    "transimpedance": ("ac.zt_dbohm", "at least 66", False),
+    "bandwidth": ("ac.bw_mhz", "at least 30", False),
+    "bandwidth_stretch": ("ac.bw_mhz", "at least 45 (stretch)", True),
+    "peaking": ("ac.peaking_db", "at most 1.5", False),
+}
+
+
+# ---------------------------------------------------------------- parsing
+
+def test_bench_line_known_answer():
+    got = cx.parse_bench_lines(case("crossings_sim_ok.log"), "vce")
+    assert len(got) == 1
+    where, figs, err = got[0]
+    assert where == "ff_hot iamb=0 temp=-40.0 vdd=3.6"
+    assert err is None
+    assert figs == {"vce_max_v": 1.4451, "vce_min_enabled_v": 0.74804, "vce_load_v": 1.0326}
+
+
+def test_bench_line_of_another_bench_is_ignored():
+    assert cx.parse_bench_lines(case("crossings_sim_ok.log"), "ac") == []
+
+
+def test_garbled_figure_is_an_error_not_a_value():
+    (where, figs, err), = cx.parse_bench_lines(case("crossings_sim_garbled.log"), "vce")
+    assert figs is None
+    assert "1.44.51" in err
+
+
+def test_row_lines():
+    rows = cx.parse_row_lines(case("crossings_sim_missed.log"))
+    assert rows["bandwidth"] == "missed on the schematic"
+    assert rows["transimpedance"] == "met on the schematic"
+    assert rows["bandwidth_stretch"] == "missed on the schematic"
+
+
+def test_values_known_answer():
+    (row, where, value, unit, net), = cx.read_values(os.path.join(CASES, "crossings_values_ok.csv"))
+    assert (row, unit, net) == ("vce_max", "V", "schematic")
+    assert value == pytest.approx(1.44511, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["crossings_values_garbled.csv", "crossings_values_badheader.csv", "no_such.csv"])
+def test_bad_values_file_fails(name):
+    with pytest.raises(cx.CrossingError):
+        cx.read_values(os.path.join(CASES, name))
+
+
+def test_failing_words():
+    assert not cx.failing("met on the schematic", False)
+    assert not cx.failing("met on the schematic (stretch)", True)
+    assert not cx.failing("missed on the schematic", True)
+    assert cx.failing("missed on the schematic", False)
+    assert cx.failing("not measured", False)
+
+
+# ---------------------------------------------------------------- table lines
+
+def test_run_met():
+    lines = cx.lines_of_run("vce", "ff_-40C_3.6V", case("crossings_sim_ok.log"), 0,
+                            cx.read_values(os.path.join(CASES, "crossings_values_ok.csv")), ROWS)
+    judged = [l for l in lines if l[6]]
+    assert len(lines) == 3 and len(judged) == 1
+    bench, crossing, where, fig, val, unit, row, limit, status, net, failed = judged[0]
+    assert (fig, row, limit, unit, net) == ("vce_max_v", "vce_max", "at most 1.5", "V", "schematic")
+    assert val == pytest.approx(1.44511, abs=1e-6)
+    assert status == "met on the schematic" and not failed
+    others = [l for l in lines if not l[6]]
+    assert {l[3] for l in others} == {"vce_min_enabled_v", "vce_load_v"}
+    assert all(l[8] == "no row" and not l[-1] and l[9] == "schematic" for l in others)
+
+
+def test_run_missed_counts_only_the_gating_row():
+    lines = cx.lines_of_run("ac", "ss_85C_3.0V", case("crossings_sim_missed.log"), 1,
+                            cx.read_values(os.path.join(CASES, "crossings_values_missed.csv")), ROWS)
+    failed = [l for l in lines if l[-1]]
+    assert [l[6] for l in failed] == ["bandwidth"]
+    bw = [l for l in lines if l[6] == "bandwidth_stretch"][0]
+    assert bw[4] == pytest.approx(28.1003) and not bw[-1]
+
+
+def test_run_that_failed_is_a_failure_not_a_blank():
+    lines = cx.lines_of_run("vce", "tt", case("crossings_sim_failed.log"), 1,
+                            cx.read_values(os.path.join(CASES, "crossings_values_empty.csv")), ROWS)
+    assert len(lines) == 1
+    assert lines[0][-1] and lines[0][8].startswith("failed to run")
+    assert lines[0][4] is None
+
+
+def test_garbled_run_is_a_failure():
+    lines = cx.lines_of_run("vce", "tt", case("crossings_sim_garbled.log"), 0, [], ROWS)
+    assert len(lines) == 1 and lines[0][-1]
+
+
+def test_empty_log_is_a_failure():
+    lines = cx.lines_of_run("vce", "tt", "", 0, [], ROWS)
+    assert len(lines) == 1 and lines[0][-1]
+
+
+def test_nonzero_exit_with_every_row_met_is_a_failure():
+    lines = cx.lines_of_run("vce", "ff_-40C_3.6V", case("crossings_sim_ok.log"), 1,
+                            cx.read_values(os.path.join(CASES, "crossings_values_ok.csv")), ROWS)
+    assert any(l[-1] and "exited 1" in l[8] for l in lines)
+
+
+def test_missing_run_folder_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(cx, "ROOT", str(tmp_path))
+    lines, _ = cx.collect("ss_85C_3.0V", "ac", None, ROWS)
+    assert len(lines) == 1 and lines[0][-1]
+
+
+def test_rows_of_the_project_configuration():
+    rows = cx.read_rows(cx.CONFIG)
+    assert rows["vce_max"] == ("vce.vce_max_v", "at most 1.5", False)
+    assert rows["bandwidth"] == ("ac.bw_mhz", "at least 30", False)
+    assert rows["bandwidth_stretch"][1:] == ("at least 45 (stretch)", True)
