@@ -216,12 +216,13 @@ C {lab_pin.sym} 20 3930 0 1 {name=l129 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 20 3900 0 1 {name=l130 sig_type=std_logic lab=vcc}
 T {1200 um: 5.5 ohm at ss_cold 3.0 V,} 90 3860 0 0 0.2 0.2 {}
 T {38 mV at 7 mA (limit 60 mV)} 90 3874 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 3900 0 0 {name=MHU l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 3900 0 0 {name=MHU l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3870 0 1 {name=l131 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 500 3900 0 0 {name=l132 sig_type=std_logic lab=ent}
 C {lab_pin.sym} 540 3930 0 1 {name=l133 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 540 3900 0 1 {name=l134 sig_type=std_logic lab=vcc}
-T {EN low: hg to vcc, header off in ~50 ns} 610 3860 0 0 0.2 0.2 {}
+T {EN low: hg to vcc; 16 um charges the header's gate} 610 3860 0 0 0.2 0.2 {}
+T {(about 4 pF) within a few ns of EN falling} 610 3874 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3900 0 0 {name=MHD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3870 0 1 {name=l135 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 1020 3900 0 0 {name=l136 sig_type=std_logic lab=nref}
@@ -229,12 +230,13 @@ C {lab_pin.sym} 1060 3930 0 1 {name=l137 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1060 3900 0 1 {name=l138 sig_type=std_logic lab=gnd}
 T {2 uA PTAT discharges the header gate:} 1130 3860 0 0 0.2 0.2 {}
 T {sets the vcca ramp (about 1 us)} 1130 3874 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3900 0 0 {name=MVPD l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 3900 0 0 {name=MVPD l=0.45u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 3870 0 1 {name=l139 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 1540 3900 0 0 {name=l140 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1580 3930 0 1 {name=l141 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1580 3900 0 1 {name=l142 sig_type=std_logic lab=gnd}
-T {EN low: vcca to ground (about 5 mA at 3 V)} 1650 3860 0 0 0.2 0.2 {}
+T {EN low: vcca to ground (about 15 mA at 3 V): vcca must be} 1650 3860 0 0 0.2 0.2 {}
+T {down before B1's fall cuts Q1 off with c1m stranded} 1650 3874 0 0 0.2 0.2 {}
 C {capa.sym} 2080 3900 0 0 {name=Cw_vcca m=1 value=2p footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2080 3870 0 1 {name=l143 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 2080 3930 0 1 {name=l144 sig_type=std_logic lab=gnd}
@@ -243,7 +245,7 @@ C {capa.sym} 2600 3900 0 0 {name=Cw_hg m=1 value=100f footprint=1206 device="est
 C {lab_pin.sym} 2600 3870 0 1 {name=l145 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 2600 3930 0 1 {name=l146 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 3860 0 0 0.2 0.2 {}
-T {vb4 = 2 Vbe, vb3 = vb4 + 0.6 (vcca - vb4): one 80 uA branch hung on vcca} -100 4050 0 0 0.3 0.3 {}
+T {vb4 = 2 Vbe, vb3 = vb4 + 0.6 (vcca - vb4): one 80 uA branch hung on vcca; at EN falling vb3 is lifted toward vcca} -100 4050 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 4420 0 0 {name=RVA w=1e-06 l=3.262e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4390 0 1 {name=l147 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 0 4450 0 1 {name=l148 sig_type=std_logic lab=vb3}
@@ -271,6 +273,18 @@ C {capa.sym} 2600 4420 0 0 {name=Cw_vb4 m=1 value=50f footprint=1206 device="est
 C {lab_pin.sym} 2600 4390 0 1 {name=l161 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 2600 4450 0 1 {name=l162 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 4420 0 0 {name=MV3U l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 4390 0 1 {name=l30001 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 3100 4420 0 0 {name=l30002 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 3140 4450 0 1 {name=l30003 sig_type=std_logic lab=v3u}
+C {lab_pin.sym} 3140 4420 0 1 {name=l30004 sig_type=std_logic lab=vcc}
+T {EN low: RV3U across RVA while vcca falls;} 3210 4380 0 0 0.2 0.2 {}
+T {EN high: off (Vsg <= 0); vcca is down in ns} 3210 4394 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3640 4420 0 0 {name=RV3U w=1e-06 l=150e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 4390 0 1 {name=l30005 sig_type=std_logic lab=v3u}
+C {lab_pin.sym} 3640 4450 0 1 {name=l30006 sig_type=std_logic lab=vb3}
+T {39 k: lifts vb3 up to 85 mV (ratio 0.6 -> 0.65), so c1m} 3730 4380 0 0 0.2 0.2 {}
+T {is left nearer mid-way between in and vcca when Q1 cuts off} 3730 4394 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 3900 0 0 {name=CHM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3120 3870 0 1 {name=l20001 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 3120 3930 0 1 {name=l20002 sig_type=std_logic lab=vcca}
