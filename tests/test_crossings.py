@@ -196,3 +196,14 @@ def test_doc_names_its_generator_and_keeps_failures(tmp_path):
     assert "1 line(s) failed or missed." in text
     assert "**failed to run: no figure printed (exit 1)**" in text
     assert "| bandwidth | at least 30 | 41.2 | MHz | ss_85C_3.0V |" in text
+    assert cx.WORDS["bandwidth_stretch"] == "at least 45 (stretch)"
+
+
+def test_a_row_goes_only_with_the_setting_it_was_measured_at():
+    rows = dict(ROWS, bandwidth_ss_85c_3v0=("ac.bw_mhz", "at least 30", False))
+    lines = cx.lines_of_run("ac", "tt_rc_wcs", case("crossings_sim_two.log"), 0,
+                            cx.read_values(os.path.join(CASES, "crossings_values_two.csv")), rows)
+    bw = {(l[2], l[6]): l[4] for l in lines if l[3] == "bw_mhz"}
+    assert bw == {("tt_rc_wcs", "bandwidth"): pytest.approx(58.8216),
+                  ("tt_rc_wcs temp=85 vdd=3.0", "bandwidth_ss_85c_3v0"): pytest.approx(46.0037)}
+    assert not any(l[-1] for l in lines)

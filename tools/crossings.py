@@ -38,8 +38,10 @@ CROSSINGS = [
     ("tt_rc_bcs", "tt_rc_bcs", {}, "tt, 27 C, 3.3 V, resistors and capacitors bcs"),
 ]
 
-# bench, ambient photocurrents (A) as its rows take them; None: no iamb
-BENCHES = [("ac", [None]), ("loop_rgc", [None]), ("vce", [0, 2e-4]), ("settle", [0, 2e-4])]
+# bench, ambient photocurrents (A) as its rows take them; None: no iamb.
+# vce also runs at 500 uA, 2.5 times the range, as an overload case: the
+# bench switches it off to none after settling; its row still holds it
+BENCHES = [("ac", [None]), ("loop_rgc", [None]), ("vce", [0, 2e-4, 5e-4]), ("settle", [0, 2e-4])]
 
 
 class CrossingError(RuntimeError):
@@ -113,6 +115,7 @@ def read_values(path):
 
 # {row: (min, max)} of the configuration last read by read_rows
 LIMITS = {}
+WORDS = {}
 
 
 def read_rows(config):
@@ -133,6 +136,7 @@ def read_rows(config):
         for spec in data.get("spec", []):
             rows[spec["name"]] = (spec["figure"], limit_words(spec), bool(spec.get("stretch")))
             LIMITS[spec["name"]] = (spec.get("min"), spec.get("max"))
+            WORDS[spec["name"]] = limit_words(spec)
 
     load(config)
     return rows
@@ -175,6 +179,8 @@ def lines_of_run(bench, crossing, log, rc, values, rows):
                 out.append((bench, crossing, where, fig, value, "", "", "", "no row", netlist, False))
             for r in mine:
                 exact = [v for v in values if v[0] == r and v[1] == where]
+                if not exact and any(v[0] == r for v in values):
+                    continue        # the row was measured at another setting of this run
                 unit = exact[0][3] if exact else ""
                 val = exact[0][2] if exact else value
                 net = exact[0][4] if exact else netlist
@@ -297,8 +303,7 @@ def write_doc(lines, summaries, path, how):
             if w is None:
                 fh.write("| %s | | no value | | | | **failed** |\n" % row)
                 continue
-            lo, hi = LIMITS[row]
-            words = limit_words({k: v for k, v in (("min", lo), ("max", hi)) if v is not None})
+            words = WORDS.get(row, "")
             fh.write("| %s | %s | %s | %s | %s | %s | %s |\n" % (row, words, fmt(w[4]), w[5], w[1], w[2],
                      "**" + w[8] + "**" if w[-1] else w[8]))
         if summaries:
