@@ -207,3 +207,32 @@ def test_a_row_goes_only_with_the_setting_it_was_measured_at():
     assert bw == {("tt_rc_wcs", "bandwidth"): pytest.approx(58.8216),
                   ("tt_rc_wcs temp=85 vdd=3.0", "bandwidth_ss_85c_3v0"): pytest.approx(46.0037)}
     assert not any(l[-1] for l in lines)
+
+
+def test_overload_words():
+    assert cx.overload("ss_cold iamb=0.0005 temp=85.0 vdd=3.6")
+    assert cx.overload("tt iamb=5e-4")
+    assert not cx.overload("tt iamb=0.0002")
+    assert not cx.overload("tt iamb=0.0")
+    assert not cx.overload("tt_rc_wcs")
+
+
+def test_overload_is_printed_and_gates_nothing():
+    lines = cx.lines_of_run("vce", "ss_85C_3.6V", case("crossings_sim_overload.log"), 1,
+                            cx.read_values(os.path.join(CASES, "crossings_values_overload.csv")), ROWS)
+    (judged,) = [l for l in lines if l[6]]
+    assert judged[4] == pytest.approx(1.5331)
+    assert judged[8].startswith("missed") and "overload" in judged[8] and not judged[-1]
+
+
+def test_overload_that_failed_to_run_still_fails():
+    lines = cx.lines_of_run("vce", "tt", case("crossings_sim_failed.log"), 1,
+                            cx.read_values(os.path.join(CASES, "crossings_values_empty.csv")), ROWS)
+    assert lines[0][-1]
+
+
+def test_overload_met_with_a_nonzero_exit_is_a_failure():
+    text = case("crossings_sim_overload.log").replace("missed on the schematic", "met on the schematic")
+    lines = cx.lines_of_run("vce", "ss_85C_3.6V", text, 1,
+                            cx.read_values(os.path.join(CASES, "crossings_values_overload.csv")), ROWS)
+    assert any(l[-1] and "exited 1" in l[8] for l in lines)

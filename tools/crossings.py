@@ -153,6 +153,18 @@ def limit_words(spec):
     return " ".join(words)
 
 
+# the specification's ambient range, A; a run above it is an overload case
+IAMB_RANGE = 2e-4
+IAMB_RE = re.compile(r"\biamb=(%s)" % NUMBER)
+
+
+def overload(where):
+    """True when the run's ambient lies above the specified range: its
+    figures are printed and judged, and gate nothing."""
+    m = IAMB_RE.search(where)
+    return bool(m) and float(m.group(1)) > IAMB_RANGE * (1 + 1e-9)
+
+
 def failing(status, stretch):
     """True unless signoff found the row met; a stretch row gates nothing."""
     return not (stretch or status.startswith("met"))
@@ -185,8 +197,14 @@ def lines_of_run(bench, crossing, log, rc, values, rows):
                 val = exact[0][2] if exact else value
                 net = exact[0][4] if exact else netlist
                 status = judged[r] + (" (stretch: gates nothing)" if rows[r][2] else "")
-                out.append((bench, crossing, where, fig, val, unit, r, rows[r][1], status, net, failing(judged[r], rows[r][2])))
-    if rc != 0 and not any(l[-1] for l in out):
+                gates = not overload(where)
+                if not gates:
+                    status += " (overload above the 200 uA range: gates nothing)"
+                out.append((bench, crossing, where, fig, val, unit, r, rows[r][1], status, net,
+                            gates and failing(judged[r], rows[r][2])))
+    # signoff exits 1 on a missed row; a missed overload line explains that
+    explained = any(l[-1] or (overload(l[2]) and l[6] and not l[8].startswith("met")) for l in out)
+    if rc != 0 and not explained:
         out.append((bench, crossing, "", "", None, "", "", "", "failed: signoff sim exited %d" % rc, netlist, True))
     return out
 
