@@ -236,3 +236,16 @@ def test_overload_met_with_a_nonzero_exit_is_a_failure():
     lines = cx.lines_of_run("vce", "ss_85C_3.6V", text, 1,
                             cx.read_values(os.path.join(CASES, "crossings_values_overload.csv")), ROWS)
     assert any(l[-1] and "exited 1" in l[8] for l in lines)
+
+
+def vce_line(crossing, where, value):
+    return ("vce", crossing, where, "vce_max_v", value, "V", "vce_max", "", "met", "schematic", False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_keeps_overloads_apart_in_both_orders(order):
+    lines = [vce_line("a", "ss_cold iamb=0.0005 temp=85.0", 1.533),
+             vce_line("b", "ss_cold iamb=0.0002 temp=85.0", 1.297),
+             vce_line("c", "ss_cold iamb=0.0 temp=85.0", 1.355)][::order]
+    assert cx.worst(lines, "vce_max", (None, 1.5))[1] == "c"
+    assert cx.worst(lines, "vce_max", (None, 1.5), overloads=True)[1] == "a"
