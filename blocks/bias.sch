@@ -222,7 +222,7 @@ C {lab_pin.sym} 500 3900 0 0 {name=l132 sig_type=std_logic lab=ent}
 C {lab_pin.sym} 540 3930 0 1 {name=l133 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 540 3900 0 1 {name=l134 sig_type=std_logic lab=vcc}
 T {EN low: hg to vcc; 16 um charges the header's gate} 610 3860 0 0 0.2 0.2 {}
-T {(about 4 pF) within a few ns of EN falling} 610 3874 0 0 0.2 0.2 {}
+T {(about 2.5 pF with CHM) within a few ns of EN falling} 610 3874 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3900 0 0 {name=MHD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3870 0 1 {name=l135 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 1020 3900 0 0 {name=l136 sig_type=std_logic lab=nref}
