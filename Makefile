@@ -61,6 +61,12 @@ mismatch: all
 	$(PYTHON) tools/mismatch.py --samples $(MISMATCH_SAMPLES) --out docs/mismatch.md \
 	  $(MISMATCH_CORNERS:%=build/mismatch/%)
 
+# the channel at the crossings that the corners leave out (ss hot, ff cold,
+# passives at tt): every figure into docs/crossings.md; failures exit 1
+CROSS_JOBS ?= 2
+crossings: all benches/ook_stimulus.spice
+	$(PYTHON) tools/crossings.py -j $(CROSS_JOBS)
+
 # the datasheet's plots, from the run folders of signoff sim (see tools/plots.py)
 plots:
 	$(PYTHON) tools/plots.py
@@ -72,4 +78,4 @@ layout-png: build/core.gds
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots mismatch layout-png
+.PHONY: all clean run test block plots mismatch layout-png crossings
