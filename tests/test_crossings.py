@@ -249,3 +249,23 @@ def test_worst_keeps_overloads_apart_in_both_orders(order):
              vce_line("c", "ss_cold iamb=0.0 temp=85.0", 1.355)][::order]
     assert cx.worst(lines, "vce_max", (None, 1.5))[1] == "c"
     assert cx.worst(lines, "vce_max", (None, 1.5), overloads=True)[1] == "a"
+
+
+def _netlist_folder(tmp_path, name, files):
+    folder = tmp_path / name
+    (folder / "netlists").mkdir(parents=True)
+    for f, text in files.items():
+        (folder / "netlists" / f).write_text(text)
+    return str(folder)
+
+
+def test_core_netlist_extracted_schematic_and_missing(tmp_path):
+    ext = _netlist_folder(tmp_path, "a", {"core.spice": "* core, extracted by Magic\n.subckt core a b\n.ends\n",
+                                          "bias.schematic.spice": "* bias\n"})
+    sch = _netlist_folder(tmp_path, "b", {"core.schematic.spice": "* core\n"})
+    bare = _netlist_folder(tmp_path, "c", {"core.spice": ".subckt core a b\n.ends\n"})
+    assert cx.core_netlist(ext) == "extracted"
+    assert cx.core_netlist(sch) == "schematic"
+    # a core netlist without signoff's line, and a folder without one, say so
+    assert cx.core_netlist(bare) == "not given"
+    assert cx.core_netlist(str(tmp_path / "none")) == "not given"

@@ -287,11 +287,27 @@ def collect(crossing, bench, iamb, rows):
     return lines_of_run(bench, crossing, log, rc, values, rows), summary.group(1) if summary else ""
 
 
+def core_netlist(folder):
+    """How a run simulated the core, from its netlists/ folder: 'extracted'
+    where netlists/core.spice opens with signoff's 'extracted by' line,
+    'schematic' where netlists/core.schematic.spice stands, else 'not given'."""
+    extracted = os.path.join(folder, "netlists", "core.spice")
+    if os.path.isfile(extracted):
+        with open(extracted) as fh:
+            head = [l for l in fh.read(2000).splitlines() if l.strip()][:2]
+        if any(re.match(r"^\*\s*core, extracted by ", l) for l in head):
+            return "extracted"
+        return "not given"
+    if os.path.isfile(os.path.join(folder, "netlists", "core.schematic.spice")):
+        return "schematic"
+    return "not given"
+
+
 def fmt(v):
     return "" if v is None else "%.5g" % v
 
 
-def write_doc(lines, summaries, path, how):
+def write_doc(lines, summaries, path, how, cores=None):
     bad = sum(1 for l in lines if l[-1])
     with open(path, "w") as fh:
         fh.write("# GERCA crossings\n\n")
@@ -299,7 +315,9 @@ def write_doc(lines, summaries, path, how):
                  "ngspice through `signoff sim %s`; %s.\n\n" % (CONFIG, how))
         fh.write("Each crossing is a corner of %s with the settings given; "
                  "status is signoff's word for the row at that crossing; "
-                 "netlist is the one signoff says it simulated.\n\n" % CONFIG)
+                 "netlist is the word that signoff's values.csv gives the row. "
+                 "How each run simulated the core is read from its netlists folder "
+                 "and counted below the tables.\n\n" % CONFIG)
         fh.write("| crossing | corner and settings |\n|---|---|\n")
         for name, corner, at, words in CROSSINGS:
             fh.write("| %s | %s: `--corner %s%s` |\n" % (name, words, corner,
@@ -327,6 +345,9 @@ def write_doc(lines, summaries, path, how):
                      "**" + w[8] + "**" if w[-1] else w[8]))
         if summaries:
             fh.write("\nNetlists, as signoff named them: %s.\n" % "; ".join(sorted(set(s for s in summaries if s))))
+        if cores:
+            fh.write("\nThe core, from each run's netlists folder: %s.\n" % ", ".join(
+                "%s in %d of %d runs" % (k, cores.count(k), len(cores)) for k in sorted(set(cores))))
 
 
 def main(argv=None):
@@ -362,14 +383,15 @@ def main(argv=None):
         except OSError:
             ran = "a run whose command was not recorded"
         how = "table rewritten by `tools/crossings.py --table-only` from the run folders of %s" % ran
-    lines, summaries = [], []
+    lines, summaries, cores = [], [], []
     for name, _, _, _ in CROSSINGS:
         for bench, iambs in BENCHES:
             for iamb in iambs:
                 got, summary = collect(name, bench, iamb, rows)
                 lines += got
                 summaries.append(summary)
-    write_doc(lines, summaries, os.path.join(ROOT, DOC), how)
+                cores.append(core_netlist(os.path.join(ROOT, run_folder(name, bench, iamb))))
+    write_doc(lines, summaries, os.path.join(ROOT, DOC), how, cores)
     bad = [l for l in lines if l[-1]]
     for l in bad:
         print("FAILED %s %s %s %s: %s" % (l[0], l[1], l[2], l[3], l[8]))
