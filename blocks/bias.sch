@@ -444,14 +444,14 @@ C {lab_pin.sym} 1040 5750 0 1 {name=l10086 sig_type=std_logic lab=gnd}
 T {estimated wire load} 1130 5680 0 0 0.2 0.2 {}
 T {in ceiling while disabled: ambient light charges the 4 nF until Q2's base-emitter clamps it, 130 mV above its enabled level at 500 uA;} -100 5900 0 0 0.3 0.3 {}
 T {Q2 then starts hard on as vcca ramps, saturates Q4m, and Q4m's base current drags the shared vb4 down under the dummy. A diode-connected} -100 5930 0 0 0.3 0.3 {}
-T {HBT takes the light instead, holding in within about 50 mV of its enabled level; released at EN rising, before the floor clamp acts} -100 5960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6240 0 0 {name=MCW l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {HBT takes the light instead, holding in within about 20 mV of its enabled level; released at EN rising, before the floor clamp acts} -100 5960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6240 0 0 {name=MCW l=0.45u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6210 0 1 {name=l30101 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 6240 0 0 {name=l30102 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 6270 0 1 {name=l30103 sig_type=std_logic lab=cl}
 C {lab_pin.sym} 20 6240 0 1 {name=l30104 sig_type=std_logic lab=gnd}
-T {EN low: on, Vgs above 2 V: about 100 ohm,} 90 6200 0 0 0.2 0.2 {}
-T {under 50 mV at 500 uA; EN high: off} 90 6214 0 0 0.2 0.2 {}
+T {EN low: on, Vgs above 2 V: about 25 ohm, 12 mV at 500 uA;} 90 6200 0 0 0.2 0.2 {}
+T {w=20u dropped 45 mV (10x Q2's current at -40 C); EN high: off} 90 6214 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 6240 0 0 {name=QCL model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 540 6210 0 1 {name=l30105 sig_type=std_logic lab=cl}
 C {lab_pin.sym} 500 6240 0 0 {name=l30106 sig_type=std_logic lab=cl}
