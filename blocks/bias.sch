@@ -442,16 +442,17 @@ C {capa.sym} 1040 5720 0 0 {name=Cw_hx m=1 value=50f footprint=1206 device="esti
 C {lab_pin.sym} 1040 5690 0 1 {name=l10085 sig_type=std_logic lab=hx}
 C {lab_pin.sym} 1040 5750 0 1 {name=l10086 sig_type=std_logic lab=gnd}
 T {estimated wire load} 1130 5680 0 0 0.2 0.2 {}
-T {in ceiling while disabled: ambient light charges the 4 nF until Q2's base-emitter clamps it, 130 mV above its enabled level at 500 uA;} -100 5900 0 0 0.3 0.3 {}
+T {in ceiling while disabled and until vcca is up: ambient light charges the 4 nF until Q2's base-emitter clamps it, 130 mV above its enabled level at 500 uA;} -100 5900 0 0 0.3 0.3 {}
 T {Q2 then starts hard on as vcca ramps, saturates Q4m, and Q4m's base current drags the shared vb4 down under the dummy. A diode-connected} -100 5930 0 0 0.3 0.3 {}
-T {HBT takes the light instead, holding in within about 20 mV of its enabled level; released at EN rising, before the floor clamp acts} -100 5960 0 0 0.3 0.3 {}
+T {HBT takes the light instead, holding in within about 20 mV of its enabled level; released once vcca is up (vlow low), with the floor clamp} -100 5960 0 0 0.3 0.3 {}
+T {(the Q1 sink, 620 uA at -40 C, cannot take 600 uA of light during the ramp: released at EN rising, Q4d reached 1.60 V at 600 uA, ss_cold)} -100 5990 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 6240 0 0 {name=MCW l=0.45u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6210 0 1 {name=l30101 sig_type=std_logic lab=in}
-C {lab_pin.sym} -20 6240 0 0 {name=l30102 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 6240 0 0 {name=l30102 sig_type=std_logic lab=vlow}
 C {lab_pin.sym} 20 6270 0 1 {name=l30103 sig_type=std_logic lab=cl}
 C {lab_pin.sym} 20 6240 0 1 {name=l30104 sig_type=std_logic lab=gnd}
-T {EN low: on, Vgs above 2 V: about 25 ohm, 12 mV at 500 uA;} 90 6200 0 0 0.2 0.2 {}
-T {w=20u dropped 45 mV (10x Q2's current at -40 C); EN high: off} 90 6214 0 0 0.2 0.2 {}
+T {vlow high (EN low, or vcca not yet up): on, about 25 ohm,} 90 6200 0 0 0.2 0.2 {}
+T {12 mV at 500 uA (w=20u: 45 mV, 10x Q2's current at -40 C)} 90 6214 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 6240 0 0 {name=QCL model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 540 6210 0 1 {name=l30105 sig_type=std_logic lab=cl}
 C {lab_pin.sym} 500 6240 0 0 {name=l30106 sig_type=std_logic lab=cl}
