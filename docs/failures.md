@@ -154,3 +154,31 @@ from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
     the extractor renames instances (X2, X41, X87), keeping only nets and
     terminals. Fix: the probe takes every MOS of the core whose gate is
     vctl.
+23. **Q3m at 1.445 V at EN falling, ff, -40 C, 3.6 V** (channel, vce, a
+    crossing, schematic core). Cause: the header cut off with vcca near
+    3.5 V and B1 following it through r2 while the 4 nF held `in`; with Q1
+    off, VCE1 + VCE3 = vcca - in, and c1m was left low. Pulling vb3 down at
+    EN falling made it worse (1.609 V: the bound is vcca - c1m), and a larger
+    vb3 lift alone (17-25 kohm) put Q1m at 1.40-1.45 V at ff_hot. Fix (bias):
+    header MHU 16 um and pull-down MVPD 60 um bring vcca down within a few
+    ns, and RV3U (39 kohm) across RVA while EN is low lifts vb3 from 0.6 to
+    0.65 of vcca - vb4: Q3m at most 1.29 V on the edge at every crossing.
+24. **500 uA of ambient put XQ4d at 1.609 V during enable** (channel, vce,
+    ss_cold, `--at iamb=5e-4`, schematic core). Cause: with EN low the light
+    charged the 4 nF until Q2m's base-emitter clamped `in` 130 mV above its
+    enabled level; as vcca ramped Q2m started hard on, saturated Q4m, and
+    Q4m's base current dragged the shared vb4 under the dummy's Q4d, whose
+    B1 followed vcca through its r2. Fix (bias): QCL, a diode-connected
+    npn13G2 Nx = 10, switched onto `in` by MCW while EN is low: 1.383 V.
+25. **The same, again on the extracted core: XQ4d at 1.554 V** (vce,
+    ss_cold, 500 uA; 1.520 V at ff, -40 C, 3.0 V). Cause: MCW (w = 20 um)
+    dropped 45 mV at 500 uA, so `in` sat about 50 mV above its enabled
+    level, ten times Q2's current at -40 C; the extraction's capacitance
+    on the core's nodes was enough to tip it. Widening MCW alone held 500 uA
+    but failed at 600 uA (1.60 V), because the ceiling let go at EN rising
+    and the Q1 sink (620 uA PTAT at -40 C) barely discharges `in` during
+    the ramp. Fix: MCW at 80 um (12 mV at 500 uA), switched by vlow, so the
+    ceiling holds until vcca is up: 1.35-1.38 V at the three corners, 1.26 V
+    at ff, -40 C, 3.0 V (`signoff sim signoff/gerca.toml vce --at
+    iamb=5e-4`, 2026-12-23, extracted core). It fails again from about
+    700 uA, where the light exceeds the Q1 sink until the ALC takes it.

@@ -92,7 +92,7 @@ Runs of the landed channel outside its benches found these.
 | F1 | Q3m at EN falling reached 1.445 V at ff, -40 C, 3.6 V (1.436 V at tt, -40 C, 3.6 V): the header cut off with vcca near 3.5 V while the 4 nF held `in`, and c1m was left low | bias: header MHU 16 um and pull-down MVPD 60 um bring vcca down within a few ns; RV3U (39 kohm) across RVA while EN is low lifts vb3 from 0.6 to 0.65 of vcca - vb4; rows vce_max_ff_m40c_3v6 and vce_max_ss_85c_3v6 hold the crossings in CI; `make crossings` | schematic core: Q3m on the edge 1.445 -> 1.29 V at ff, -40 C, 3.6 V, at most 1.29 V at every crossing, and under 0.02 V more with 300 fF added on outm, c1m, outd and c1d; extracted core: vce_max 1.335 V at ff, -40 C, 3.6 V (Q3m at an ambient step, the EN edge lower) (make crossings of 2026-12-23) |
 | F2 | the ALC's range under mismatch was thin at ss_cold (about 3 sigma estimated from 37 samples at tt) | Q1 sinks and MNIN as 20u x 2u units, r1 as 4u x 9.44u, post-amp pair sides as four Nx = 1 instances; offset prints isink_ua; `make mismatch` (30 fixed-seed samples at ss_cold, ff_hot and tt, docs/mismatch.md) | before (c910d3c, schematic): room 1.20 sigma at ss_cold. Schematic after: least sink current 23.6 uA, room 5.65 sigma (ss_cold), 5.68 (ff_hot), 5.87 (tt). Extracted core (make mismatch, 2026-12-23): least 21.4 / 31.5 / 27.0 uA, room 4.67 (ss_cold), 4.34 (ff_hot), 4.55 (tt) sigma: at least 4 at every corner; offset 3 sigma band -3.95 to +4.22 mV at worst (ss_cold) |
 | F3 | the PRBS7 burst held nothing below about 390 kHz, so baseline wander of the ALC high-pass was not seen | bench ook: 1,600 bits of PRBS15 (x^15 + x^14 + 1) holding its runs of 15 ones and 14 zeros and the zero-heavy stretch after them; rows function_typ and function judge it | schematic core: eye 64.1 % (tt), 65.0 % (ss_cold), 63.3 % (ff_hot), 0 errors (62.5 % at tt with 200 uA of ambient); the first 500 bits alone 87.6 %; extracted core: @OOK@ |
-| F4 | 500 uA of ambient put XQ4d at 1.609 V during enable at ss_cold | bias: QCL (npn13G2 Nx = 10, diode-connected), switched onto `in` by MCW while EN is low, takes the light so that `in` is not charged above its enabled level; vce with `--at iamb=5e-4` | @F4@ |
+| F4 | 500 uA of ambient put XQ4d at 1.609 V during enable at ss_cold | bias: QCL (npn13G2 Nx = 10, diode-connected), switched onto `in` by MCW while EN is low, takes the light so that `in` is not charged above its enabled level; vce with `--at iamb=5e-4` | schematic core: XQ4d 1.609 -> 1.383 V (ss_cold), 1.476 -> 1.393 V (ff_hot), 1.438 -> 1.406 V (tt). On the extracted core the dummy's excursion came back (XQ4d 1.554 V at ss_cold, failures 25); with MCW at 80 um held until vcca is up, the largest VCE at 500 uA is 1.349 / 1.363 / 1.377 V at ss_cold / ff_hot / tt (XQA1 when the light is switched off), 1.257 V at ff, -40 C, 3.0 V, Q4d 0.85 V through enable (`signoff sim signoff/gerca.toml vce --at iamb=5e-4`, 2026-12-23, extracted core). Met at every corner. Open at a crossing: ss, 85 C, 3.0 and 3.6 V at 500 uA give about 1.50 V on the post-amp's XQA1 when the light is switched off (docs/crossings.md), which is 2.5 times the ambient range and outside bias; 1 mA at tt leaves the output unnulled (beyond the cancellation range) |
 | F5 | the pad-damping resistor XRd (rppd w = 4 um, l = 0.25 um) could not be drawn: the kit cell's least l is 0.5 um | XRd drawn at w = 8 um, l = 0.5 um (the same squares); bench loop_rgc | 25.0 ohm in simulation instead of 33.7 ohm (the end resistance shared over twice the width); regulating-loop margin 81.4-83.2 deg on the schematic core at the three corners after the change (`signoff sim signoff/gerca.toml loop_rgc`, 2026-12-23); on the extracted core in README's results |
 | F6 | no bench measured the input resistance, which with the 4 nF sets the bandwidth (Rs + Rin near 1.3 ohm gives 30.6 MHz) | bench rin (benches/rin.sp): the core alone, bias lines from bench replicas (nb_in into a 20u x 2u x 4 replica, the vb3/vb4 divider, vped), the photodiode bench model, a 1 MHz test current; signoff/core.toml rows rin (every corner) and rin_hot_low_supply (ss at 85 C and 3.0 V), both at most 1.05 ohm | extracted core (`signoff run signoff/core.toml`, 2026-12-23): 0.715 ohm (tt), 0.740 (ss_cold), 0.682 (ff_hot), 1.043 ohm at ss, 85 C, 3.0 V (the schematic gives the same: the extraction is capacitance only); the lowest channel bandwidth, 41.3 MHz at that crossing, is consistent with it |
 | F7 | the ac bench printed op_vdiff_mv in volts | ac.sp prints 1000 (v(outp) - v(outn)) | op_vdiff_mv 0.072 mV at tt (`signoff sim signoff/gerca.toml ac --corner tt`, 2026-12-23, extracted core) |
