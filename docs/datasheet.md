@@ -105,14 +105,27 @@ EN falling: vcca falls below 1 V in about 27 ns, and the lines and cascode
 bases follow 0.5-1.2 us later (block bench bias_en), so no HBT sees more
 than 1.29 V at the three corners.
 
+## Layout of the core
+
+The core (main and dummy MRGC with their sinks) is drawn by layout/core.py
+from the kit's SG13_dev cells: 182.1 x 223.4 um (40,676 um2). The ten
+npn13G2 (Nx = 10) stand in one column, Q1m Q3m Q4m Q2ma Q2da Q2db Q2mb Q4d
+Q3d Q1d from top to bottom, mirrored about its middle so that each main
+device shares its centroid with its dummy; r1 and r2 are six equal units
+each, D A B B A D (D: end dummies); the Q1 sinks are 80 units of 20u/2u in
+rows of ABBA; Malc and Mped interdigitate. DRC clean, LVS matched
+(`signoff run signoff/core.toml`, 2026-12-23).
+
+![The drawn core](img/core_layout.png)
+
+The drawn core (`make layout-png` from build/core.gds, 2026-12-23; the
+drawing, not the extraction).
+
 ## Not measured, not built
 
-- The drawn core (main and dummy MRGC, common-centroid), its DRC, LVS and
-  extracted re-simulation: not built; the rows that name the extracted core
-  are met on the schematic only.
 - The real-number model, its Verilator run and its agreement row: not built.
-- Two of the planted faults (the second circuit fault and the layout fault):
-  not written. GERCA has no logic, so no logic fault applies.
-- Not measured by any bench: input resistance, power-supply rejection,
-  overload recovery, linearity, mismatch beyond the offset row, the
-  temperature crossings (ss at 85 C, ff at -40 C).
+- The second planted circuit fault: not written. The first, r1_rsil, is not
+  caught at ff_hot, where the faulted channel has no operating point
+  (signoff/pending). GERCA has no logic, so no logic fault applies.
+- Not measured by any bench: power-supply rejection, overload recovery,
+  linearity, noise density.
