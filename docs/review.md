@@ -65,7 +65,8 @@ The channel as a whole at the temperature, supply and passives crossings is
 loop_rgc, vce (0, 200 and 500 uA) and settle (0 and 200 uA) at ss at 85 C
 (3.0 and 3.6 V), ff at -40 C (3.0 and 3.6 V), and tt with resistors and
 capacitors at wcs and at bcs. Its run on the extracted core (2026-12-23,
-42 runs in 12.8 minutes, the core extracted in all 42) met every row:
+from commit 25317db, 42 runs in 11.8 minutes, the core extracted in all 42)
+met every row:
 
 | row | worst over the crossings (extracted core) | where |
 |---|---|---|
@@ -73,9 +74,9 @@ capacitors at wcs and at bcs. Its run on the extracted core (2026-12-23,
 | bandwidth | 41.33 MHz (limit 30; stretch 45 missed here) | ss, 85 C, 3.0 V |
 | peaking | 0.48 dB (limit 1.5) | ff, -40 C, 3.6 V |
 | rgc_phase_margin | 72.1 deg (limit 50) | ff, -40 C, 3.6 V |
-| settling | 0.40 mV (limit 20) | ss, 85 C, 3.0 V, no ambient |
-| vce_max, 0 and 200 uA | 1.345 V (limit 1.5) | ss, 85 C, 3.6 V, post-amp XQA1 during enable |
-| vce_max, 500 uA (overload, gates nothing) | 1.520 V, missed | ff, -40 C, 3.0 V, XQ4d during enable (F4) |
+| settling | 0.39 mV (limit 20) | ss, 85 C, 3.0 V, no ambient |
+| vce_max, 0 and 200 uA | 1.337 V (limit 1.5) | ff, -40 C, 3.6 V, 200 uA |
+| vce_max, 500 uA (overload, gates nothing) | 1.503 V, missed | ss, 85 C, 3.6 V, post-amp XQA1 when the light is switched off (F4); 1.501 V at 3.0 V |
 
 The first run, on the schematic core (2026-12-23, 42 runs in 7.6 minutes),
 also met every row: bandwidth 41.17 MHz at ss, 85 C, 3.0 V, vce_max 1.355 V
