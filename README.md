@@ -29,25 +29,59 @@ reference and sequences enable.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn or extracted yet): the table that `signoff run signoff/gerca.toml` (run by `make test`, ngspice 45, IHP SG13G2 0.3.0 models) wrote to build/signoff/gerca/spec/table.md on 2026-12-23, copied unchanged. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives and HBT wcs), ff_hot (ff, 3.6 V, 85 C, bcs). Rows that name the extracted core are so far met on the schematic alone; the model row is not measured (the model is not built). Both stand in signoff/pending, and the verdict is SIGNOFF OPEN, not PASS.
+The tables below are the ones that `signoff run` wrote to
+build/signoff/gerca/spec/table.md and build/signoff/core/spec/table.md in
+`.ci/run` (which runs `make test`) on a clean clone of commit cc18ab6 on
+2026-12-23 (ngspice 45, IHP SG13G2 0.3.0 models, 5 min 21 s in all), copied
+unchanged. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives and
+HBT wcs), ff_hot (ff, 3.6 V, 85 C, bcs); the last three rows of the channel
+are the worst crossings, held in CI.
+
+**Which figures are from the extracted core.** Every row of the channel is
+simulated with the core (main and dummy MRGC and their sinks) extracted from
+its drawn layout (build/core.gds from layout/core.py, extracted by Magic,
+capacitance only), and with the post-amplifier, the ALC and the bias cell as
+schematics; signoff's notes say so ("bias, postamp, alc: simulated from the
+SPICE netlist, with no layout extracted"), and each run's netlists/core.spice
+opens with "core, extracted by Magic". signoff's status column says "on the
+schematic" for every row of the channel, because three of its four cells are
+schematics. The core's own rows (input resistance) are on its extraction.
+The model row is not measured (the model is not built) and stands in
+signoff/pending; the channel's verdict is SIGNOFF OPEN, the core's SIGNOFF
+PASS (DRC zero errors, LVS matched, extraction run, the layout fault caught).
+
+The channel (signoff/gerca.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 50 Mb/s OOK through the whole channel: vertical eye opening at the eye centre, share of the settled 1-0 swing | at least 60 | 83.59 | % | tt | 83.59 | 83.59 | met on the schematic |
+| 50 Mb/s OOK through the whole channel: vertical eye opening at the eye centre, share of the settled 1-0 swing | at least 60 | 64.051 | % | tt | 64.051 | 64.051 | met on the schematic |
 | 50 Mb/s OOK through the whole channel: bits wrong at the eye centre, threshold zero differential | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| differential midband transimpedance, with the photodiode, on the channel with the extracted core | at least 66 | 67.836 | dBohm | ff_hot | 67.836 | 69.348 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance with the 4 nF photodiode, on the channel with the extracted core | at least 30 | 56.68 | MHz | ss_cold | 56.68 | 61.843 | met on the schematic |
-| stretch: -3 dB bandwidth after extraction | at least 45 | 56.68 | MHz | ss_cold | 56.68 | 61.843 | met on the schematic (stretch) |
-| largest rise of the transimpedance above its midband value, on transistors | at most 1.5 | 0.13738 | dB | ss_cold | 0.016815 | 0.13738 | met on the schematic |
-| regulating-loop phase margin, worst over every 0 dB crossing of the main (with the photodiode) and the dummy MRGC | at least 50 | 81.421 | deg | ff_hot | 81.421 | 83.214 | met on the schematic |
-| cancellation-loop phase margin, with 0 and 200 uA of ambient photocurrent | at least 60 | 88.925 | deg | ff_hot iamb=0.0002 | 88.925 | 90.181 | met on the schematic |
-| distance of the differential output from its settled value 20 us after enable, with 0 and 200 uA of ambient photocurrent | at most 20 | 0.085868 | mV | ss_cold iamb=0.0002 | 0.0024094 | 0.085868 | met on the schematic |
-| largest collector-emitter voltage of any HBT, in DC and in transient, through enable and signal | at most 1.5 | 1.2856 | V | ff_hot iamb=0.0002 | 1.2513 | 1.2856 | met on the schematic |
-| untrimmed differential output offset, mean +/- 3 sigma, loop settled, no ambient light, fixed-seed mismatch at typical | at least -30, at most 30 | 3.5481 | mV | tt, 3sigma of 30 samples | -3.0824 | 3.5481 | met on the schematic |
-| input-referred noise current, 100 kHz to 30 MHz, from .noise | at most 6 | 1.4362 | uA | tt | 1.4362 | 1.4362 | met on the schematic |
-| stretch: input-referred noise current, 100 kHz to 30 MHz | at most 4 | 1.4362 | uA | tt | 1.4362 | 1.4362 | met on the schematic (stretch) |
-| supply power, enabled, no light, averaged over a transient | at most 60 | 21.657 | mW | tt | 21.657 | 21.657 | met on the schematic |
+| differential midband transimpedance, with the photodiode, on the channel with the extracted core | at least 66 | 68.261 | dBohm | ff_hot | 68.261 | 69.959 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance with the 4 nF photodiode, on the channel with the extracted core | at least 30 | 56.496 | MHz | ss_cold | 56.496 | 61.736 | met on the schematic |
+| stretch: -3 dB bandwidth after extraction | at least 45 | 56.496 | MHz | ss_cold | 56.496 | 61.736 | met on the schematic (stretch) |
+| largest rise of the transimpedance above its midband value, on transistors | at most 1.5 | 0.15829 | dB | ss_cold | 0.019607 | 0.15829 | met on the schematic |
+| regulating-loop phase margin, worst over every 0 dB crossing of the main (with the photodiode) and the dummy MRGC | at least 50 | 75.912 | deg | ff_hot | 75.912 | 79.414 | met on the schematic |
+| cancellation-loop phase margin, with 0 and 200 uA of ambient photocurrent | at least 60 | 88.873 | deg | ff_hot iamb=0.0002 | 88.873 | 90.195 | met on the schematic |
+| distance of the differential output from its settled value 20 us after enable, with 0 and 200 uA of ambient photocurrent | at most 20 | 0.052999 | mV | ss_cold iamb=0.0002 | 0.0014443 | 0.052999 | met on the schematic |
+| largest collector-emitter voltage of any HBT, in DC and in transient, through enable and signal | at most 1.5 | 1.3297 | V | ff_hot iamb=0 | 1.2708 | 1.3297 | met on the schematic |
+| untrimmed differential output offset, mean +/- 3 sigma, loop settled, no ambient light, fixed-seed mismatch at typical | at least -30, at most 30 | 4.0713 | mV | tt, 3sigma of 30 samples | -3.6887 | 4.0713 | met on the schematic |
+| input-referred noise current, 100 kHz to 30 MHz, from .noise | at most 6 | 1.4341 | uA | tt | 1.4341 | 1.4341 | met on the schematic |
+| stretch: input-referred noise current, 100 kHz to 30 MHz | at most 4 | 1.4341 | uA | tt | 1.4341 | 1.4341 | met on the schematic (stretch) |
+| supply power, enabled, no light, averaged over a transient | at most 60 | 21.673 | mW | tt | 21.673 | 21.673 | met on the schematic |
 | bandwidth of the real-number model against the transistors, \|model - transistors\| / transistors | at most 10 |  | % |  |  |  | not measured |
+| -3 dB bandwidth of the differential transimpedance at ss, 85 C, 3.0 V | at least 30 | 41.329 | MHz | ss_cold temp=85 vdd=3.0 | 41.329 | 41.329 | met on the schematic |
+| largest collector-emitter voltage of any HBT at ss, 85 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.2933 | V | ss_cold iamb=0 temp=85 vdd=3.6 | 1.2748 | 1.2933 | met on the schematic |
+| largest collector-emitter voltage of any HBT at ff, -40 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.3371 | V | ff_hot iamb=0.0002 temp=-40 vdd=3.6 | 1.335 | 1.3371 | met on the schematic |
+
+The core alone (signoff/core.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input resistance of the core at 1 MHz, with the photodiode bench model, bias lines from bench replicas | at most 1.05 | 0.73961 | ohm | ss_cold | 0.68209 | 0.73961 | met |
+| input resistance of the core at 1 MHz, ss at 85 C and 3.0 V | at most 1.05 | 1.0432 | ohm | ss_cold temp=85 vdd=3.0 | 1.0432 | 1.0432 | met |
+
+The crossings and the mismatch at the extremes, run outside CI on the
+extracted core, are in docs/crossings.md and docs/mismatch.md.
 
 ## Use
 

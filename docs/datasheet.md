@@ -124,8 +124,7 @@ drawing, not the extraction).
 ## Not measured, not built
 
 - The real-number model, its Verilator run and its agreement row: not built.
-- The second planted circuit fault: not written. The first, r1_rsil, is not
-  caught at ff_hot, where the faulted channel has no operating point
-  (signoff/pending). GERCA has no logic, so no logic fault applies.
+- The second planted circuit fault: not written. GERCA has no logic, so no
+  logic fault applies.
 - Not measured by any bench: power-supply rejection, overload recovery,
   linearity, noise density.

@@ -142,13 +142,16 @@ from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
     simulated the extracted core, a slip in the schematic alone changed
     nothing that was simulated. Fix: the patch makes the slip in both views
     (blocks/core.sch and layout/core.py), so LVS still matches and the
-    extraction carries the rsil. Still open: with the 20u x 2u Q1 sinks the
-    faulted channel has no operating point at ff_hot (ngspice: "The
+    extraction carries the rsil. With the 20u x 2u Q1 sinks the faulted
+    channel then had no operating point at ff_hot (ngspice: "The
     temperature limiting function received NaN", then gmin, source stepping
-    and the transient op fail; also with itl1 = 500, 100 gmin and source
+    and the transient op failed; also with itl1 = 500, 100 gmin and source
     steps, and with node sets from the faulted tt solution), and signoff
-    counts a corner without a value as no catch. At tt the faulted
-    transimpedance is 21.5 dBohm. Listed in signoff/pending.
+    counts a corner without a value as no catch. With the bias changes that
+    followed (23-25) the faulted channel converges at every corner and the
+    fault is caught: transimpedance -8.7 to 22.9 dBohm over the three
+    corners (`signoff run signoff/gerca.toml` in .ci/run, 2026-12-23); which
+    of those changes made the difference was not isolated.
 22. **The offset bench found no ALC sink in the extracted core** (channel,
     offset, on the extraction). Cause: it probed the instance named Malc;
     the extractor renames instances (X2, X41, X87), keeping only nets and
