@@ -75,7 +75,25 @@ plots:
 layout-png: build/core.gds
 	klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=docs/img/core_layout.png
 
+# the real-number model (model/), built by Verilator into build/model/; the
+# binary is what any later bench runs. `make model` builds it and runs the
+# 4,000-bit OOK record with the defaults, then scores the record's eye.
+VERILATOR ?= verilator
+MODEL_JOBS ?= 1
+MODEL_SRC := model/gerca_params.sv model/gerca.sv model/tb_gerca.sv
+MODEL_BIN := build/model/obj/tb_gerca
+$(MODEL_BIN): $(MODEL_SRC)
+	@mkdir -p build/model
+	$(VERILATOR) --binary -j $(MODEL_JOBS) -Wall -Wno-DECLFILENAME --no-sched-zero-delay \
+	  --top-module tb_gerca --Mdir build/model/obj -o tb_gerca $(MODEL_SRC)
+
+model: $(MODEL_BIN)
+	@$(MODEL_BIN) +record=build/model/record.txt > build/model/run.log 2>&1; \
+	  rc=$$?; cat build/model/run.log; exit $$rc
+	@$(PYTHON) model/record_eye.py build/model/record.txt > build/model/eye.log 2>&1; \
+	  rc=$$?; cat build/model/eye.log; exit $$rc
+
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots mismatch layout-png crossings
+.PHONY: all clean run test block plots mismatch layout-png crossings model
