@@ -89,6 +89,58 @@ package gerca_params;
     return text;
   endfunction
 
+  // the model's plusargs, space-separated
+  localparam string MODEL_ARGS = "fn_hz q zt_ohm fp1_hz fp2_hz fhp_hz vlim_v dt";
+
+  // true when word is one of the space-separated words of list
+  function automatic bit in_list(string word, string list);
+    int from = 0;
+    for (int i = 0; i <= list.len(); i++) begin
+      if (i == list.len() || list[i] == " ") begin
+        if (list.substr(from, i - 1) == word) return 1;
+        from = i + 1;
+      end
+    end
+    return 0;
+  endfunction
+
+  // Every plusarg on the command line must be one of MODEL_ARGS or of the
+  // bench's own (bench_args, space-separated), or Verilator's +verilator+,
+  // and none may be given twice: a misspelt name (+fn_Hz=90e6) would
+  // otherwise leave its default in place unseen, and of a repeated one only
+  // the first would count. Reads the command line from /proc/self/cmdline; a command
+  // line that can't be read is fatal.
+  function automatic void check_plusargs(string bench_args);
+    int fd, c, n;
+    string arg, name, seen;
+    fd = $fopen("/proc/self/cmdline", "rb");
+    if (fd == 0) $fatal(1, "cannot read the command line to check its plusargs");
+    arg = "";
+    seen = "";
+    n = 0;
+    c = $fgetc(fd);
+    while (c != -1) begin
+      if (c != 0) arg = {arg, string'(8'(c))};
+      else begin
+        if (n > 0 && arg.len() > 0 && arg[0] == "+" &&
+            !(arg.len() >= 10 && arg.substr(0, 9) == "+verilator")) begin
+          name = arg.substr(1, arg.len() - 1);
+          for (int i = 1; i < arg.len(); i++)
+            if (arg[i] == "=") begin name = arg.substr(1, i - 1); break; end
+          if (!in_list(name, MODEL_ARGS) && !in_list(name, bench_args))
+            $fatal(1, "unknown plusarg %s (the model's: %s; the bench's: %s)", arg, MODEL_ARGS, bench_args);
+          if (in_list(name, seen)) $fatal(1, "plusarg +%s is given twice", name);
+          seen = {seen, (seen.len() > 0) ? " " : "", name};
+        end
+        arg = "";
+        n++;
+      end
+      c = $fgetc(fd);
+    end
+    $fclose(fd);
+    if (n == 0) $fatal(1, "the command line read from /proc/self/cmdline is empty");
+  endfunction
+
   function automatic real fn_hz();  return real_arg("fn_hz",  FN_HZ_DEFAULT);  endfunction
   function automatic real q();      return real_arg("q",      Q_DEFAULT);      endfunction
   function automatic real zt_ohm(); return real_arg("zt_ohm", ZT_OHM_DEFAULT); endfunction

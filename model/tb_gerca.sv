@@ -17,6 +17,8 @@
 //    20 points a decade, refined by bisection in log frequency. Prints
 //    model_zt_dbohm=VALUE and model_bw_mhz=VALUE.
 //
+// Bench plusargs: +record=PATH, +prbs_dump=N, +prbs_start=S; any other
+// plusarg that is not the model's stops the run (gerca_params::check_plusargs).
 // +prbs_dump=N prints N bits of the PRBS15 from +prbs_start=S (default the
 // record's start) and stops: the check of this port against the Python.
 `timescale 1ps / 1fs
@@ -233,6 +235,7 @@ module tb_gerca;
     bit bits[];
     int ndump, start;
     string path, line;
+    gerca_params::check_plusargs("record prbs_dump prbs_start");
     dt = gerca_params::dt();
     if (!(dt > 0.0)) $fatal(1, "dt=%g s: the step must be positive", dt);
     half_ps = 0.5 * dt * 1e12;
