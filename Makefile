@@ -93,7 +93,11 @@ model: $(MODEL_BIN)
 	@$(PYTHON) model/record_eye.py build/model/record.txt > build/model/eye.log 2>&1; \
 	  rc=$$?; cat build/model/eye.log; exit $$rc
 
+# the model record's eye, for the datasheet (titled with the model's parameters)
+model-png: model
+	$(PYTHON) model/record_eye.py build/model/record.txt --png docs/img/model_eye.png
+
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots mismatch layout-png crossings model
+.PHONY: all clean run test block plots mismatch layout-png crossings model model-png

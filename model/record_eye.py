@@ -7,7 +7,12 @@ eye_pct, the vertical opening at the eye centre as a share of the settled
 swing, and errors, the bits on the wrong side of zero there. A missing,
 garbled or short record exits non-zero.
 
-    python3 model/record_eye.py [RECORD]
+    python3 model/record_eye.py [RECORD] [--png PNG]
+
+--png draws the eye (two bits' span from the eye centre less one bit, every
+bit of the record) into PNG, titled with the model's parameters as the
+bench printed them (RUN_LOG, build/model/run.log beside the record) and the
+record's date.
 """
 import os
 import sys
@@ -38,12 +43,65 @@ def score(path):
     return gb.eye(t, v, bits(), stim.T_BURST, stim.T_BIT)
 
 
+def model_line(path):
+    """The bench's "model: ..." line from run.log beside the record."""
+    log = os.path.join(os.path.dirname(os.path.abspath(path)), "run.log")
+    if not os.path.isfile(log):
+        raise gb.MeasureError("no %s: the plot's title needs the model's parameters" % log)
+    with open(log) as fh:
+        for line in fh:
+            if line.startswith("model: "):
+                return line[len("model: "):].strip()
+    raise gb.MeasureError("%s holds no \"model: \" line" % log)
+
+
+def plot(path, png):
+    import time
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    params = model_line(path)
+    data = gb.read_wrdata(path, ncols=2)
+    t, v = data[:, 0], data[:, 1]
+    b = bits()
+    pct, errors, delay = gb.eye(t, v, b, stim.T_BURST, stim.T_BIT)
+    fig, ax = plt.subplots(figsize=(5, 3.6), dpi=90)
+    start = stim.T_BURST + delay * stim.T_BIT - stim.T_BIT
+    for k in range(len(b) - 2):
+        t0 = start + k * stim.T_BIT
+        i0, i1 = np.searchsorted(t, [t0, t0 + 2 * stim.T_BIT])
+        ax.plot((t[i0:i1] - t0) * 1e9, v[i0:i1] * 1e3, color="tab:green", lw=0.3, alpha=0.3)
+    ax.axvline(stim.T_BIT * 1e9, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("time (ns), eye centre at 20 ns")
+    ax.set_ylabel("outp - outn (mV)")
+    date = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(path)))
+    ax.set_title("Real-number model (make model, %s), %d bits of 50 Mb/s PRBS15,\n"
+                 "20 uA over 100 uA: eye %.1f %%, %d errors\n%s"
+                 % (date, len(b), pct, errors, params.replace(" fp1", "\nfp1")), fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "model", "record.txt")
+    args = sys.argv[1:]
+    png = None
+    if "--png" in args:
+        i = args.index("--png")
+        if i + 1 >= len(args):
+            raise gb.MeasureError("--png needs a file name")
+        png = args[i + 1]
+        del args[i:i + 2]
+    if len(args) > 1:
+        raise gb.MeasureError("usage: record_eye.py [RECORD] [--png PNG]")
+    path = args[0] if args else os.path.join("build", "model", "record.txt")
     pct, errors, delay = score(path)
     gb.report("eye_pct", pct)
     print("errors = %d" % errors)
     gb.report("sample_delay_bits", delay)
+    if png:
+        plot(path, png)
 
 
 if __name__ == "__main__":

@@ -120,13 +120,16 @@ module tb_gerca;
     ones = 0;
     foreach (bits[k]) ones += bits[k];
     mean = I_ONE * ones / N_BITS;
+    // reset first: the step's delay lets the model check its parameters
+    // (at time 0) before the record is opened, so a bad setting leaves an
+    // earlier record as it was
+    reset_model();
     fd = 0;
     if (path != "none") begin
       fd = $fopen(path, "w");
       if (fd == 0) $fatal(1, "cannot write the record %s", path);
     end
     nsteps = int'($ceil(T_STOP / dt));
-    reset_model();
     for (int n = 0; n <= nsteps; n++) begin
       t = n * dt;
       step(light(t, bits, mean), v);
@@ -240,21 +243,23 @@ module tb_gerca;
     if (!(dt > 0.0)) $fatal(1, "dt=%g s: the step must be positive", dt);
     half_ps = 0.5 * dt * 1e12;
     ndump = gerca_params::count_arg("prbs_dump", 0);
+    // one branch or the other, $finish last: Verilator's $finish ends the
+    // run only when this process next waits, so nothing may follow it
     if (ndump > 0) begin
       start = gerca_params::count_arg("prbs_start", START);
       prbs15(ndump, start, bits);
       line = "";
       foreach (bits[k]) line = {line, bits[k] ? "1" : "0"};
       $display("prbs15 start=%0d bits=%s", start, line);
-      $finish;
+    end else begin
+      $display("model: fn_hz=%g q=%g zt_ohm=%g fp1_hz=%g fp2_hz=%g fhp_hz=%g vlim_v=%g dt=%g",
+               gerca_params::fn_hz(), gerca_params::q(), gerca_params::zt_ohm(),
+               gerca_params::fp1_hz(), gerca_params::fp2_hz(), gerca_params::fhp_hz(),
+               gerca_params::vlim_v(), dt);
+      path = gerca_params::string_arg("record", "build/model/record.txt");
+      record(path);
+      bandwidth();
     end
-    $display("model: fn_hz=%g q=%g zt_ohm=%g fp1_hz=%g fp2_hz=%g fhp_hz=%g vlim_v=%g dt=%g",
-             gerca_params::fn_hz(), gerca_params::q(), gerca_params::zt_ohm(),
-             gerca_params::fp1_hz(), gerca_params::fp2_hz(), gerca_params::fhp_hz(),
-             gerca_params::vlim_v(), dt);
-    path = gerca_params::string_arg("record", "build/model/record.txt");
-    record(path);
-    bandwidth();
     $finish;
   end
 

@@ -194,3 +194,37 @@ def test_model_record_is_scored_without_errors(model_bin, tmp_path):
     pct, errors, _ = record_eye.score(path)
     assert errors == 0
     assert 50.0 < pct < 100.0
+
+
+@pytest.mark.parametrize("args", [["+prbs_dump=8"], ["+fp1_hz=6e9"], ["+q=abc"]])
+def test_dump_or_bad_setting_leaves_the_record_alone(model_bin, tmp_path, args):
+    # a PRBS dump writes no record, and a bad setting stops the run before
+    # the record is opened: an earlier record is never truncated
+    path = tmp_path / "record.txt"
+    path.write_text("earlier record\n")
+    run(model_bin, "+record=%s" % path, *args)
+    assert path.read_text() == "earlier record\n"
+
+
+def test_eye_png_is_drawn_with_the_models_parameters(tmp_path):
+    record = tmp_path / "record.txt"
+    square_record(str(record))
+    (tmp_path / "run.log").write_text("model: fn_hz=4.5e+07 q=0.6 zt_ohm=2600 fp1_hz=4e+09\n")
+    png = tmp_path / "eye.png"
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "model", "record_eye.py"), str(record),
+                           "--png", str(png)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("extra", [["--png"], ["--png", "eye.png"]])
+def test_eye_png_fails_without_its_name_or_the_run_log(tmp_path, extra):
+    # --png with no file name, or a record with no run.log beside it (the
+    # title's parameters), fails
+    record = tmp_path / "record.txt"
+    square_record(str(record))
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "model", "record_eye.py"), str(record)]
+                          + [str(tmp_path / e) if e.endswith(".png") else e for e in extra],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode != 0
+    assert not (tmp_path / "eye.png").exists()
