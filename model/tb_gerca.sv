@@ -133,7 +133,7 @@ module tb_gerca;
     for (int n = 0; n <= nsteps; n++) begin
       t = n * dt;
       step(light(t, bits, mean), v);
-      if (fd != 0) $fwrite(fd, "%.6e %.8e\n", t, v);
+      if (fd != 0) $fwrite(fd, "%.10e %.8e\n", t, v);
     end
     if (fd != 0) $fclose(fd);
     $display("record: %0d bits from PRBS15 bit %0d, mean %.4g uA, %0d steps of %g s to %g s, %s",

@@ -228,3 +228,16 @@ def test_eye_png_fails_without_its_name_or_the_run_log(tmp_path, extra):
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert proc.returncode != 0
     assert not (tmp_path / "eye.png").exists()
+
+
+def test_halved_step_changes_neither_bandwidth_nor_eye(model_bin, tmp_path):
+    # the discretisation has converged at the default step; the record's
+    # time column keeps every step distinct at the finer one
+    bw1, _ = bandwidth(model_bin)
+    path = str(tmp_path / "record.txt")
+    proc = run(model_bin, "+dt=0.05e-9", "+record=%s" % path)
+    assert proc.returncode == 0, proc.stdout[-2000:]
+    assert figure(proc.stdout, "model_bw_mhz") == pytest.approx(bw1, rel=0.005)
+    pct, errors, _ = record_eye.score(path)
+    assert errors == 0
+    assert 50.0 < pct < 100.0
