@@ -96,6 +96,11 @@ Two commands, from the project's root:
   resistance) and signoff/gerca.toml (the channel, with the core simulated
   from its extraction). CI (`.ci/run`) calls this.
 
+- `make model` builds the real-number model of the channel (model/, in
+  SystemVerilog) with Verilator into build/model/ and runs its record of
+  4,000 bits of 50 Mb/s on-off keying, printing its own tone-sweep bandwidth
+  and the record's eye; `make model-png` draws docs/img/model_eye.png.
+
 Longer runs, outside CI, whose results are committed with the run that made
 them:
 
@@ -108,7 +113,7 @@ them:
 
 The project needs these tools on the machine: ngspice 45, xschem, KLayout
 (which runs layout/core.py), Magic and Netgen (which signoff runs for
-extraction and LVS), the IHP SG13G2 kit under `$PDK_ROOT` (default
+extraction and LVS), Verilator (which builds the model), the IHP SG13G2 kit under `$PDK_ROOT` (default
 /opt/pdk), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that judges the
 benches against the specification's locked limits. Its last line is the
 verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
@@ -120,6 +125,7 @@ signoff/pending, which CI prints.
 | path | what |
 |---|---|
 | blocks/ | the four leaf cells as xschem schematics and symbols: core (main and dummy MRGC), postamp, alc, bias |
+| model/ | the real-number model: gerca.sv (the channel's equations, bilinear transform with prewarping), gerca_params.sv (its plusargs and defaults), tb_gerca.sv (Verilator bench: 4,000-bit PRBS15 record, tone-sweep bandwidth), record_eye.py (the record's eye, as the ook bench scores it) |
 | layout/core.py | the drawn core: one KLayout script placing the kit's SG13_dev cells common-centroid; `make` writes build/core.gds (never committed) |
 | channel/gerca.spice | the channel, hand-written SPICE: ports vcc gnd in outp outn en iref |
 | benches/ | one ngspice deck or command per bench (ac, loop_rgc, loop_alc, settle, vce, offset, noise, power, ook, and rin for the core alone), the bench fixture, and their measurements (gerca_bench.py) |
