@@ -67,6 +67,13 @@ CROSS_JOBS ?= 2
 crossings: all benches/ook_stimulus.spice
 	$(PYTHON) tools/crossings.py -j $(CROSS_JOBS)
 
+# the MRGC equations against the transistors: ac on the extracted core at
+# each corner (and its crossing rows), the post-amp's block bench, the
+# operating-point extraction and model/mrgc.py; table on stdout and
+# build/model_check/model_check.json; exits 1 over 10 % or on a failed run
+model-check: all
+	$(PYTHON) model/check.py --out build/model_check
+
 # the datasheet's plots, from the run folders of signoff sim (see tools/plots.py)
 plots:
 	$(PYTHON) tools/plots.py
@@ -78,4 +85,4 @@ layout-png: build/core.gds
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots mismatch layout-png crossings
+.PHONY: all clean run test block plots mismatch layout-png crossings model-check

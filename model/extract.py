@@ -6,7 +6,7 @@ $SIGNOFF_HEADER, and prints, in SI units, the parameters that model/mrgc.py
 takes (JSON on stdout; also written to $SIGNOFF_DIR/extract.json):
 
   gm1 rpi1 cpi1 cmu1 re1  gm2 rpi2 cpi2 cmu2 re2  gm3 rpi3 cpi3 cmu3 re3
-  cmu4  r1 r2 ccm rcm rd cd  rs lpd cpd cpad
+  cmu4  r1 r2 ccm rcm rd cd  rs lpd cpd cpad  rv
 
 Devices are found by their terminal nets in cell core, so that the
 extraction of the drawn core (whose instance names the extractor changes)
@@ -43,7 +43,18 @@ current, a capacitor the imaginary part of its current at 1 MHz over
 2 pi f. The extraction's wiring capacitance is left out of these (it adds
 1-2 % to Ccm, and 0.2 pF to the pad's 1 pF).
 
+rv, the small-signal resistance of vcca's source: r1 and r2 return to
+vcca, and the bias cell's header (about 4.5 ohm) makes Q1's signal current
+move it. A second bias cell in the same deck, from its own supply, has its
+vcca loaded by the channel's header current (read through a 0 V probe in
+the channel, then set by `alter` before a second op; the two drops must
+agree within 1 mV) and its `in` held at the channel's; rv is the real part
+of its vcca's impedance at 1 MHz (flat within 1 % to 1 GHz at tt).
+
 The photodiode (rs, lpd, cpd, cpad) is read from benches/fixture.spice.
+
+By hand: extract.py RUNDIR WORKDIR, RUNDIR a run folder of `signoff sim`
+(its run.sp gives the corner's model lines, its cells.spice the cells).
 """
 import json
 import math
@@ -216,7 +227,7 @@ def probe_header(channel, cells_text):
     if "vcca" not in ports:
         raise MeasureError("cell bias has no port vcca")
     k = ports.index("vcca")
-    out, found, meter = [], 0, None
+    out, found, meter, placed = [], 0, None, False
     for raw in channel.splitlines():
         words = raw.split()
         if words and words[0][0] in "xX" and words[-1].lower() == "bias":
@@ -228,10 +239,11 @@ def probe_header(channel, cells_text):
             found += 1
             names = {"vcc": "vccm", "gnd": "0", "iref": "irefm", "en": "enm", "in": "inm", "vcca": "vccam"}
             meter = "xeqbm " + " ".join(names.get(q, q + "_eqm") for q in ports) + " bias"
-        if raw.strip().lower().startswith(".ends") and found == 1 and meter and PROBE not in "".join(out):
+        if words and words[0].lower() == ".ends" and found == 1 and not placed:
             out.append("%s %s %s 0" % (PROBE, PROBE_NET, vnet))
+            placed = True
         out.append(raw)
-    if found != 1:
+    if found != 1 or not placed:
         raise MeasureError("the channel has %d instances of bias" % found)
     return "\n".join(out) + "\n", meter
 

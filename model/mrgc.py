@@ -17,7 +17,8 @@ Parameters: a plain dict with the keys of model/extract.py (SI units):
   ccm rcm                  B1 compensation, Ccm in series with Rcm to ground
   rd cd                    pad damping at `in`, Rd in series with Cd
   rs lpd cpd cpad          photodiode: Cpd -- Rs -- L -- `in`, Cpad at `in`
-and, optionally, cout (further load on outm, default 0).
+and, optionally, rv (the small-signal resistance of vcca's source, the
+bias cell's header, default 0) and cout (further load on outm, default 0).
 
 1. Terminal quantities (R9). gm is VBIC's internal junction's. With RE in
    the emitter, and k = 1 + (gm + 1/rpi) RE:
@@ -31,20 +32,37 @@ and, optionally, cout (further load on outm, default 0).
        cmu1 from B1 to C1.
    Q2: G2 v from B1 to ground (through its cascode Q4, taken as an ideal
        current buffer); g'pi2, c'pi2 and cmu2 from in to ground.
-   Q3: base at AC ground; C1 is its emitter, 1/G3 ohm, so the closed form
-       below takes C1 as AC ground and Q3 as the current gain
+   Q3: base at AC ground; C1 is its emitter, 1/(G3 + g'pi3) ohm, and Q3
+       passes the current gain
            alpha3 = G3 r'pi3 / (1 + G3 r'pi3),   r'pi3 = 1/g'pi3,
-       with cmu3 (+ cout) and r1 at outm.
+       to outm, with cmu3 (+ cout) and r1 there. C1 is low in impedance but
+       not quiet: Q1's signal current moves it by
+           c = -k13 (b - v),   k13 = G1 / (G3 + g'pi3),
+       about as much as B1, in antiphase, so cmu1 carries
+       s cmu1 (b - c) = s cmu1 b + s cmu1 k13 (b - v): cmu1 to ground, and
+       cmu1 k13 between B1 and in in B1's equation alone (its current goes
+       on through Q3, not into `in`). The MRGC thus moves Q1's c-mu off the
+       input, as the paper says, but leaves it doubled at B1.
    B1: r2, cmu4, and Ccm (Rcm is left out below 1/(2 pi Rcm Ccm), 1.6 GHz).
+   vcca: r1 and r2 return to vcca, whose source has resistance rv (the
+   header, about 4.5 ohm). Q1's signal current, drawn through Q3 and r1,
+   moves vcca, and r2 carries that to B1 (10 % of A at typical). The
+   current drawn from vcca is alpha3 G1 (b - v) + g2 (vcca - b), so
+       vcca = kv (g2 b - alpha3 G1 (b - v)),   kv = rv / (1 + rv / r2)
+   and the current leaving B1 through r2 is
+       g2 (b - vcca) = g2' b + gv (b - v),
+       g2' = g2 (1 - kv g2),   gv = kv alpha3 G1 g2,   g2 = 1/r2
+   (gv acts between B1 and in in B1's equation alone). The dummy side and
+   the post-amplifier see vcca in common mode; outm below is outm - vcca.
    Lead: Cpd -- Rs -- L -- in; Cpad at in (the Rd-Cd damping is a short
    only near its 5 GHz tank and is left out of the closed form).
 
-   With g2 = 1/r2, Cg = cmu1 + cmu4 + Ccm, Cin = c'pi2 + cmu2 + Cpad:
+   With Cg = cmu1 + cmu4 + Ccm, Cin = c'pi2 + cmu2 + Cpad:
 
-   KCL at B1:   b (g2 + s Cg) + y1 (b - v) + G2 v = 0
+   KCL at B1:   b (g2' + s Cg) + (y1 + gv + s cmu1 k13)(b - v) + G2 v = 0
        =>  v - b = v NB / DB,
-           NB = (g2 + G2) + s Cg            = n0 + n1 s
-           DB = (g2 + g'pi1) + s (Cg + c'pi1) = d0 + d1 s
+           NB = (g2' + G2) + s Cg                               = n0 + n1 s
+           DB = (g2' + g'pi1 + gv) + s (Cg + c'pi1 + cmu1 k13)  = d0 + d1 s
    KCL at in:   iL = v (g'pi2 + s Cin) + (G1 + y1)(v - b)
        =>  Yrgc = iL / v = [ (g'pi2 + s Cin) DB + (G1 + y1) NB ] / DB
                 = P(s) / DB,   P = p0 + p1 s + p2 s^2
@@ -70,7 +88,8 @@ and, optionally, cout (further load on outm, default 0).
 
 3. Midband (s -> 0):
        Rin    = d0 / p0
-              -> 1 / (G1 (1 + G2 r2))                 (paper's (1), g'pi = 0)
+              -> 1 / (G1 (1 + G2 r2))        (paper's (1), g'pi = 0, rv = 0)
+       A      = G2 / d0,  the regulating gain with its loads
        Zt(0)  = alpha3 G1 r1 n0 / p0   -> r1          (paper's (4))
 
 4. The input pole pair: the second-order form of (A), as the paper takes
@@ -80,23 +99,35 @@ and, optionally, cout (further load on outm, default 0).
        f3 = wn / (2 pi) * sqrt(u + sqrt(u^2 + 1))
 
 5. The paper's forms are the limit Rs = L = Cpad = 0, g'pi = 0, RE = 0,
-   cmu4 = Ccm = 0, C1 at AC ground (G3 r'pi3 >> 1): there (Cpd -> cin)
+   rv = 0, cmu4 = Ccm = 0, gm3 = gm1 (so k13 = 1), r'pi3 large: there
+   (Cpd -> cin)
        b0 r2 = gm1 (1 + A)                                  A = gm2 r2
-       b2 r2 = cin (cpi1 r2 + cmu1 r2 + cmu3 r1) + cpi1 cmu1 r2
+       b2 r2 = cin (cpi1 r2 + 2 cmu1 r2 + cmu3 r1) + cpi1 cmu1 r2
                + cpi1 cmu3 r1 (1 + A) + cmu1 cmu3 gm1 r1 r2
        b1 r2 = cin + cpi1 (1 + A) + cmu1 gm1 r2 + cmu3 gm1 r1 (1 + A)
    which are the paper's (7) and (8) divided through by gm1 rpi3 as rpi3
-   grows, with its slip in d mended: the paper's bracket
+   grows, less their terms in 1/gm1 (cin cmu1/gm1 in b, cmu1 (1 + A) in d
+   and the like: C1's own impedance in the second order, under 1 % of wn
+   and Q for a 4 nF photodiode), and with the slip in d mended: the
+   paper's bracket
    cpi1 (1 + A + cpi1 gm1 rpi3 + A gm1 rpi3) holds a capacitance in a
    dimensionless sum; derived again, it is cpi1 (1 + A + gm1 rpi3 +
    A gm1 rpi3). (paper_wn_q() codes (7)-(8) so mended, with gm3 = gm1 as
    the paper takes it, for the tests.)
 
-Which form the model uses: the closed-form fit of 4. wn and Q are taken
-from (A), which keeps every pole of the reduced circuit; transfer_function()
-gives (A) as numpy polynomials in s, and nodal_response() the whole
-small-signal circuit (RE as a resistor, C1 with Q3's input, Rcm, Rd-Cd) as
-the check on both.
+Which form the model uses: the second-order form of 4 (fn_hz = wn/2 pi
+and Q of model_params()), which is within 2.1 % of the transistors' -3 dB
+bandwidth at the three corners and at their 85 C, 3.0 V crossings
+(model/check.py). transfer_function() gives the whole of (A), the function
+the second-order form is taken from, as numpy polynomials in s, and
+nodal_response() the whole small-signal circuit (RE as a resistor, C1 with
+Q3's input, Rcm, Rd-Cd, vcca) as the check on both.
+
+Left out, and what it is worth: the HBTs' self-heating (VBIC's thermal
+network, rth cth = 5.4 ns for Nx = 10: a gm doublet near 30 MHz that lowers
+the terminal gm by 2-4 % below it at these collector voltages); base and
+collector resistances; Q4's own poles (near fT); the dummy's response to
+vcca; the extraction's wiring capacitance (0.3 pF at in, 20 fF at B1).
 """
 import math
 
@@ -111,6 +142,7 @@ KEYS = ["gm1", "rpi1", "cpi1", "cmu1", "re1",
 
 
 OPTIONAL = ["cout", "rv"]
+POSITIVE = ["gm1", "gm2", "gm3", "rpi1", "rpi2", "rpi3", "r1", "r2", "cpd"]
 
 
 class ModelError(ValueError):
@@ -118,8 +150,8 @@ class ModelError(ValueError):
 
 
 def check(p):
-    """The parameters as floats; every key present and finite, values that
-    must be positive positive (rs, lpd, cpad and the damping may be 0)."""
+    """The parameters as floats: every key present, finite and not
+    negative; transconductances, r-pi, r1, r2 and Cpd above zero."""
     missing = [k for k in KEYS if k not in p]
     if missing:
         raise ModelError("parameters missing: %s" % ", ".join(missing))
@@ -131,9 +163,7 @@ def check(p):
             raise ModelError("parameter %s is not a number: %r" % (k, p[k]))
         if not math.isfinite(v):
             raise ModelError("parameter %s is not finite" % k)
-        may_be_zero = k in ("rs", "lpd", "cpad", "rd", "cd", "ccm", "rcm", "cmu4", "cout", "rv",
-                            "re1", "re2", "re3", "cmu2")
-        if v < 0 or (v == 0 and not may_be_zero):
+        if v < 0 or (v == 0 and k in POSITIVE):
             raise ModelError("parameter %s = %g must be positive" % (k, v))
         q[k] = v
     q.setdefault("cout", 0.0)
@@ -162,7 +192,8 @@ def coefficients(params):
     cin = cp2 + p["cmu2"] + p["cpad"]
     cpd, rs, L = p["cpd"], p["rs"], p["lpd"]
     n0, n1 = g2 + G2, cg
-    d0, d1 = g2 + gp1 + gv, cg + cp1
+    k13 = G1 / (G3 + gp3)
+    d0, d1 = g2 + gp1 + gv, cg + cp1 + p["cmu1"] * k13
     p0 = gp2 * d0 + (G1 + gp1) * n0
     p1 = gp2 * d1 + cin * d0 + (G1 + gp1) * n1 + cp1 * n0
     p2 = cin * d1 + cp1 * n1
@@ -175,7 +206,7 @@ def coefficients(params):
     b = [a[k] + (tau_o * a[k - 1] if k > 0 else 0.0) for k in range(5)] + [tau_o * a[4]]
     gain = alpha3 * G1 * p["r1"]
     return {"G1": G1, "G2": G2, "G3": G3, "gpi1": gp1, "gpi2": gp2, "cpi1": cp1, "cpi2": cp2,
-            "alpha3": alpha3, "gv": gv, "g2": g2, "cg": cg, "cin": cin, "n": [n0, n1], "d": [d0, d1],
+            "alpha3": alpha3, "gv": gv, "k13": k13, "g2": g2, "cg": cg, "cin": cin, "n": [n0, n1], "d": [d0, d1],
             "p": [p0, p1, p2], "a": a, "b": b, "gain": gain, "tau_o": tau_o}
 
 
