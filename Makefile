@@ -70,9 +70,10 @@ crossings: all benches/ook_stimulus.spice
 # the MRGC equations against the transistors: ac on the extracted core at
 # each corner (and its crossing rows), the post-amp's block bench, the
 # operating-point extraction and model/mrgc.py; table on stdout and
-# build/model_check/model_check.json; exits 1 over 10 % or on a failed run
+# build/model_check/model_check.json, the plot docs/img/model_zt.png;
+# exits 1 over 10 % or on a failed run
 model-check: all
-	$(PYTHON) model/check.py --out build/model_check
+	$(PYTHON) model/check.py --out build/model_check --png docs/img/model_zt.png
 
 # the datasheet's plots, from the run folders of signoff sim (see tools/plots.py)
 plots:

@@ -14,6 +14,11 @@ Writes OUT/model_check.json. Exits 1 if any run failed or any error of the
 second-order model exceeds the 10 % of the specification's row.
 
     python3 model/check.py [--out build/model_check] [--corners tt ss_cold ff_hot]
+                           [--png docs/img/model_zt.png]
+
+--png draws |Zt| of the transistors (the ac bench's ac_zt.txt) against the
+model's (biquad times the post-amplifier's pole, at the model's midband) at
+each corner, the date and command in its title.
 """
 import argparse
 import json
@@ -26,6 +31,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import extract  # noqa: E402
 import mrgc  # noqa: E402
 
@@ -98,10 +104,46 @@ def model_figures(ext, gain, fp):
     }
 
 
+def plot(results, corners, out_png, sim_root):
+    """|Zt| of transistors and model at each corner (not the crossings)."""
+    import time
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    import gerca_bench as gb
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
+    colors = ("C0", "C1", "C2", "C3", "C4")
+    for r, color in zip([r for r in results if r["run"] in corners], colors):
+        d = gb.read_wrdata(os.path.join(sim_root, "ac_" + r["run"], "spec", "ac", r["run"], "ac_zt.txt"), ncols=3)
+        f = d[:, 0]
+        ax.semilogx(f, 20 * np.log10(np.abs(gb.complex_columns(d, 1))), color=color,
+                    label="%s transistors, %.1f MHz" % (r["run"], r["bw_transistors_hz"] / 1e6))
+        p = r["params"]
+        s = 2j * np.pi * f
+        wn = 2 * np.pi * p["fn_hz"]
+        h = p["zt_ohm"] / (1 + s / (wn * p["q"]) + (s / wn) ** 2)
+        for fp in p["poles_hz"]:
+            h = h / (1 + s / (2 * np.pi * fp))
+        ax.semilogx(f, 20 * np.log10(np.abs(h)), "--", color=color,
+                    label="%s model, %.1f MHz (%+.1f %%)" % (r["run"], r["bw_model_hz"] / 1e6, r["error_pct"]))
+    ax.set_xlim(1e5, 1e9)
+    ax.set_ylim(40, 75)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("|Zt| (dBohm)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=6, loc="lower left")
+    ax.set_title("Differential transimpedance, extracted core: ac bench vs MRGC model\n"
+                 "make model-check, %s" % time.strftime("%Y-%m-%d"), fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out_png)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.path.join("build", "model_check"))
     ap.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
+    ap.add_argument("--png", default=None)
     args = ap.parse_args()
     out = os.path.abspath(args.out)
     os.makedirs(out, exist_ok=True)
@@ -156,6 +198,8 @@ def main():
             p["fn_hz"] / 1e6, p["q"], p["rin_ohm"], r["zt_transistors_dbohm"], r["zt_dbohm"]))
     for f in failed:
         print("FAILED %s" % f)
+    if args.png and results:
+        plot(results, args.corners, os.path.abspath(os.path.join(ROOT, args.png)), out)
     sys.exit(1 if failed or not results else 0)
 
 

@@ -13,7 +13,7 @@ Parameters: a plain dict with the keys of model/extract.py (SI units):
   gm2 rpi2 cpi2 cmu2 re2   Q2, common emitter, base on `in` (both halves)
   gm3 rpi3 cpi3 cmu3 re3   Q3, common-base cascode on Q1's collector C1
   cmu4                     Q4, Q2's cascode: its c-mu loads B1
-  r1 r2                    loads of outm and of B1, to vcca (AC ground)
+  r1 r2                    loads of outm and of B1, to vcca
   ccm rcm                  B1 compensation, Ccm in series with Rcm to ground
   rd cd                    pad damping at `in`, Rd in series with Cd
   rs lpd cpd cpad          photodiode: Cpd -- Rs -- L -- `in`, Cpad at `in`
@@ -112,11 +112,12 @@ bias cell's header, default 0) and cout (further load on outm, default 0).
    paper's bracket
    cpi1 (1 + A + cpi1 gm1 rpi3 + A gm1 rpi3) holds a capacitance in a
    dimensionless sum; derived again, it is cpi1 (1 + A + gm1 rpi3 +
-   A gm1 rpi3). (paper_wn_q() codes (7)-(8) so mended, with gm3 = gm1 as
-   the paper takes it, for the tests.)
+   A gm1 rpi3). The term cmu1 gm1 r2 rpi3 that (7) lists twice is right:
+   once from gm1, once from gm3 = gm1. (paper_wn_q() codes (7)-(8) so
+   mended, with gm3 = gm1 as the paper takes it, for the tests.)
 
 Which form the model uses: the second-order form of 4 (fn_hz = wn/2 pi
-and Q of model_params()), which is within 2.1 % of the transistors' -3 dB
+and Q of model_params()), which is within 2.0 % of the transistors' -3 dB
 bandwidth at the three corners and at their 85 C, 3.0 V crossings
 (model/check.py). transfer_function() gives the whole of (A), the function
 the second-order form is taken from, as numpy polynomials in s, and
