@@ -64,6 +64,15 @@ def parse_sim(text, corner):
     return runs
 
 
+def error_pct(model_hz, transistors_hz):
+    """(model - transistors) / transistors in %: positive when the model is
+    faster. Fails on a bandwidth that is not positive and finite."""
+    for name, v in (("model", model_hz), ("transistors", transistors_hz)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise MeasureError("the %s' bandwidth is %r" % (name, v))
+    return 100.0 * (model_hz - transistors_hz) / transistors_hz
+
+
 def postamp(corner, vdd=None, temp=None):
     """(gain, bw_hz) of the post-amplifier's block bench at a corner."""
     cmd = [os.path.join(ROOT, "tools", "runblock"), "benches/blocks/postamp_ac.sp", corner]
@@ -177,9 +186,9 @@ def main():
                 row = {"run": name, "bw_transistors_hz": bw_t, "zt_transistors_dbohm": run["figs"]["zt_dbohm"],
                        "postamp_gain": gain, "postamp_bw_hz": fp, "extracted": ext}
                 row.update(mf)
-                row["error_pct"] = 100.0 * (mf["bw_model_hz"] - bw_t) / bw_t
-                row["error_reduced_pct"] = 100.0 * (mf["bw_reduced_hz"] - bw_t) / bw_t
-                row["error_nodal_pct"] = 100.0 * (mf["bw_nodal_hz"] - bw_t) / bw_t
+                row["error_pct"] = error_pct(mf["bw_model_hz"], bw_t)
+                row["error_reduced_pct"] = error_pct(mf["bw_reduced_hz"], bw_t)
+                row["error_nodal_pct"] = error_pct(mf["bw_nodal_hz"], bw_t)
                 results.append(row)
                 if abs(row["error_pct"]) > LIMIT_PCT:
                     failed.append("%s: model off by %.2f %%" % (name, row["error_pct"]))
