@@ -31,10 +31,17 @@ operating-point parameters of the kit's inner instance Qnpn13G2:
         base-collector charges and the parasitic pnp's emitter junction,
         which lies from the extrinsic base to the collector
   re    the model's re, scaled to the corner's temperature as VBIC does,
-        re (T/Tnom)^xre (self-heating left out: under 0.5 K here)
+        re (T/Tnom)^xre (the device's own rise by self-heating, about 1 K,
+        left out: 0.15 % of re)
+gm is intrinsic; mrgc.py takes the terminal gm/(1 + (gm + gpi) re). Checked
+on one Nx = 10 device at 0.8 mA, emitter grounded for ac: its collector
+current over base voltage at 1 GHz is 26.93 mS, the terminal form 26.87 mS.
+Below the HBT's thermal pole (rth cth = 5.4 ns, 30 MHz) self-heating lowers
+the terminal gm by a few per cent more (25.2 mS at 1 MHz there, at 1.8 V
+VCE); no op parameter gives that, and the model leaves it out.
 The base and collector resistances (rbx, rbi, rcx, rci) are not carried:
 in series with B1's 1.5 kohm, or in the collector, they move the input pair
-by well under 1 %. gm is intrinsic; mrgc.py takes the terminal gm/(1+gm re).
+by well under 1 %.
 
 Resistors and capacitors are measured, not read from their names or sizes:
 the deck copies each role's instance lines onto a 1 V test source of their
