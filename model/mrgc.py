@@ -125,8 +125,10 @@ nodal_response() the whole small-signal circuit (RE as a resistor, C1 with
 Q3's input, Rcm, Rd-Cd, vcca) as the check on both.
 
 Left out, and what it is worth: the HBTs' self-heating (VBIC's thermal
-network, rth cth = 5.4 ns for Nx = 10: a gm doublet near 30 MHz that lowers
-the terminal gm by 2-4 % below it at these collector voltages); base and
+network, rth cth = 5.4 ns for Nx = 10: a gm doublet near 30 MHz; below
+it the transistors' terminal gm is about 4 % lower for Q1 and 1.5 % for Q2
+at typical, from the ac bench at 1 MHz; carried with those droops it would
+move f3 by -1 to -3 %, no nearer the transistors on the whole); base and
 collector resistances; Q4's own poles (near fT); the dummy's response to
 vcca; the extraction's wiring capacitance (0.3 pF at in, 20 fF at B1).
 """
