@@ -417,3 +417,26 @@ def model_params(extracted, postamp=None):
     out["poles_hz"] = poles
     out["out_pole_hz"] = 1.0 / (2 * math.pi * c["tau_o"]) if c["tau_o"] > 0 else float("inf")
     return out
+
+
+def main(argv):
+    """mrgc.py EXTRACT.json [POSTAMP_GAIN POSTAMP_POLE_HZ]: the real-number
+    model's plusargs, one line: +fn_hz=... +q=... +zt_ohm=... +pole1_hz=..."""
+    import json
+    if len(argv) not in (2, 4):
+        raise SystemExit("usage: mrgc.py EXTRACT.json [POSTAMP_GAIN POSTAMP_POLE_HZ]")
+    try:
+        with open(argv[1]) as fh:
+            ext = json.load(fh)
+        pa = {"gain": float(argv[2]), "poles_hz": [float(argv[3])]} if len(argv) == 4 else None
+        mp = model_params(ext, pa)
+    except (OSError, ValueError, ModelError) as err:
+        raise SystemExit("mrgc: %s" % err)
+    words = ["+fn_hz=%.6g" % mp["fn_hz"], "+q=%.6g" % mp["q"], "+zt_ohm=%.6g" % mp["zt_ohm"]]
+    words += ["+pole%d_hz=%.6g" % (k + 1, f) for k, f in enumerate(mp["poles_hz"])]
+    print(" ".join(words) + "   # zt to %s" % mp["zt_to"])
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv)

@@ -176,3 +176,15 @@ def test_model_params():
 def test_f3_of_needs_a_fall():
     with pytest.raises(mrgc.ModelError):
         mrgc.f3_of(lambda f: 1.0, 1e5, 1e9)
+
+
+def test_plusargs_line(capsys):
+    mrgc.main(["mrgc.py", os.path.join(CASES, "mrgc_tt.json"), "4.5942", "4.21284e9"])
+    line = capsys.readouterr().out
+    words = dict(w[1:].split("=") for w in line.split("#")[0].split())
+    assert float(words["fn_hz"]) == pytest.approx(56.5e6, rel=0.01)
+    assert float(words["q"]) == pytest.approx(0.747, rel=0.01)
+    assert float(words["zt_ohm"]) == pytest.approx(2875.4, rel=0.01)
+    assert float(words["pole1_hz"]) == 4.21284e9
+    with pytest.raises(SystemExit):
+        mrgc.main(["mrgc.py", os.path.join(CASES, "extract_tt.log")])
