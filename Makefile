@@ -90,6 +90,10 @@ VERILATOR ?= verilator
 MODEL_JOBS ?= 1
 MODEL_SRC := model/gerca_params.sv model/gerca.sv model/tb_gerca.sv
 MODEL_BIN := build/model/obj/tb_gerca
+
+# the model is part of the build: bench model runs this binary
+all: $(MODEL_BIN)
+
 $(MODEL_BIN): $(MODEL_SRC)
 	@mkdir -p build/model
 	$(VERILATOR) --binary -j $(MODEL_JOBS) -Wall -Wno-DECLFILENAME --no-sched-zero-delay \

@@ -1,0 +1,165 @@
+# ---------------------------------------------------------------------------
+# model_agreement.py: real-number model's bandwidth against the transistors'
+# ---------------------------------------------------------------------------
+"""model: at one corner, the core's operating point is extracted
+(model/extract.py), the MRGC equations are filled (model/mrgc.py), the
+Verilator model that `make model` built is run with those parameters and
+measures its own -3 dB bandwidth, and the channel's ac on transistors is run
+through the same header and netlist. Prints bw_error_pct, model_bw_mhz,
+transistor_bw_mhz, fn_mhz and q. Benches share no results: every figure is
+made here, and the model binary is run, never built.
+
+The post-amplifier's gain and pole come from the same ac run, as the ratio
+(outp - outn) / (outm - outd) with its real loads: the gain at 1 MHz, the
+pole from that ratio's phase at 1 GHz. The ALC high-pass keeps the model's
+default: the bandwidth is measured from its 1 MHz midband, far above it.
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gerca_bench as gb  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+BINARY = os.path.join(ROOT, "build", "model", "obj", "tb_gerca")
+
+AC_DECK = """* model: the channel's ac on transistors, as bench ac
+.include {header}
+{cells}
+{channel}
+{fixture}
+Ven enx 0 {{vdd}}
+Isig 0 pd dc 0 ac 1
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+ac dec 40 1k 2G
+let zt = v(outp)-v(outn)
+let zm = v(xdut.outm)-v(xdut.outd)
+wrdata ac_zt.txt zt zm
+.endc
+.end
+"""
+
+# plusargs of model/gerca_params.sv that the equations fill
+PLUSARGS = ("fn_hz", "q", "zt_ohm", "fp1_hz")
+F_POLE = 1e9
+
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+def bw_error_pct(model_mhz, transistor_mhz):
+    """|model - transistors| / transistors, in %."""
+    if not transistor_mhz > 0 or not model_mhz > 0:
+        raise gb.MeasureError("bandwidths must be positive: model %r, transistors %r"
+                              % (model_mhz, transistor_mhz))
+    return 100.0 * abs(model_mhz - transistor_mhz) / transistor_mhz
+
+
+def parse_model_log(text):
+    """model_bw_mhz from the Verilator bench's output: exactly one line."""
+    hits = re.findall(r"^model_bw_mhz=(\S+)\s*$", text, re.M)
+    if len(hits) != 1:
+        raise gb.MeasureError("the model printed %d values of model_bw_mhz" % len(hits))
+    try:
+        value = float(hits[0])
+    except ValueError:
+        raise gb.MeasureError("model_bw_mhz is not a number: %r" % hits[0])
+    if not value > 0:
+        raise gb.MeasureError("model_bw_mhz is not positive: %r" % hits[0])
+    return value
+
+
+def plusargs(params):
+    """The model's plusargs from the filled equations; every one is needed."""
+    out = []
+    for name in PLUSARGS:
+        if name not in params:
+            raise gb.MeasureError("the equations gave no %s" % name)
+        value = float(params[name])
+        if not value > 0:
+            raise gb.MeasureError("%s must be positive, not %r" % (name, value))
+        out.append("+%s=%.9g" % (name, value))
+    return out
+
+
+def postamp_from_ac(freq, zt, zm, f_mid=1e6, f_pole=F_POLE):
+    """(gain, pole_hz) of the post-amplifier from the channel's ac: the
+    ratio (outp - outn) / (outm - outd), its real part at f_mid and a single
+    real pole from its phase at f_pole."""
+    import numpy as np
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 2 or not (freq[0] <= f_mid < f_pole <= freq[-1]):
+        raise gb.MeasureError("the ac sweep does not span %g to %g Hz" % (f_mid, f_pole))
+    ratio = np.asarray(zt, dtype=complex) / np.asarray(zm, dtype=complex)
+    if not np.all(np.isfinite(ratio)):
+        raise gb.MeasureError("the post-amplifier's ratio is not finite")
+    gain = float(np.interp(f_mid, freq, ratio.real))
+    phase = float(np.interp(f_pole, freq, np.unwrap(np.angle(ratio))))
+    if not gain > 0:
+        raise gb.MeasureError("the post-amplifier's gain is not positive: %g" % gain)
+    if not -np.pi / 2 < phase < 0:
+        raise gb.MeasureError("the post-amplifier's phase at %g Hz is %g rad, not a lag under 90 degrees"
+                              % (f_pole, phase))
+    return gain, f_pole / np.tan(-phase)
+
+
+# ---------------------------------------------------------------------------
+# runs
+# ---------------------------------------------------------------------------
+def model_bw(params, work, binary=BINARY):
+    """Run the built model with the corner's parameters; its own bandwidth."""
+    if not (os.path.isfile(binary) and os.access(binary, os.X_OK)):
+        raise gb.MeasureError("no model binary at %s: `make model` builds it" % binary)
+    cmd = [binary, "+record=none"] + plusargs(params)
+    proc = subprocess.run(cmd, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, timeout=600)
+    with open(os.path.join(work, "model.log"), "w") as fh:
+        fh.write("$ %s\n%s" % (" ".join(cmd), proc.stdout))
+    if proc.returncode != 0:
+        raise gb.MeasureError("the model exited %d (model.log)" % proc.returncode)
+    return parse_model_log(proc.stdout)
+
+
+def transistor_ac(header, cells, work):
+    """The channel's ac on transistors: (bandwidth MHz, post-amp gain, pole)."""
+    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
+        channel = fh.read()
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
+        fixture = fh.read().replace("{iamb}", "0")
+    gb.run_ngspice(AC_DECK.format(header=header, cells=cells, channel=channel,
+                                  fixture=fixture), work, "model_ac")
+    data = gb.read_wrdata(os.path.join(work, "ac_zt.txt"), ncols=6)
+    zt = gb.complex_columns(data, 1)
+    zm = gb.complex_columns(data, 4)
+    _, bw, _ = gb.transimpedance(data[:, 0], zt, f_mid=1e6)
+    gain, pole = postamp_from_ac(data[:, 0], zt, zm)
+    return bw / 1e6, gain, pole
+
+
+def main():
+    import extract
+    import mrgc
+    work = gb.env("SIGNOFF_DIR")
+    header = gb.env("SIGNOFF_HEADER")
+    with open(gb.env("SIGNOFF_NETLIST")) as fh:
+        cells = fh.read()
+    t, gain, pole = transistor_ac(header, cells, work)
+    values = extract.run(header, cells, work)
+    params = mrgc.model_params(values, {"gain": gain, "poles_hz": [pole]})
+    params["fp1_hz"] = pole
+    m = model_bw(params, work)
+    gb.report("bw_error_pct", bw_error_pct(m, t))
+    gb.report("model_bw_mhz", m)
+    gb.report("transistor_bw_mhz", t)
+    gb.report("fn_mhz", params["fn_hz"] / 1e6)
+    gb.report("q", params["q"])
+
+
+if __name__ == "__main__":
+    gb.main_guard(main)
