@@ -185,3 +185,21 @@ from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
     at ff, -40 C, 3.0 V (`signoff sim signoff/gerca.toml vce --at
     iamb=5e-4`, 2026-12-23, extracted core). It fails again from about
     700 uA, where the light exceeds the Q1 sink until the ALC takes it.
+
+## model
+
+26. **The model was 7.6-14.3 % fast** (`make model-check`, extracted core;
+    12.7-14.3 % at the 85 C, 3.0 V crossings). Cause: r1 and r2 return to
+    vcca, whose header has 3.9-6.8 ohm of small-signal resistance; Q1's
+    signal current moves vcca and r2 carries that to B1, lowering A by
+    about 10 %. Fix: the extraction measures that resistance on a second
+    bias cell in its deck, and the B1 equation carries it: 0.1-2.0 % at
+    every corner and crossing.
+27. **The closed form was 12 % off the paper's own case.** Cause: Q1's
+    collector was taken as an AC ground; it swings with Q1's current, in
+    antiphase with B1, so Q1's c-mu counts twice at B1. Fix: that term in
+    the B1 equation (model/mrgc.py).
+28. **A PRBS dump emptied the model's record** (model bench). Cause:
+    Verilator's $finish ends the run only when the process next waits, so
+    the code after it opened, and emptied, the record file. Fix: $finish
+    last in an if/else, and the model reset before the record is opened.
