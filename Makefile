@@ -71,6 +71,18 @@ crossings: all benches/ook_stimulus.spice
 plots:
 	$(PYTHON) tools/plots.py
 
+# the datasheet's measurements that no row limits (rin over temperature,
+# psrr, overload recovery, noise density) and the runs of its pictures, on
+# the extracted core: signoff sim runs one after another in build/ds/,
+# figures into docs/measurements.md; a failed run or a missing figure exits 1
+DS_JOBS ?= 1
+ds-figures: all benches/ook_stimulus.spice
+	$(PYTHON) tools/dsfigures.py -j $(DS_JOBS)
+
+# the datasheet's pictures from those runs: zt, eye, rin_temp, noise
+ds-plots:
+	$(PYTHON) tools/plots.py --runs build/ds zt eye rin_temp noise
+
 # the layout's picture in docs/img (tools/layout_png.py)
 layout-png: build/core.gds
 	klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=docs/img/core_layout.png
@@ -78,4 +90,4 @@ layout-png: build/core.gds
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots mismatch layout-png crossings
+.PHONY: all clean run test block plots mismatch layout-png crossings ds-figures ds-plots

@@ -103,6 +103,58 @@ def transimpedance(freq, z, f_mid=1e6):
     return zmid, bw, peaking
 
 
+def log_interp(freq, values, f, what="response"):
+    """A positive quantity at frequency f, interpolated linearly in log
+    frequency and log value between the points of a sweep."""
+    freq = np.asarray(freq, float)
+    values = np.asarray(values, float)
+    if freq.size < 2 or freq.size != values.size:
+        raise MeasureError("%s has %d frequencies and %d values" % (what, freq.size, values.size))
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies of the %s are not increasing" % what)
+    if not (freq[0] <= f <= freq[-1]):
+        raise MeasureError("%g Hz is outside the %s's sweep %g-%g Hz" % (f, what, freq[0], freq[-1]))
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("the %s holds zero, negative or undefined values" % what)
+    return float(10 ** np.interp(math.log10(f), np.log10(freq), np.log10(values)))
+
+
+def supply_gain_db(freq, vdiff, vsup, f):
+    """Differential output per volt of supply at f, in dB:
+    20 log10(|vdiff| / |vsup|), both complex ac responses of one sweep. A
+    supply with no ac on it (|vsup| zero) raises MeasureError."""
+    vsup = np.abs(np.asarray(vsup))
+    vdiff = np.abs(np.asarray(vdiff))
+    if vsup.size != vdiff.size:
+        raise MeasureError("output and supply records differ in length")
+    if np.any(vsup <= 0):
+        raise MeasureError("the supply carries no ac: nothing to reject")
+    if np.any(vdiff <= 0):
+        raise MeasureError("the differential output is exactly zero: the deck does not see the supply")
+    return 20 * math.log10(log_interp(freq, vdiff / vsup, f, "supply response"))
+
+
+def noise_density(freq, density, f):
+    """Input-referred noise density (the unit of `density`) at f."""
+    return log_interp(freq, density, f, "noise density")
+
+
+def integrated_noise(freq, density, f1, f2):
+    """rms of a noise density from f1 to f2: trapezoidal in frequency over
+    the sweep's points between them, with the density at f1 and f2 taken by
+    log interpolation; both must lie inside the sweep."""
+    freq = np.asarray(freq, float)
+    density = np.asarray(density, float)
+    if not (0 < f1 < f2):
+        raise MeasureError("the band %g-%g Hz is empty" % (f1, f2))
+    d1 = noise_density(freq, density, f1)
+    d2 = noise_density(freq, density, f2)
+    inside = (freq > f1) & (freq < f2)
+    f = np.concatenate(([f1], freq[inside], [f2]))
+    d = np.concatenate(([d1], density[inside], [d2]))
+    return float(math.sqrt(np.trapezoid(d ** 2, f)))
+
+
 def tian_loop_gain(tv, ti):
     """Loop gain from Tian's double injection (Middlebrook's combination).
 
@@ -177,6 +229,46 @@ def settling_error(t, v, t_check, final_start, final_stop):
     if not final_start > t_check:
         raise MeasureError("the settled window must lie after the checked time")
     return abs(value_at(t, v, t_check) - window_mean(t, v, final_start, final_stop))
+
+
+def recovery_time(t, v, t_start, t_end, settled, band, hold):
+    """Time from the end of an overload until v is back, and stays, within
+    band of its settled value.
+
+    t_start, t_end: the overload's start and end; settled: the value before
+    it. Returns the time after t_end at which |v - settled| last falls
+    through band (zero if it is within band from t_end on). Raises
+    MeasureError when v never leaves the band during the overload (no
+    overload reached the output), or when it is not back at least `hold`
+    before the end of the record.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 3 or t.size != v.size or np.any(np.diff(t) < 0):
+        raise MeasureError("the record has %d times and %d values, or times going back" % (t.size, v.size))
+    if not (band > 0 and hold >= 0):
+        raise MeasureError("band must be positive and hold not negative")
+    if not (t[0] <= t_start < t_end < t[-1]):
+        raise MeasureError("overload %g-%g s is outside the record %g-%g s" % (t_start, t_end, t[0], t[-1]))
+    dev = np.abs(v - settled)
+    during = (t >= t_start) & (t <= t_end)
+    if not np.any(dev[during] > band):
+        raise MeasureError("the output stays within %g of its settled value during the overload" % band)
+    after = np.nonzero(t >= t_end)[0]
+    outside = after[dev[after] > band]
+    if outside.size == 0:
+        back = t_end
+    else:
+        i = int(outside[-1])
+        if i == t.size - 1:
+            raise MeasureError("the output is not back within %g of its settled value by the end of the record" % band)
+        # dev falls through band between samples i and i + 1
+        frac = (dev[i] - band) / (dev[i] - dev[i + 1])
+        back = t[i] + frac * (t[i + 1] - t[i])
+    if t[-1] - back < hold:
+        raise MeasureError("the output is back only %g s before the end of the record (at least %g s needed)"
+                           % (t[-1] - back, hold))
+    return float(back - t_end)
 
 
 def prbs7(nbits, seed=0x7F):

@@ -1,11 +1,15 @@
-"""Draws the datasheet's plots (docs/img/*.png) from the schematic runs.
+"""Draws the datasheet's plots (docs/img/*.png) from signoff sim runs.
 
-Reads the data that the benches wrote in their run folders, so run first:
+Reads the data that the benches wrote in their run folders. By default the
+folders of plain `signoff sim` runs, so run first:
     signoff sim signoff/gerca.toml ac
     signoff sim signoff/gerca.toml ook --corner tt
     signoff sim signoff/gerca.toml settle --corner tt
-then `make plots` (or `python3 tools/plots.py eye wander` for some). Every PNG it writes says in its title which bench, corner
-and netlist (schematic) it comes from.
+then `make plots` (or `python3 tools/plots.py eye wander` for some). With
+--runs build/ds it reads the runs of tools/dsfigures.py (`make ds-plots`),
+which also draw rin_temp and noise. Every PNG it writes says in its title
+which bench, corner and netlist (schematic or extracted core, read from the
+run folder) it comes from, and the run's command and date.
 """
 import os
 import sys
@@ -22,21 +26,56 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import gerca_bench as gb  # noqa: E402
 import make_ook_stimulus as stim  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import dsfigures  # noqa: E402
+
 RUNS = os.path.join(ROOT, "build", "signoff")
 OUT = os.path.join(ROOT, "docs", "img")
 
 
+# None: the default folders of signoff sim, build/signoff/gerca.sim.BENCH;
+# else a folder holding tools/dsfigures.py's runs, one folder a run name
+RUNS_DIR = None
+
+
+def run_folder(sim):
+    if RUNS_DIR is None:
+        return os.path.join(RUNS, "gerca.sim." + sim)
+    return os.path.join(RUNS_DIR, sim)
+
+
 def run_file(sim, bench, folder, name):
-    path = os.path.join(RUNS, "gerca.sim." + sim, "spec", bench, folder, name)
+    path = os.path.join(run_folder(sim), "spec", bench, folder, name)
     if not os.path.isfile(path):
         raise gb.MeasureError("no %s: run `signoff sim signoff/gerca.toml %s` first" % (path, bench))
     return path
 
 
+def run_words(sim, path):
+    """'extracted core, 2026-12-23' or 'schematic, ...': how the run
+    simulated the core (from its netlists folder) and the data's date."""
+    try:
+        net = dsfigures.netlist_word(run_folder(sim))
+    except dsfigures.FigureError as err:
+        raise gb.MeasureError(str(err))
+    date = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(path)))
+    return net, date
+
+
+def save(fig, name):
+    path = os.path.join(OUT, name)
+    fig.savefig(path)
+    plt.close(fig)
+    if os.path.getsize(path) > 100_000:
+        raise gb.MeasureError("%s is %d bytes, over 100 kB" % (path, os.path.getsize(path)))
+
+
 def plot_ac():
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        d = gb.read_wrdata(run_file("ac", "ac", corner, "ac_zt.txt"), ncols=3)
+        path = run_file("ac", "ac", corner, "ac_zt.txt")
+        net, date = run_words("ac", path)
+        d = gb.read_wrdata(path, ncols=3)
         z = np.abs(gb.complex_columns(d, 1))
         ax.semilogx(d[:, 0], 20 * np.log10(z), label=corner)
     ax.set_xlabel("frequency (Hz)")
@@ -44,13 +83,16 @@ def plot_ac():
     ax.set_ylim(40, 75)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
-    ax.set_title("Differential transimpedance, 4 nF photodiode (bench ac, schematic)", fontsize=9)
+    ax.set_title("Differential transimpedance, 4 nF photodiode, bench ac, %s\n"
+                 "(signoff sim signoff/gerca.toml ac, %s)" % (net, date), fontsize=9)
     fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "zt.png"))
+    save(fig, "zt.png")
 
 
 def plot_eye():
-    d = gb.read_wrdata(run_file("ook", "ook", "tt", "ook.txt"), ncols=2)
+    path = run_file("ook", "ook", "tt", "ook.txt")
+    net, date = run_words("ook", path)
+    d = gb.read_wrdata(path, ncols=2)
     t, v = d[:, 0], d[:, 1]
     bits = stim.bits()
     pct, errors, delay = gb.eye(t, v, bits, stim.T_BURST, stim.T_BIT)
@@ -63,18 +105,18 @@ def plot_eye():
     ax.axvline(stim.T_BIT * 1e9, color="k", lw=0.6, ls="--")
     ax.set_xlabel("time (ns), eye centre at 20 ns")
     ax.set_ylabel("outp - outn (mV)")
-    date = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(run_file("ook", "ook", "tt", "ook.txt"))))
     ax.set_title("50 Mb/s PRBS15, %d bits with its runs of 15 and 14, 20 uA over 100 uA,\n"
-                 "tt, schematic (signoff sim ... ook --corner tt, %s): eye %.1f %%, %d errors"
-                 % (len(bits), date, pct, errors), fontsize=8)
+                 "tt, %s (signoff sim ... ook --corner tt, %s): eye %.1f %%, %d errors"
+                 % (len(bits), net, date, pct, errors), fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "eye.png"))
+    save(fig, "eye.png")
 
 
 def plot_wander():
     """Each bit's sample at the eye centre over the burst: the baseline
     wander of the ALC high-pass under the PRBS15 runs."""
     path = run_file("ook", "ook", "tt", "ook.txt")
+    net, date = run_words("ook", path)
     d = gb.read_wrdata(path, ncols=2)
     t, v = d[:, 0], d[:, 1]
     bits = np.asarray(stim.bits())
@@ -89,15 +131,16 @@ def plot_wander():
     ax.set_xlabel("bit of the burst")
     ax.set_ylabel("outp - outn at eye centre (mV)")
     ax.legend(fontsize=7, loc="lower left", markerscale=4)
-    date = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(path)))
-    ax.set_title("Samples at the eye centre, PRBS15 burst, tt, schematic\n"
-                 "(signoff sim ... ook --corner tt, %s): eye %.1f %%, %d errors" % (date, pct, errors), fontsize=8)
+    ax.set_title("Samples at the eye centre, PRBS15 burst, tt, %s\n"
+                 "(signoff sim ... ook --corner tt, %s): eye %.1f %%, %d errors" % (net, date, pct, errors), fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "wander.png"))
+    save(fig, "wander.png")
 
 
 def plot_enable():
-    d = gb.read_wrdata(run_file("settle", "settle", "tt_iamb_0.0002", "settle.txt"), ncols=4)
+    path = run_file("settle", "settle", "tt_iamb_0.0002", "settle.txt")
+    net, date = run_words("settle", path)
+    d = gb.read_wrdata(path, ncols=4)
     t = d[:, 0] * 1e6
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), dpi=90, sharex=True)
     ax[0].plot(t, d[:, 1] * 1e3)
@@ -107,17 +150,73 @@ def plot_enable():
     ax[1].set_ylabel("vctl (V)")
     ax[1].set_xlabel("time (us); EN rises at 1 us")
     ax[1].grid(True, alpha=0.3)
-    ax[0].set_title("Enable with 200 uA of ambient, tt (bench settle, schematic)", fontsize=9)
+    ax[0].set_title("Enable with 200 uA of ambient, tt (bench settle, %s, %s)" % (net, date), fontsize=9)
     fig.tight_layout()
-    fig.savefig(os.path.join(OUT, "enable.png"))
+    save(fig, "enable.png")
 
 
-PLOTS = {"zt": plot_ac, "eye": plot_eye, "wander": plot_wander, "enable": plot_enable}
+def plot_rin_temp():
+    """Input resistance against temperature at the three corners, from the
+    rin runs of tools/dsfigures.py (needs --runs)."""
+    if RUNS_DIR is None:
+        raise gb.MeasureError("rin_temp reads tools/dsfigures.py's runs: give --runs build/ds")
+    runs, nets, dates = {}, set(), set()
+    try:
+        for c in dsfigures.CORNERS:
+            log = os.path.join(RUNS_DIR, "rin_%s.log" % c)
+            runs[c], head = dsfigures.read_log(log, "rin")
+            nets.add(dsfigures.netlist_word(os.path.join(RUNS_DIR, "rin_" + c)))
+            dates.add(head["when"][:10])
+        table = dsfigures.rin_table(runs)
+    except dsfigures.FigureError as err:
+        raise gb.MeasureError(str(err))
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    for c in dsfigures.CORNERS:
+        ax.plot(dsfigures.TEMPS, [table[c][t] for t in dsfigures.TEMPS], "o-", label=c)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("Rin at 1 MHz (ohm)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("Input resistance of the core, bench rin, %s\n(signoff sim signoff/core.toml rin "
+                 "--corner C --at temp=-40,27,85, %s)" % (", ".join(sorted(nets)), ", ".join(sorted(dates))), fontsize=8)
+    fig.tight_layout()
+    save(fig, "rin_temp.png")
 
 
-def main():
-    """All plots, or those named: python3 tools/plots.py eye"""
-    names = sys.argv[1:] or list(PLOTS)
+def plot_noise():
+    """Input-referred noise density at tt, 100 kHz to 100 MHz."""
+    path = run_file("noise_density", "noise_density", "tt", "noise_density.txt")
+    net, date = run_words("noise_density", path)
+    d = gb.read_wrdata(path, ncols=2)
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=90)
+    ax.loglog(d[:, 0], d[:, 1] * 1e12)
+    for f in (1e6, 10e6, 30e6):
+        ax.plot(f, 1e12 * gb.noise_density(d[:, 0], d[:, 1], f), "o", color="tab:red", ms=4)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred noise (pA/sqrt(Hz))")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.set_title("Input-referred noise density, tt, bench noise_density, %s\n"
+                 "(signoff sim signoff/gerca.toml noise_density --corner tt, %s)" % (net, date), fontsize=8)
+    fig.tight_layout()
+    save(fig, "noise.png")
+
+
+PLOTS = {"zt": plot_ac, "eye": plot_eye, "wander": plot_wander, "enable": plot_enable,
+         "rin_temp": plot_rin_temp, "noise": plot_noise}
+
+
+def main(argv=None):
+    """All plots, or those named: python3 tools/plots.py [--runs DIR] eye"""
+    global RUNS_DIR
+    args = list(sys.argv[1:] if argv is None else argv)
+    if args[:1] == ["--runs"]:
+        if len(args) < 2:
+            raise gb.MeasureError("--runs needs a folder")
+        RUNS_DIR = os.path.join(ROOT, args[1])
+        if not os.path.isdir(RUNS_DIR):
+            raise gb.MeasureError("no run folder %s" % RUNS_DIR)
+        args = args[2:]
+    names = args or [n for n in PLOTS if RUNS_DIR is not None or n not in ("rin_temp", "noise")]
     unknown = [n for n in names if n not in PLOTS]
     if unknown:
         raise gb.MeasureError("no plot named %s (plots: %s)" % (", ".join(unknown), ", ".join(PLOTS)))
