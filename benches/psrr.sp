@@ -2,7 +2,8 @@
 * Enabled, ALC loop closed and settled in the operating point, photodiode
 * present, no signal and no ambient current; 1 V of ac on vcc. The data is
 * |outp - outn| per volt of vcc from 100 kHz to 100 MHz (psrr.txt);
-* benches/psrr_post.py prints it in dB at 1 and 30 MHz. The enable and the
+* benches/psrr_post.py prints it in dB at 1 and 30 MHz, and v(in) per
+* volt of vcc at 1 MHz, which the 4 nF turns into a current. The enable and the
 * reference are not rippled: EN is held at the dc supply, and iref is a
 * current fixed by temperature alone.
 .param iamb=0
@@ -19,6 +20,7 @@ alter @vcc[acmag]=1
 ac dec 40 100k 100meg
 let vd = v(outp)-v(outn)
 let vs = v(vcc)
-wrdata psrr.txt vd vs
+let vi = v(in)
+wrdata psrr.txt vd vs vi
 .endc
 .end

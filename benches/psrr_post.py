@@ -2,7 +2,9 @@
 
 Prints psrr_1mhz_db and psrr_30mhz_db: |outp - outn| per volt of vcc in dB
 (20 log10 of the ratio; -60 dB is 1 mV of differential output per volt of
-supply ripple, and lower is better)."""
+supply ripple, and lower is better), and in_1mhz_db, v(in) per volt of
+vcc at 1 MHz in dB: the ripple at the input that the photodiode's
+capacitance turns into a current."""
 import os
 import sys
 
@@ -13,12 +15,13 @@ FREQS = [(1e6, "psrr_1mhz_db"), (30e6, "psrr_30mhz_db")]
 
 
 def main():
-    data = gb.read_wrdata(os.path.join(gb.env("SIGNOFF_DIR"), "psrr.txt"), ncols=6)
-    if not (data[:, 0] == data[:, 3]).all():
-        raise gb.MeasureError("psrr.txt: the two vectors have different frequencies")
+    data = gb.read_wrdata(os.path.join(gb.env("SIGNOFF_DIR"), "psrr.txt"), ncols=9)
+    if not ((data[:, 0] == data[:, 3]).all() and (data[:, 0] == data[:, 6]).all()):
+        raise gb.MeasureError("psrr.txt: the vectors have different frequencies")
     vdiff, vsup = gb.complex_columns(data, 1), gb.complex_columns(data, 4)
     for f, name in FREQS:
         gb.report(name, gb.supply_gain_db(data[:, 0], vdiff, vsup, f))
+    gb.report("in_1mhz_db", gb.supply_gain_db(data[:, 0], gb.complex_columns(data, 7), vsup, 1e6))
 
 
 if __name__ == "__main__":

@@ -62,6 +62,7 @@ def test_psrr_post_known_answer():
     got = figures_of(out)
     assert got["psrr_1mhz_db"] == pytest.approx(-60.0, abs=0.01)
     assert got["psrr_30mhz_db"] == pytest.approx(20 * math.log10(0.03), abs=0.01)
+    assert got["in_1mhz_db"] == pytest.approx(20 * math.log10(0.02), abs=0.01)
 
 
 @pytest.mark.parametrize("case", ["psrr_garbled", "no_such_case"])
@@ -205,7 +206,7 @@ def test_sections_from_good_runs():
     assert [s[2] for s in secs] == [False] * 5
     text = {s[0]: s[1] for s in secs}
     assert "Largest 1.04 ohm at ss_cold, 85 C" in text["Input resistance over temperature"]
-    assert "| ss_cold | -60.1 | -40.3 |" in text["Differential supply rejection"]
+    assert "| ss_cold | -60.1 | -40.3 | -35.1 |" in text["Differential supply rejection"]
     assert "Longest 4.8 us at ss_cold" in text["Recovery from overload"]
     assert "| tt | 110 | 180 | 390 | 1.44 |" in text["Input-referred noise density"]
     assert "extracted core" in text["Runs of the pictures"]
@@ -225,3 +226,28 @@ def test_read_log_fails_on_a_missing_or_unfinished_log(tmp_path):
         dsfigures.read_log(os.path.join(CASES, "runs_ok", "no_such.log"), "rin")
     with pytest.raises(dsfigures.FigureError):
         dsfigures.read_log(os.path.join(CASES, "runs_ok", "psrr.log"), "rin")   # no rin figures in it
+
+
+# ---------------------------------------------------------------- pictures
+
+def test_plots_refuse_bad_arguments():
+    import plots
+    with pytest.raises(gb.MeasureError):
+        plots.main(["--runs"])
+    with pytest.raises(gb.MeasureError):
+        plots.main(["--runs", "tests/cases/ds/no_such_runs", "zt"])
+    with pytest.raises(gb.MeasureError):
+        plots.main(["--runs", "tests/cases/ds/runs_ok", "bode"])
+
+
+def test_rin_temp_plot_needs_the_runs_and_every_temperature():
+    import plots
+    plots.RUNS_DIR = None
+    with pytest.raises(gb.MeasureError):
+        plots.plot_rin_temp()
+    plots.RUNS_DIR = os.path.join(CASES, "runs_bad")
+    try:
+        with pytest.raises(gb.MeasureError):
+            plots.plot_rin_temp()
+    finally:
+        plots.RUNS_DIR = None

@@ -202,12 +202,14 @@ def sections(out_dir):
 
     def psrr():
         figs, head, net = load("psrr")
-        rows = ["| corner | 1 MHz | 30 MHz |", "|---|---|---|"]
+        rows = ["| corner | 1 MHz | 30 MHz | v(in) per volt of vcc, 1 MHz |", "|---|---|---|---|"]
         for c in CORNERS:
-            rows.append("| %s | %s | %s |" % (c, fmt(figure(figs, c, "psrr_1mhz_db")),
-                                              fmt(figure(figs, c, "psrr_30mhz_db"))))
+            rows.append("| %s | %s | %s | %s |" % (c, fmt(figure(figs, c, "psrr_1mhz_db")),
+                                                   fmt(figure(figs, c, "psrr_30mhz_db")),
+                                                   fmt(figure(figs, c, "in_1mhz_db"))))
         return ("Differential output per volt of vcc, 20 log10(|outp - outn| / |vcc|) in dB (lower is better), "
-                "bench psrr: enabled, loop settled, photodiode present, no signal:\n\n%s\n\n%s"
+                "bench psrr: enabled, loop settled, photodiode present, no signal; and the input's ripple, "
+                "20 log10(|v(in)| / |vcc|) in dB, which the 4 nF turns into a current:\n\n%s\n\n%s"
                 % ("\n".join(rows), ran(head, net)))
 
     def recover():
@@ -282,7 +284,11 @@ def main(argv=None):
                 run_one(run, args.jobs)
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE,
                          stderr=subprocess.DEVNULL, text=True).stdout.strip() or "unknown"
-    how = "Written %s at commit %s from the run logs in %s" % (datetime.date.today().isoformat(), rev, OUT)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "benches", "signoff", "channel",
+                            "blocks", "layout"], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.DEVNULL,
+                           text=True).stdout.strip()
+    how = "Written %s at commit %s%s from the run logs in %s" % (
+        datetime.date.today().isoformat(), rev, " with uncommitted changes to the design or benches" if dirty else "", OUT)
     secs = sections(os.path.join(ROOT, OUT))
     write_doc(secs, os.path.join(ROOT, DOC), how)
     for title, text, failed in secs:

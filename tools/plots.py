@@ -105,8 +105,8 @@ def plot_eye():
     ax.axvline(stim.T_BIT * 1e9, color="k", lw=0.6, ls="--")
     ax.set_xlabel("time (ns), eye centre at 20 ns")
     ax.set_ylabel("outp - outn (mV)")
-    ax.set_title("50 Mb/s PRBS15, %d bits with its runs of 15 and 14, 20 uA over 100 uA,\n"
-                 "tt, %s (signoff sim ... ook --corner tt, %s): eye %.1f %%, %d errors"
+    ax.set_title("50 Mb/s PRBS15, %d bits with its runs of 15 and 14, 20 uA over 100 uA\n"
+                 "tt, %s (signoff sim ... ook --corner tt, %s)\neye %.1f %%, %d errors"
                  % (len(bits), net, date, pct, errors), fontsize=8)
     fig.tight_layout()
     save(fig, "eye.png")
