@@ -140,9 +140,10 @@ def noise_density(freq, density, f):
 
 
 def integrated_noise(freq, density, f1, f2):
-    """rms of a noise density from f1 to f2: trapezoidal in frequency over
-    the sweep's points between them, with the density at f1 and f2 taken by
-    log interpolation; both must lie inside the sweep."""
+    """rms of a noise density from f1 to f2. The power density is taken as
+    a power of frequency between neighbouring points (as ngspice's .noise
+    integrates it) and integrated exactly over each; the density at f1 and
+    f2 comes from log interpolation, and both must lie inside the sweep."""
     freq = np.asarray(freq, float)
     density = np.asarray(density, float)
     if not (0 < f1 < f2):
@@ -151,8 +152,15 @@ def integrated_noise(freq, density, f1, f2):
     d2 = noise_density(freq, density, f2)
     inside = (freq > f1) & (freq < f2)
     f = np.concatenate(([f1], freq[inside], [f2]))
-    d = np.concatenate(([d1], density[inside], [d2]))
-    return float(math.sqrt(np.trapezoid(d ** 2, f)))
+    p = np.concatenate(([d1], density[inside], [d2])) ** 2
+    total = 0.0
+    for fa, fb, pa, pb in zip(f[:-1], f[1:], p[:-1], p[1:]):
+        k = math.log(pb / pa) / math.log(fb / fa)
+        if abs(k + 1) < 1e-9:
+            total += pa * fa * math.log(fb / fa)
+        else:
+            total += pa * fa / (k + 1) * ((fb / fa) ** (k + 1) - 1)
+    return float(math.sqrt(total))
 
 
 def tian_loop_gain(tv, ti):

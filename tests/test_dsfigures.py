@@ -85,6 +85,11 @@ def test_integrated_noise_known_answer():
     f = np.logspace(5, 8, 121)
     got = gb.integrated_noise(f, np.full(f.size, 2e-12), 1e5, 30e6)
     assert got == pytest.approx(2e-12 * math.sqrt(30e6 - 1e5), rel=1e-3)
+    # density rising as f (the input capacitance's en * w * C): p = a f^2,
+    # integral a (f2^3 - f1^3) / 3
+    d = 1e-12 * f / 1e6
+    want = 1e-12 / 1e6 * math.sqrt((30e6 ** 3 - 1e5 ** 3) / 3)
+    assert gb.integrated_noise(f, d, 1e5, 30e6) == pytest.approx(want, rel=1e-3)
 
 
 def test_integrated_noise_fails_outside_the_sweep_or_on_bad_values():
