@@ -79,9 +79,9 @@ DS_JOBS ?= 1
 ds-figures: all benches/ook_stimulus.spice
 	$(PYTHON) tools/dsfigures.py -j $(DS_JOBS)
 
-# the datasheet's pictures from those runs: zt, eye, rin_temp, noise
+# the datasheet's pictures from those runs: zt, eye, wander, rin_temp, noise, psrr
 ds-plots:
-	$(PYTHON) tools/plots.py --runs build/ds zt eye rin_temp noise
+	$(PYTHON) tools/plots.py --runs build/ds zt eye wander rin_temp noise psrr
 
 # the layout's picture in docs/img (tools/layout_png.py)
 layout-png: build/core.gds

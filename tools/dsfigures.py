@@ -197,7 +197,8 @@ def sections(out_dir):
             rows.append("| %s | %s |" % (c, " | ".join(fmt(table[c][t]) for t in TEMPS)))
         (wc, wt), wv = extreme({(c, t): table[c][t] for c in CORNERS for t in TEMPS})
         return ("Input resistance of the core at 1 MHz (ohm), bench rin, at each corner's process, "
-                "passives and supply with the temperature set:\n\n%s\n\nLargest %s ohm at %s, %g C.\n\n%s"
+                "passives and supply with the temperature set (picture docs/img/rin_temp.png, `make ds-plots`):"
+                "\n\n%s\n\nLargest %s ohm at %s, %g C.\n\n%s"
                 % ("\n".join(rows), fmt(wv), wc, wt, text))
 
     def psrr():
@@ -209,7 +210,8 @@ def sections(out_dir):
                                                    fmt(figure(figs, c, "in_1mhz_db"))))
         return ("Differential output per volt of vcc, 20 log10(|outp - outn| / |vcc|) in dB (lower is better), "
                 "bench psrr: enabled, loop settled, photodiode present, no signal; and the input's ripple, "
-                "20 log10(|v(in)| / |vcc|) in dB, which the 4 nF turns into a current:\n\n%s\n\n%s"
+                "20 log10(|v(in)| / |vcc|) in dB, which the 4 nF turns into a current (picture docs/img/psrr.png, "
+                "`make ds-plots`):\n\n%s\n\n%s"
                 % ("\n".join(rows), ran(head, net)))
 
     def recover():
@@ -232,12 +234,13 @@ def sections(out_dir):
                 "| tt | %s | %s |" % (" | ".join(fmt(figure(figs, "tt", k)) for _, k in names),
                                       fmt(figure(figs, "tt", "in_rms_ua")))]
         return ("Input-referred noise density (pA/sqrt(Hz)), bench noise_density (.noise, to the photocurrent "
-                "source across the 4 nF):\n\n%s\n\n%s" % ("\n".join(rows), ran(head, net)))
+                "source across the 4 nF; picture docs/img/noise.png, `make ds-plots`):\n\n%s\n\n%s" % ("\n".join(rows), ran(head, net)))
 
     def pictures():
         text = ""
         for name, words in (("ac", "docs/img/zt.png, the transimpedance at the three corners"),
-                            ("ook", "docs/img/eye.png, the eye of the 1,600-bit PRBS15 ook burst at tt")):
+                            ("ook", "docs/img/eye.png and docs/img/wander.png, the eye of the 1,600-bit PRBS15 ook burst at tt "
+                                    "and its eye-centre samples")):
             bench = [r for r in RUNS if r[0] == name][0][2]
             figs, head, net = load(name)
             shown = "; ".join("%s: %s" % (" ".join([k[0]] + ["%s=%g" % kv for kv in k[1]]),

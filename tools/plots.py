@@ -7,7 +7,7 @@ folders of plain `signoff sim` runs, so run first:
     signoff sim signoff/gerca.toml settle --corner tt
 then `make plots` (or `python3 tools/plots.py eye wander` for some). With
 --runs build/ds it reads the runs of tools/dsfigures.py (`make ds-plots`),
-which also draw rin_temp and noise. Every PNG it writes says in its title
+which also draw rin_temp, noise and psrr. Every PNG it writes says in its title
 which bench, corner and netlist (schematic or extracted core, read from the
 run folder) it comes from, and the run's command and date.
 """
@@ -201,8 +201,31 @@ def plot_noise():
     save(fig, "noise.png")
 
 
+def plot_psrr():
+    """Differential output per volt of vcc at the three corners, from the
+    psrr runs, with the input's own ripple at tt."""
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=90)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        path = run_file("psrr", "psrr", corner, "psrr.txt")
+        net, date = run_words("psrr", path)
+        d = gb.read_wrdata(path, ncols=9)
+        ratio = np.abs(gb.complex_columns(d, 1)) / np.abs(gb.complex_columns(d, 4))
+        ax.semilogx(d[:, 0], 20 * np.log10(ratio), label="outp - outn, " + corner)
+        if corner == "tt":
+            vin = np.abs(gb.complex_columns(d, 7)) / np.abs(gb.complex_columns(d, 4))
+            ax.semilogx(d[:, 0], 20 * np.log10(vin), "k--", lw=0.8, label="v(in), tt")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("per volt of vcc (dB)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title("Supply to differential output, bench psrr, %s\n"
+                 "(signoff sim signoff/gerca.toml psrr, %s)" % (net, date), fontsize=8)
+    fig.tight_layout()
+    save(fig, "psrr.png")
+
+
 PLOTS = {"zt": plot_ac, "eye": plot_eye, "wander": plot_wander, "enable": plot_enable,
-         "rin_temp": plot_rin_temp, "noise": plot_noise}
+         "rin_temp": plot_rin_temp, "noise": plot_noise, "psrr": plot_psrr}
 
 
 def main(argv=None):
@@ -216,7 +239,7 @@ def main(argv=None):
         if not os.path.isdir(RUNS_DIR):
             raise gb.MeasureError("no run folder %s" % RUNS_DIR)
         args = args[2:]
-    names = args or [n for n in PLOTS if RUNS_DIR is not None or n not in ("rin_temp", "noise")]
+    names = args or [n for n in PLOTS if RUNS_DIR is not None or n not in ("rin_temp", "noise", "psrr")]
     unknown = [n for n in names if n not in PLOTS]
     if unknown:
         raise gb.MeasureError("no plot named %s (plots: %s)" % (", ".join(unknown), ", ".join(PLOTS)))
