@@ -79,6 +79,18 @@ model-check: all
 plots:
 	$(PYTHON) tools/plots.py
 
+# the datasheet's measurements that no row limits (rin over temperature,
+# psrr, overload recovery, noise density) and the runs of its pictures, on
+# the extracted core: signoff sim runs one after another in build/ds/,
+# figures into docs/measurements.md; a failed run or a missing figure exits 1
+DS_JOBS ?= 1
+ds-figures: all benches/ook_stimulus.spice
+	$(PYTHON) tools/dsfigures.py -j $(DS_JOBS)
+
+# the datasheet's pictures from those runs: zt, eye, wander, rin_temp, noise, psrr
+ds-plots:
+	$(PYTHON) tools/plots.py --runs build/ds zt eye wander rin_temp noise psrr
+
 # the layout's picture in docs/img (tools/layout_png.py)
 layout-png: build/core.gds
 	klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=docs/img/core_layout.png
@@ -112,4 +124,3 @@ model-png: model
 clean:
 	rm -rf build
 
-.PHONY: all clean run test block plots mismatch layout-png crossings model model-png model-check
