@@ -124,3 +124,5 @@ model-png: model
 clean:
 	rm -rf build
 
+
+.PHONY: all clean run test block plots mismatch layout-png crossings model model-png model-check ds-figures ds-plots
