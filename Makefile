@@ -47,7 +47,7 @@ block: all
 	tools/runblock $(BENCH) $(or $(CORNER),tt)
 
 # the offset bench with fixed-seed mismatch at the extremes (and tt): offset
-# and ALC sink range written to docs/mismatch.md, failures too; exits non-zero
+# and ALC sink range written to doc/mismatch.md, failures too; exits non-zero
 # where a sample failed or the sink's room is under 4 sigma
 MISMATCH_CORNERS := ss_cold ff_hot tt
 MISMATCH_SAMPLES := 30
@@ -58,11 +58,11 @@ mismatch: all
 	  signoff sim signoff/gerca.toml offset --corner $$c --samples $(MISMATCH_SAMPLES) \
 	    --out build/mismatch/$$c -j 2 > build/mismatch/$$c.log 2>&1 || echo "signoff sim failed at $$c (build/mismatch/$$c.log)"; \
 	done
-	$(PYTHON) tools/mismatch.py --samples $(MISMATCH_SAMPLES) --out docs/mismatch.md \
+	$(PYTHON) tools/mismatch.py --samples $(MISMATCH_SAMPLES) --out doc/mismatch.md \
 	  $(MISMATCH_CORNERS:%=build/mismatch/%)
 
 # the channel at the crossings that the corners leave out (ss hot, ff cold,
-# passives at tt): every figure into docs/crossings.md; failures exit 1
+# passives at tt): every figure into doc/crossings.md; failures exit 1
 CROSS_JOBS ?= 2
 crossings: all benches/ook_stimulus.spice
 	$(PYTHON) tools/crossings.py -j $(CROSS_JOBS)
@@ -70,10 +70,10 @@ crossings: all benches/ook_stimulus.spice
 # the MRGC equations against the transistors: ac on the extracted core at
 # each corner (and its crossing rows), the post-amp's block bench, the
 # operating-point extraction and model/mrgc.py; table on stdout and
-# build/model_check/model_check.json, the plot docs/img/model_zt.png;
+# build/model_check/model_check.json, the plot doc/img/model_zt.png;
 # exits 1 over 10 % or on a failed run
 model-check: all
-	$(PYTHON) model/check.py --out build/model_check --png docs/img/model_zt.png
+	$(PYTHON) model/check.py --out build/model_check --png doc/img/model_zt.png
 
 # the datasheet's plots, from the run folders of signoff sim (see tools/plots.py)
 plots:
@@ -82,7 +82,7 @@ plots:
 # the datasheet's measurements that no row limits (rin over temperature,
 # psrr, overload recovery, noise density) and the runs of its pictures, on
 # the extracted core: signoff sim runs one after another in build/ds/,
-# figures into docs/measurements.md; a failed run or a missing figure exits 1
+# figures into doc/measurements.md; a failed run or a missing figure exits 1
 DS_JOBS ?= 1
 ds-figures: all benches/ook_stimulus.spice
 	$(PYTHON) tools/dsfigures.py -j $(DS_JOBS)
@@ -91,9 +91,9 @@ ds-figures: all benches/ook_stimulus.spice
 ds-plots:
 	$(PYTHON) tools/plots.py --runs build/ds zt eye wander rin_temp noise psrr
 
-# the layout's picture in docs/img (tools/layout_png.py)
+# the layout's picture in doc/img (tools/layout_png.py)
 layout-png: build/core.gds
-	klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=docs/img/core_layout.png
+	klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=doc/img/core_layout.png
 
 # the real-number model (model/), built by Verilator into build/model/; the
 # binary is what any later bench runs. `make model` builds it and runs the
@@ -119,7 +119,7 @@ model: $(MODEL_BIN)
 
 # the model record's eye, for the datasheet (titled with the model's parameters)
 model-png: model
-	$(PYTHON) model/record_eye.py build/model/record.txt --png docs/img/model_eye.png
+	$(PYTHON) model/record_eye.py build/model/record.txt --png doc/img/model_eye.png
 
 clean:
 	rm -rf build

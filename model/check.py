@@ -14,7 +14,7 @@ Writes OUT/model_check.json. Exits 1 if any run failed or any error of the
 second-order model exceeds the 10 % of the specification's row.
 
     python3 model/check.py [--out build/model_check] [--corners tt ss_cold ff_hot]
-                           [--png docs/img/model_zt.png]
+                           [--png doc/img/model_zt.png]
 
 --png draws |Zt| of the transistors (the ac bench's ac_zt.txt) against the
 model's (biquad times the post-amplifier's pole, at the model's midband) at

@@ -5,7 +5,7 @@
 """Runs the benches ac, loop_rgc, vce and settle with `signoff sim` at each
 crossing of process, temperature, supply and passives that the ranges allow
 but the three corners leave out, each run in its own folder under
-build/crossings/, and writes every figure printed into docs/crossings.md.
+build/crossings/, and writes every figure printed into doc/crossings.md.
 
 A run that fails, a figure with no value, and a row that signoff did not
 find met are failures: they stand in the table and the exit status is 1.
@@ -26,7 +26,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/crossings.toml"
 OUT = "build/crossings"
-DOC = "docs/crossings.md"
+DOC = "doc/crossings.md"
 
 # name, corner of CONFIG, --at settings, words for the table
 CROSSINGS = [

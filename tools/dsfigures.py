@@ -5,7 +5,7 @@
 # ==========================================================================
 """Runs the benches behind the datasheet's unlimited figures with `signoff
 sim`, each in its own folder under build/ds/, and writes their figures into
-docs/measurements.md: input resistance over temperature (bench rin of
+doc/measurements.md: input resistance over temperature (bench rin of
 signoff/core.toml), differential supply rejection (psrr), recovery from an
 overload (recover), input-referred noise density (noise_density), and the
 runs that the transimpedance and eye pictures are drawn from (ac, ook).
@@ -28,7 +28,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import crossings  # noqa: E402
 
 OUT = "build/ds"
-DOC = "docs/measurements.md"
+DOC = "doc/measurements.md"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TEMPS = [-40.0, 27.0, 85.0]
 
@@ -197,7 +197,7 @@ def sections(out_dir):
             rows.append("| %s | %s |" % (c, " | ".join(fmt(table[c][t]) for t in TEMPS)))
         (wc, wt), wv = extreme({(c, t): table[c][t] for c in CORNERS for t in TEMPS})
         return ("Input resistance of the core at 1 MHz (ohm), bench rin, at each corner's process, "
-                "passives and supply with the temperature set (picture docs/img/rin_temp.png, `make ds-plots`):"
+                "passives and supply with the temperature set (picture doc/img/rin_temp.png, `make ds-plots`):"
                 "\n\n%s\n\nLargest %s ohm at %s, %g C.\n\n%s"
                 % ("\n".join(rows), fmt(wv), wc, wt, text))
 
@@ -210,7 +210,7 @@ def sections(out_dir):
                                                    fmt(figure(figs, c, "in_1mhz_db"))))
         return ("Differential output per volt of vcc, 20 log10(|outp - outn| / |vcc|) in dB (lower is better), "
                 "bench psrr: enabled, loop settled, photodiode present, no signal; and the input's ripple, "
-                "20 log10(|v(in)| / |vcc|) in dB, which the 4 nF turns into a current (picture docs/img/psrr.png, "
+                "20 log10(|v(in)| / |vcc|) in dB, which the 4 nF turns into a current (picture doc/img/psrr.png, "
                 "`make ds-plots`):\n\n%s\n\n%s"
                 % ("\n".join(rows), ran(head, net)))
 
@@ -234,12 +234,12 @@ def sections(out_dir):
                 "| tt | %s | %s |" % (" | ".join(fmt(figure(figs, "tt", k)) for _, k in names),
                                       fmt(figure(figs, "tt", "in_rms_ua")))]
         return ("Input-referred noise density (pA/sqrt(Hz)), bench noise_density (.noise, to the photocurrent "
-                "source across the 4 nF; picture docs/img/noise.png, `make ds-plots`):\n\n%s\n\n%s" % ("\n".join(rows), ran(head, net)))
+                "source across the 4 nF; picture doc/img/noise.png, `make ds-plots`):\n\n%s\n\n%s" % ("\n".join(rows), ran(head, net)))
 
     def pictures():
         text = ""
-        for name, words in (("ac", "docs/img/zt.png, the transimpedance at the three corners"),
-                            ("ook", "docs/img/eye.png and docs/img/wander.png, the eye of the 1,600-bit PRBS15 ook burst at tt "
+        for name, words in (("ac", "doc/img/zt.png, the transimpedance at the three corners"),
+                            ("ook", "doc/img/eye.png and doc/img/wander.png, the eye of the 1,600-bit PRBS15 ook burst at tt "
                                     "and its eye-centre samples")):
             bench = [r for r in RUNS if r[0] == name][0][2]
             figs, head, net = load(name)

@@ -1,12 +1,12 @@
 # ---------------------------------------------------------------------------
 # layout_png.py: picture of the drawn core for the docs
 # ---------------------------------------------------------------------------
-# klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=docs/img/core_layout.png
-# (make layout-png); it generated docs/img/core_layout.png.
+# klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=doc/img/core_layout.png
+# (make layout-png); it generated doc/img/core_layout.png.
 import pya
 
 GDS = globals().get('gds', 'build/core.gds')
-PNG = globals().get('png', 'docs/img/core_layout.png')
+PNG = globals().get('png', 'doc/img/core_layout.png')
 SIZE = 800                                  # pixels, square
 # layer, datatype, colour, dither pattern (0 solid, 1 hollow, 2-3 dense dots,
 # 5 sparse hatch), lowest first: Activ, GatPoly, Metal1, Metal2, Metal3,

@@ -4,7 +4,7 @@
 """Writes the table of `make mismatch` from the run folders of
 `signoff sim signoff/gerca.toml offset --corner C --samples N --out DIR`.
 
-    python3 tools/mismatch.py --samples N --out docs/mismatch.md DIR...
+    python3 tools/mismatch.py --samples N --out doc/mismatch.md DIR...
 
 Each DIR is one corner's run (its name is the corner). Every sample's
 command.log must hold vos_mv and isink_ua; a sample that is missing, failed

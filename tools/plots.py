@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots (docs/img/*.png) from signoff sim runs.
+"""Draws the datasheet's plots (doc/img/*.png) from signoff sim runs.
 
 Reads the data that the benches wrote in their run folders. By default the
 folders of plain `signoff sim` runs, so run first:

@@ -1,5 +1,5 @@
 bias: lines, header, vb3/vb4, EN sequencing and the in holder (one transient)
-* Stand-ins per docs/interfaces.md: PTAT iref from vcc, EN through 1 kohm with
+* Stand-ins per doc/interfaces.md: PTAT iref from vcc, EN through 1 kohm with
 * 10 ns edges (low 2 us, high 30 us, low 10 us), vcca loaded by 470 ohm and
 * 100 pF, each line by its far sink array (drain at 0.8 V), vb3/vb4 by 15 uA,
 * and `in` by the core's stand-in: 4 nF through 0.25 ohm, Q2's junction (two

@@ -1,5 +1,5 @@
 postamp: HBT VCE in DC, through +/-0.15 V input steps and with the pair driven fully to either side
-* Stands in for the neighbours of docs/interfaces.md:
+* Stands in for the neighbours of doc/interfaces.md:
 *  - bias: nb_pa from a diode-connected unit array (sg13_hv_nmos w=10u l=1u m=4)
 *    fed by 80 uA x T/300.15 K from vcca;
 *  - core: input common mode = vcca - Ic1 r1, taken from a replica of r1

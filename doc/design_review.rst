@@ -1,0 +1,287 @@
+.. =========================================================================
+.. design_review.rst: GERCA review findings and their cover
+.. =========================================================================
+
+GERCA design review
+===================
+
+This table keeps each case that the reviews of the plan and of the drawn
+core worked through: the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it, with that run's figure. The
+channel's rows run in CI at tt, ss_cold and ff_hot on the extracted core;
+``make crossings`` and ``make mismatch`` are the long runs outside CI
+(doc/crossings.md, doc/mismatch.md). Severity is high where the case misses a
+row of the specification, medium where it leaves a row without margin or
+unmeasured, and low where it is an overload or a bench fault.
+
+1. Review of the plan
+---------------------
+
+The first review found these ten cases in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A and Rin left out the HBT emitter resistance, so the front end fell
+       to 19-35 MHz at ss_cold
+     - high
+     - A = r2 / (1/gm2 + RE2) and Rin = (1/gm1 + RE1) / (1 + A) budgeted
+       at ss_cold and 85 C, 3.0 V; Q1 at Nx = 10, Q2 as two Nx = 10 halves
+       near 1 mA
+     - row bandwidth at every corner, 56.5-61.7 MHz; row
+       bandwidth_ss_85c_3v0, 41.3 MHz; bench rin, 0.68-0.74 ohm and 1.04
+       ohm at ss, 85 C, 3.0 V
+   * - R2
+     - a second post-amplifier as the load sits at 1.7-2.0 V of VCE and
+       counts in power
+     - high
+     - the bench fixture loads the outputs with a next-stage input replica
+       on its own rail, which power leaves out
+     - bench vce prints the replica's VCE apart, 0.90-1.04 V; row power
+       21.7 mW from vcc alone
+   * - R3
+     - the ALC high-pass peaks about 2 dB near twice its unity frequency
+     - high
+     - ALC margin of 80 degrees or more; the ac sweep starts at 1 kHz, under
+       a tenth of the ALC unity
+     - row peaking, 0.02-0.16 dB; row alc_phase_margin, 88.9-90.2 degrees
+   * - R4
+     - an OOK burst over a settled ambient re-centres for 8-27 us
+     - medium
+     - the ambient is held at the burst's mean from enable and the burst
+       starts 20 us later, over five ALC time constants
+     - rows function_typ and function on 1,600 bits of PRBS15, eye 64.1 %
+       at tt, 0 bits wrong at every corner
+   * - R5
+     - an R-C integrator fed from the outputs drives vctl to a rail at
+       enable
+     - high
+     - a Miller OTA integrating on its own cap_cmim, vctl preset to the
+       pedestal level until about 3 us after EN
+     - row settling at 0 and 200 uA, 0.001-0.053 mV
+   * - R6
+     - the cascode bases lead vcca, and ``in`` sits at 0 V while disabled
+     - high
+     - vb3 and vb4 hung on vcca; a holder keeps ``in`` at a Vbe while EN is
+       low, then a floor clamp until vcca is up
+     - row vce_max through EN rising, 1.27-1.33 V
+   * - R7
+     - with no disable order Q3 sees about 2 V
+     - high
+     - the header pulls vcca down within a few ns of EN falling, the lines
+       and cascode bases drop 0.5-1 us later
+     - row vce_max through EN falling; row vce_max_ff_m40c_3v6, 1.34 V
+   * - R8
+     - Q3 reaches 1.55 V while acquiring, and an emitter follower 1.5-1.7 V
+       with the pair switched
+     - high
+     - r1 = 630 ohm (Ic1 r1 about 0.5 V); follower collector resistors
+       and caps
+     - row vce_max at 200 uA through the ambient steps; block bench
+       postamp_vce with the pair fully switched, 1.34-1.35 V
+   * - R9
+     - a model fed the intrinsic gm, without the post-amplifier's poles,
+       misses the transistors' bandwidth by 18-70 %
+     - high
+     - model/extract.py reads VBIC's gm, gpi, c-pi, c-mu and RE from the
+       core's operating point; model/mrgc.py takes the terminal
+       gm / (1 + (gm + gpi) RE), the header's resistance on vcca and the
+       post-amplifier's gain and pole measured in the same ac run
+     - row model_agreement, 0.09-2.05 % (bench model); without RE the
+       equations are 8-11 % off, without the vcca resistance 7.6-14.3 %
+       (``make model-check``)
+   * - R10
+     - an ALC unity as low as 30 kHz settles too slowly for 20 us
+     - high
+     - degenerated ALC sink and OTA pair, unity 45-135 kHz over ambient and
+       corners
+     - bench loop_alc, unity 52-119 kHz; row settling at 200 uA
+
+2. Second review of the plan
+----------------------------
+
+The second review worked two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - switching 200 uA of ambient off after the loop settled on it puts a
+       post-amplifier HBT over 1.5 V
+     - high
+     - r1 = 630 ohm keeps Ic1 r1 + Vbe + the degeneration drop under
+       1.45 V; the vce bench steps the ambient both ways
+     - row vce_max at 200 uA, largest 1.33 V
+   * - S2
+     - no cell holds ``in`` at a Vbe while disabled, and enable discharges
+       it
+     - high
+     - bias holds ``in`` while EN is low and clamps its floor from EN
+       rising until vcca is up
+     - row vce_max through EN rising; block benches bias_clamp and bias_en
+
+3. Review of the drawn core
+---------------------------
+
+Runs of the landed channel outside its benches found seven more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - Q3m reaches 1.445 V at EN falling at ff, -40 C, 3.6 V
+     - medium
+     - a faster header turn-off and vb3 lifted toward vcca while EN is low
+     - row vce_max_ff_m40c_3v6, 1.34 V on the extracted core; Q3m at most
+       1.29 V on the edge at every crossing
+   * - F2
+     - the ALC sink has about 1.2 sigma of room under mismatch at ss_cold
+     - high
+     - Q1 sinks and their reference as 20u x 2u units, r1 at four times
+       the area, the post-amplifier pair as four instances a side
+     - ``make mismatch``, least room 4.34 sigma (ff_hot) on the extracted
+       core
+   * - F3
+     - the PRBS7 burst cannot show the ALC high-pass's baseline wander
+     - medium
+     - 1,600 bits of PRBS15 with its runs of 15 ones and 14 zeros
+     - rows function_typ and function, eye 63.3-64.9 %, 0 bits wrong
+   * - F4
+     - 500 uA of ambient puts the dummy's Q4d at 1.61 V during enable
+     - low
+     - a diode-connected HBT takes the light while EN is low, through an
+       80 um switch held until vcca is up
+     - vce at 500 uA, 1.35-1.38 V at the corners; 1.50 V at ss, 85 C when
+       the light is switched off (post-amplifier, open, 2.5 times the range)
+   * - F5
+     - the pad-damping resistor at l = 0.25 um cannot be drawn
+     - medium
+     - the same squares at w = 8 um, l = 0.5 um
+     - row rgc_phase_margin, 75.9-79.4 degrees
+   * - F6
+     - no bench measures the input resistance that sets the bandwidth
+     - medium
+     - bench rin on the core alone, at most 1.05 ohm
+     - signoff/core.toml rows rin and rin_hot_low_supply, 0.68-0.74 ohm
+       and 1.043 ohm
+   * - F7
+     - the ac bench prints the output offset in volts
+     - low
+     - printed in millivolts
+     - bench ac, op_vdiff_mv 0.07 mV at tt
+
+4. Input-path metal
+-------------------
+
+The extraction is capacitance only, so the resistance of the input path's
+metal is estimated from the drawn widths and lengths of layout/core.py,
+with Metal2 to Metal5 at 0.088 ohm per square typical and 0.103 ohm per
+square at most. Layers strapped by via arrays count in parallel only over
+lengths above about 5 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 10 10 16
+
+   * - segment
+     - layer
+     - width (um)
+     - length (um)
+     - squares
+     - mohm (typ / max)
+   * - ``in``, bus edge to Q1m's emitter strip
+     - Metal2
+     - 6.18
+     - 0.925
+     - 0.15
+     - 13.2 / 15.4
+   * - ground, Q2m's emitter strips to the bus (two halves)
+     - Metal2
+     - 7.11
+     - 0.575
+     - 0.04
+     - 3.6 / 4.2
+   * - ground, bus to the gnd label (two halves)
+     - Metal2-Metal5
+     - 7.1
+     - 16.8
+     - 1.18
+     - 26.0 / 30.4
+   * - drawn metal of the input path
+     -
+     -
+     -
+     -
+     - 42.7 / 50.0
+
+The drawn metal stays at or under the 50 mohm budget. The emitter strips
+inside the kit's npn13G2 cells (about 0.16 ohm on Q1m, 0.08 ohm on Q2m) are
+fixed by the cell and lie inside the regulating loop, where Q1m's is divided
+by 1 + A (A = 50-60) and Q2m's lowers A by about 0.4 %; together they add
+about 7 mohm to Rin. The path from ``in`` to the far sink drains carries only
+the sinks' DC current.
+
+5. Crossings
+------------
+
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow (``tools/runblock``, schematics, before the core
+was drawn). The post-amplifier's gain stays at 3.95-4.66 with its VCE at
+0.56-0.84 V, the ALC integrator's gain at 3.4-4.8e5 per second with 89-90
+degrees locally, and the bias cell's lines within 1.3 %, with vcca at 90 %
+1.27-2.42 us after EN.
+
+The channel as a whole ran at ss at 85 C (3.0 and 3.6 V), ff at -40 C (3.0
+and 3.6 V) and tt with the passives at wcs and at bcs (``make crossings``,
+doc/crossings.md, extracted core, 42 runs). Every row is met there. The
+worst figures follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - row
+     - worst over the crossings
+     - where
+   * - transimpedance
+     - 67.96 dBohm (limit 66)
+     - tt, passives bcs
+   * - bandwidth
+     - 41.3 MHz (limit 30)
+     - ss, 85 C, 3.0 V; kept as row bandwidth_ss_85c_3v0
+   * - peaking
+     - 0.48 dB (limit 1.5)
+     - ff, -40 C, 3.6 V
+   * - rgc_phase_margin
+     - 72.1 degrees (limit 50)
+     - ff, -40 C, 3.6 V
+   * - settling
+     - 0.39 mV (limit 20)
+     - ss, 85 C, 3.0 V
+   * - vce_max at 0 and 200 uA
+     - 1.337 V (limit 1.5)
+     - ff, -40 C, 3.6 V; kept as row vce_max_ff_m40c_3v6, with
+       vce_max_ss_85c_3v6
+   * - vce_max at 500 uA, an overload that gates nothing
+     - 1.503 V, over
+     - ss, 85 C, 3.6 V, the post-amplifier's XQA1 when the light is
+       switched off (F4)

@@ -1,0 +1,233 @@
+# GERCA datasheet
+
+Transimpedance front end for visible-light-communication receivers, IHP
+SG13G2.
+
+## 1. Description
+
+GERCA takes the photocurrent of a large-area photodiode (4 nF) and gives a
+differential voltage with over 30 MHz of bandwidth. Its input stage is a
+modified regulated cascode (MRGC). The photocurrent enters the emitter of a
+common-base npn13G2 (Q1), whose base is driven by a common-emitter
+regulating amplifier (Q2, cascoded by Q4), so that the input resistance is
+under 1 ohm. A second common-base npn13G2 (Q3) sits between Q1's collector
+and the load r1, so Q1's base-collector capacitance sees a low impedance and
+is not Miller-multiplied onto the input, as in "A High Bandwidth Modified
+Regulated Cascode TIA for High Capacitance Photodiodes in VLC" (Kassem and
+Darwazeh, ISCAS 2019), section II.B. A matched dummy MRGC gives the
+reference output. A degenerated npn13G2 pair with emitter followers makes
+the differential output. An integrating OTA (the ambient-light
+cancellation, ALC) holds the differential output at zero below about
+100 kHz by sinking the average photocurrent at the input. A bias cell
+mirrors a PTAT reference, switches the analog rail and sequences enable.
+
+```
+ photodiode                                          vcc 3.0-3.6 V
+ Iph || 4 nF -- 0.25 ohm -- 1 nH --+-- in           |
+                          1 pF pad |                bias <- iref, en
+                                   |                 |  vcca, vb3, vb4, sink lines
+            +---------------- core ------------------+
+            | MRGC main:  Q1 (CB, emitter = in) -> Q3 (CB) -> r1 -> outm --> postamp --> outp, outn
+            |             Q2 (CE) -> Q4 -> r2 -> B1 = Q1's base
+            | MRGC dummy: the same, no light    -> outd --> postamp
+            | sinks: Q1 bias, ALC (main), pedestal (dummy)
+            +--------------------^-------------------+
+                                 +--- vctl <-- alc <-- outp, outn
+```
+
+## 2. Pins
+
+The channel has seven pins.
+
+| pin | direction | range | description |
+|---|---|---|---|
+| vcc | supply | 3.0 to 3.6 V | supply of every block |
+| gnd | supply | 0 V | ground |
+| in | input | held near one Vbe | photodiode anode, photocurrent into the pin |
+| outp, outn | output | common mode 1.6 to 2.2 V | differential output from emitter followers; outp - outn rises with light |
+| en | input | 0 or vcc | enable, active high |
+| iref | input | 10 uA x T / 300.15 K | PTAT reference current, sourced into the pin |
+
+## 3. Operating conditions
+
+The figures of section 4 hold under these conditions.
+
+| parameter | value |
+|---|---|
+| supply vcc | 3.0 to 3.6 V |
+| temperature | -40 to 85 C |
+| photodiode | 4 nF, 0.25 ohm series, 1 nH lead, 1 pF pad |
+| ambient photocurrent | 0 to 200 uA, cancelled by the ALC |
+| load on each output | a next-stage npn13G2 pair input and 100 fF of wire |
+
+## 4. Electrical characteristics
+
+The table gives the least and greatest figure over three corners: tt (tt,
+3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors, capacitors and HBTs at
+wcs) and ff_hot (ff, 3.6 V, 85 C, bcs), with the typical figure at tt. The
+channel is simulated in ngspice 45 with the core extracted from its drawn
+layout (capacitance only) and the post-amplifier, ALC and bias cell as
+schematics. Unless the source column says otherwise, a figure is from
+`signoff run` in `.ci/run` on a clean clone of commit cc18ab6 on
+2026-12-23.
+
+| parameter | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|
+| differential transimpedance at 1 MHz | 68.26 | 69.16 | 69.96 | >= 66 | dBohm | bench ac |
+| -3 dB bandwidth with the photodiode | 56.5 | 59.0 | 61.7 | >= 30 (stretch 45) | MHz | bench ac |
+| peaking | 0.020 | 0.084 | 0.158 | <= 1.5 | dB | bench ac |
+| input resistance at 1 MHz | 0.682 | 0.715 | 0.740 | <= 1.05 | ohm | bench rin, core alone |
+| regulating-loop phase margin | 75.9 | 78.0 | 79.4 | >= 50 | deg | bench loop_rgc |
+| ALC phase margin, 0 and 200 uA | 88.9 | 89.8 | 90.2 | >= 60 | deg | bench loop_alc |
+| ALC unity frequency, 0 and 200 uA | 52 | 60 | 119 | 45 to 135 (target) | kHz | bench loop_alc |
+| settling error 20 us after enable, 0 and 200 uA | 0.001 | 0.013 | 0.053 | <= 20 | mV | bench settle |
+| largest HBT collector-emitter voltage, 0 and 200 uA | 1.27 | 1.27 | 1.33 | <= 1.5 | V | bench vce |
+| OOK eye at 50 Mb/s, 1,600 bits of PRBS15 | 63.3 | 64.1 | 64.9 | >= 60 at tt | % | bench ook |
+| bits wrong in the OOK burst | 0 | 0 | 0 | 0 | bits | bench ook |
+| output offset, mean +/- 3 sigma, 30 samples | -3.95 | -3.69 to +4.07 | +4.22 | +/-30 at tt | mV | bench offset; ss_cold and ff_hot from `make mismatch` |
+| input-referred noise, 100 kHz to 30 MHz | | 1.43 | | <= 6 (stretch 4) | uA rms | bench noise |
+| supply power, enabled, no light | | 21.7 | | <= 60 | mW | bench power |
+| model against transistors, bandwidth | 0.09 | 0.96 | 2.05 | <= 10 | % | bench model |
+
+The ranges allow crossings that no corner covers. `make crossings`
+(doc/crossings.md, 2026-12-23, extracted core) ran ac, loop_rgc, vce and
+settle at ss at 85 C, ff at -40 C, each at 3.0 and 3.6 V, and at tt with
+the passives at wcs and at bcs. These are the figures that are worse there
+than at any corner.
+
+| parameter | worst | where |
+|---|---|---|
+| -3 dB bandwidth | 41.3 MHz | ss, 85 C, 3.0 V, where the input resistance is 1.043 ohm |
+| transimpedance | 67.96 dBohm | tt, passives bcs |
+| peaking | 0.48 dB | ff, -40 C, 3.6 V |
+| regulating-loop phase margin | 72.1 deg | ff, -40 C, 3.6 V |
+| largest HBT collector-emitter voltage | 1.337 V | ff, -40 C, 3.6 V |
+
+## 5. Typical curves
+
+The differential transimpedance at the three corners shows the ALC's
+high-pass below about 100 kHz and the input pole pair above 50 MHz.
+
+![Transimpedance at the three corners](img/zt.png)
+
+Bench ac, extracted core (`make ds-figures`, doc/measurements.md,
+2026-12-23).
+
+The eye of the 1,600-bit burst closes by the ALC high-pass's baseline
+wander after the runs of 15 ones and 14 zeros. The real-number model's
+eye, from 4,000 bits of the same sequence with the equations filled at tt,
+is wider, since its ALC high-pass is a fixed first-order section at 60 kHz.
+
+![Eye at tt, transistors](img/eye.png)
+
+Bench ook at tt, extracted core (`make ds-figures`, 2026-12-23): 64.1 %,
+0 bits wrong.
+
+![Eye at tt, model](img/model_eye.png)
+
+The model (model/gerca.sv in Verilator) with the parameters that bench
+model extracted at tt (fn 56.5 MHz, Q 0.747, 2.88 kohm, post-amplifier pole
+2.29 GHz): `build/model/obj/tb_gerca +record=build/model/record_tt.txt` with
+those plusargs, scored by model/record_eye.py, 2026-12-23: 70.8 %, 0 bits
+wrong, bandwidth 59.5 MHz.
+
+Each bit's sample at the eye centre over the burst shows the wander.
+
+![Eye-centre samples over the burst](img/wander.png)
+
+The input-referred noise density rises with frequency, since the
+amplifier's input voltage noise appears across the 4 nF.
+
+![Input-referred noise density](img/noise.png)
+
+Bench noise_density at tt, extracted core (`make ds-figures`,
+2026-12-23): 37.5 pA/sqrt(Hz) at 1 MHz, 156 at 10 MHz and 453 at 30 MHz.
+
+The input resistance rises with temperature and is highest at ss and 85 C.
+
+![Input resistance over temperature](img/rin_temp.png)
+
+Bench rin on the extracted core (`make ds-figures`, 2026-12-23).
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 0.588 | 0.715 | 0.823 |
+| ss_cold | 0.740 | 0.903 | 1.043 |
+| ff_hot | 0.487 | 0.593 | 0.682 |
+
+## 6. Supply rejection and overload recovery
+
+Supply ripple reaches the differential output amplified. The table gives the
+differential output per volt of vcc, so a positive figure means the ripple
+grows. Bench psrr, extracted core (`make ds-figures`, 2026-12-23).
+
+| corner | 1 MHz | 30 MHz | unit |
+|---|---|---|---|
+| tt | +3.7 | +30.7 | dB |
+| ss_cold | +4.4 | +31.9 | dB |
+| ff_hot | +2.8 | +29.5 | dB |
+
+Two paths carry it. The ALC's control line follows vcc at 0.78 to 0.92 V
+per volt and drives the sink on the main input only. The input pin moves
+about 17 mV per volt of vcc, since Q2's current is set by r2 from vcca,
+and the 4 nF turns that into a current that grows with frequency. The
+specification sets no limit on supply rejection, and no fix has been made.
+
+After 4 us of 400 uA peak-to-peak overload over 100 uA of ambient (0 and
+400 uA at 25 MHz), the output returns within 20 mV of its settled value in
+the time below, set by the ALC winding down from the overload's mean. Bench
+recover, extracted core (`make ds-figures`, 2026-12-23).
+
+| corner | recovery | largest excursion |
+|---|---|---|
+| tt | 5.19 us | 888 mV |
+| ss_cold | 5.94 us | 799 mV |
+| ff_hot | 4.51 us | 844 mV |
+
+## 7. Enable
+
+When EN rises, the mirror lines come on in about 70 ns and vcca reaches
+90 % 1.3 to 2.4 us after EN (block bench bias_en, schematics). While EN is
+low a holder keeps `in` at one Vbe, and with ambient light a diode-connected
+HBT takes the light through a switch that opens once vcca is up. A floor
+clamp then holds `in` until Q1 conducts. The post-amplifier's lines stay at
+ground until vcca is up, and the ALC holds its control line at the
+pedestal level for about 3.3 us, then integrates. The differential output is
+within 0.06 mV of its settled value 20 us after EN at every corner.
+
+![Enable at tt with 200 uA of ambient](img/enable.png)
+
+Bench settle at tt with 200 uA of ambient, on the schematic core before it
+was drawn (`signoff sim signoff/gerca.toml settle --corner tt`, 2026-12-23).
+
+When EN falls, the header turns off and vcca is pulled down within a few
+ns, vb3 is lifted toward vcca, and the lines and cascode bases follow 0.5 to
+1.2 us later. No HBT sees more than 1.33 V at the three corners.
+
+## 8. Layout of the core
+
+The core (main and dummy MRGC with their sinks) is drawn by layout/core.py
+from the kit's SG13_dev cells, 182.1 x 223.4 um (40,676 um2). The ten
+npn13G2 (Nx = 10) stand in one column, Q1m Q3m Q4m Q2ma Q2da Q2db Q2mb Q4d
+Q3d Q1d from top to bottom, mirrored about its middle so that each main
+device shares its centroid with its dummy. r1 and r2 are six equal units
+each in the order D A B B A D, with end dummies. The Q1 sinks are 80 units
+of 20u/2u in rows of ABBA, and Malc and Mped interdigitate. It is clean in
+DRC and matched in LVS (`signoff run signoff/core.toml`, 2026-12-23). The
+drawn metal of the input path is 43 mohm typical and 50 mohm at most
+(doc/design_review.rst, section 4).
+
+![The drawn core](img/core_layout.png)
+
+The drawing of build/core.gds (`make layout-png`, 2026-12-23), not its
+extraction.
+
+## 9. What is not measured
+
+Linearity and the output's compression are not measured on transistors.
+The noise figure is from .noise on the extracted core, since ngspice's
+devices are silent in transient. The enable picture is from the schematic
+core. With 500 uA of ambient, 2.5 times the range, the largest HBT
+collector-emitter voltage is 1.35 to 1.38 V at the three corners but 1.50 V
+at ss, 85 C, on the post-amplifier's XQA1 when the light is switched off.
+GERCA holds no logic, so no logic bench applies.
