@@ -203,3 +203,17 @@ from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
     Verilator's $finish ends the run only when the process next waits, so
     the code after it opened, and emptied, the record file. Fix: $finish
     last in an if/else, and the model reset before the record is opened.
+
+## measurements
+
+29. **Supply ripple reaches the output amplified** (bench psrr, extracted
+    core): +2.8 to +4.4 dB at 1 MHz and +29.5 to +31.9 dB at 30 MHz, output
+    per volt of vcc. Causes: the ALC's control line, from a two-stage Miller
+    OTA whose output device hangs from vcc, moves 0.78-0.92 V per volt of
+    vcc and drives the sink on the main input only, so the ripple comes out
+    differential; and `in` moves about 17 mV per volt of vcc because Q2's
+    current is set by r2 from vcca, which the 4 nF turns into a current
+    that grows with frequency. Not fixed: the specification sets no limit
+    on supply rejection. Untried fixes: filter vctl before the sink near
+    1 MHz, or turn the OTA's output stage to hang from ground; bias Q2 from
+    a current source rather than r2 from vcca.
