@@ -5,7 +5,7 @@
 GERCA design review
 ===================
 
-This table keeps each case that the reviews of the plan and of the drawn
+This document keeps each case that the reviews of the plan and of the drawn
 core worked through: the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it, with that run's figure. The
 channel's rows run in CI at tt, ss_cold and ff_hot on the extracted core;

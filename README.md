@@ -85,7 +85,10 @@ extracted core, are in doc/crossings.md and doc/mismatch.md.
 
 ## Use
 
-Two commands, from the project's root:
+GERCA holds no logic: its enable sequence is analog, in the bias cell, so
+no logic bench, reset test or OpenROAD flow applies.
+
+Three commands, from the project's root:
 
 - `make run` netlists the leaf cells and runs the channel at typical: the ac
   bench (transimpedance, bandwidth, peaking) and the ook bench (50 Mb/s eye),
@@ -95,7 +98,6 @@ Two commands, from the project's root:
   signoff/core.toml (the drawn core: DRC, LVS, extraction, input
   resistance) and signoff/gerca.toml (the channel, with the core simulated
   from its extraction). CI (`.ci/run`) calls this.
-
 - `make model` builds the real-number model of the channel (model/, in
   SystemVerilog) with Verilator into build/model/ and runs its record of
   4,000 bits of 50 Mb/s on-off keying, printing its own tone-sweep bandwidth
