@@ -1,12 +1,11 @@
-*------------------------------------------------------------------------
-* rin.sp
-* Input resistance of the MRGC core alone
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
+* rin.sp: input resistance of the MRGC core alone
+* ---------------------------------------------------------------------------
 .param iamb=0
 
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Supply and bias lines
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * vcca: the bias header's on-resistance, 3.6-5 ohm in the channel's .op
 Vsup    vsup   0      {vdd}
 Rhdr    vsup   vcca   4
@@ -30,9 +29,9 @@ XRPE    vpeds  0      0     rppd w=2e-6 l=5.902e-6 m=1 b=0
 Rctl    vped   vctl   100k
 Cctl    vctl   0      10p
 
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Photodiode bench model and sense
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 Cpd     pd     0      4n
 Rpd     pd     pdl    0.25
 Lpd     pdl    pin    1n
@@ -42,18 +41,18 @@ Itest   0      pin    dc 0 ac 1
 * current into the core's input
 Vsense  pin    in     0
 
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Next stage: the post-amplifier's input pair and tail
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 XQA     vcca   outm   ea    0  npn13G2 Nx=2
 XQB     vcca   outd   eb    0  npn13G2 Nx=2
 XREA    ea     tail   0     rppd w=4e-6 l=1.4e-6 m=1 b=0
 XREB    eb     tail   0     rppd w=4e-6 l=1.4e-6 m=1 b=0
 Itail   tail   0      1.12m
 
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 * Core
-*------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 Xdut    vcca   0      in    outm outd vb3 vb4 nb_in vctl vped core
 
 .control

@@ -1,23 +1,34 @@
-ALC block: acquisition with ambient present before enable (large input)
-* As alc_enable, but the outputs already differ by vdm (0.5 V: 200 uA of
-* ambient before the loop acquires) as their common mode comes up. The preset
-* must hold vctl at vped regardless (no wind-up), then vctl ramps at the
-* first stage's large-signal rate; the inputs stay fixed (open ALC loop).
+* ---------------------------------------------------------------------------
+* alc_acquire.sp: ALC acquisition with ambient present before enable
+* ---------------------------------------------------------------------------
+* The outputs already differ by vdm (200 uA of ambient) as their common
+* mode comes up; the preset must still hold vctl at vped, with no wind-up.
+* The inputs stay fixed: the ALC loop is open.
 .option method=gear reltol=1e-4
 .param vdm=0.5
+
+* supply and EN through 1 kohm
 Vvcc vcc 0 {vdd}
 Ven enx 0 PWL(0 0 1u 0 1.01u {vdd})
 Ren enx en 1k
+
+* nb_ota gated with EN
 Vvb vb 0 {vdd}
 Venr enr 0 PWL(0 0 1u 0 1.5u 1)
 Bnb vb nbo I = 20u*(temper+273.15)/300.15*v(enr)
 XMb nbo nbo 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+
+* vped
 Vpd pd 0 PWL(0 0 1u 0 2u 0.8)
 Rpd pd vped 2k
+
+* inputs: common mode ramp, vdm apart
 Vcm cm 0 PWL(0 0 1u 0 2u {vdd-1.2})
 Vdm dm 0 PWL(0 0 1u 0 2u {vdm})
 Bsp senp 0 V = v(cm) + 0.5*v(dm)
 Bsn senn 0 V = v(cm) - 0.5*v(dm)
+
+* sink gate and wire
 Cl vctl 0 0.15p
 X1 vcc 0 senp senn vctl en nbo vped alc
 .control

@@ -1,10 +1,9 @@
-ALC block: enable, preset release, release kick, integrator gain K and supply current
-* EN rises at 1 us (1 kohm, 10 ns edge); the nb_ota line and vped come up with
-* it over 0.5-1 us as the bias cell's mirrors start; the outputs' common mode
-* rises from 0 to vcc - 1.2 V over 1 us. With zero input the preset releases
-* (hold falls) and the kick is read; a +20 mV differential step at 9 us gives K
-* from the change of slope of vctl (the zero-input drift is subtracted).
+* ---------------------------------------------------------------------------
+* alc_enable.sp: ALC enable, preset release, gain K, supply current
+* ---------------------------------------------------------------------------
 .option method=gear reltol=1e-4
+
+* supply and EN through 1 kohm
 Vvcc vcc 0 {vdd}
 Ven enx 0 PWL(0 0 1u 0 1.01u {vdd})
 Ren enx en 1k
@@ -25,6 +24,7 @@ Bsn senn 0 V = v(cm) - 0.5*v(dm)
 * load: ALC sink gate (0.1 pF) plus wire
 Cl vctl 0 0.15p
 X1 vcc 0 senp senn vctl en nbo vped alc
+
 .control
 set num_threads=1
 save v(vctl) v(en) v(x1.hold) v(vped) v(vcc) i(Vvcc)

@@ -1,9 +1,11 @@
-ALC block: output range, local loop phase margin and K, from DC and AC
-* The OTA is closed around itself through an ideal level shift, so that vctl
+* ---------------------------------------------------------------------------
+* alc_loop.sp: ALC output range, local loop margin and K
+* ---------------------------------------------------------------------------
+* Close the OTA around itself through an ideal level shift, so that vctl
 * follows vset over its whole range while the inputs stay at the outputs'
-* common mode: senp = vcm, senn = vcm + v(fbn) - vset. In AC the loop is
-* broken at fbn (Rb closes it in DC, Cb injects in AC): A = -v(vctl)/v(fbn).
+* common mode: senp = vcm, senn = vcm + v(fbn) - vset.
 .option method=gear reltol=1e-4
+
 Vvcc vcc 0 {vdd}
 * nb_ota: a diode-connected unit fed with 20 uA x T/300.15 K from its own rail
 Vvb vb 0 {vdd}
@@ -18,6 +20,7 @@ Vcm cm 0 {vdd-1.2}
 Vset vset 0 1.2
 Bsp senp 0 V = v(cm)
 Bsn senn 0 V = v(cm) + v(fbn) - v(vset)
+* Rb closes the loop in DC, Cb injects in AC: A = -v(vctl)/v(fbn).
 Rb vctl fbn 1e9
 Cb fbn inj 1
 Vinj inj 0 0 ac 1

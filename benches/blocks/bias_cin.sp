@@ -1,23 +1,32 @@
-bias: capacitance the in holder adds on `in`, enabled (AC at 10 MHz)
-* The cell enabled and settled (EN high, vcca loaded by 470 ohm and 100 pF,
-* lines loaded by their far sinks); `in` held at its working level (a Vbe,
-* 0.8 V) by an ideal source carrying the AC test voltage.
+* ---------------------------------------------------------------------------
+* bias_cin.sp: capacitance the in holder adds on in
+* ---------------------------------------------------------------------------
 .option method=gear reltol=1e-4
+
+* supply, reference and EN
 Vvcc vcc 0 {vdd}
 Bref vcc iref i=10u*(temper+273.15)/300.15
 Ven ens 0 {vdd}
 Ren ens en 1k
 Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped bias
+
+* vcca load
 Rl vcca 0 470
 Cl vcca 0 100p
+
+* far sinks, drains at 0.8 V
 Vdin din 0 0.8
 XSIN din nb_in 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=80
 Vdpa dpa 0 0.8
 XSPA dpa nb_pa 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=60
 Vdot dot 0 0.8
 XSOT dot nb_ota 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=4
+
+* cascode-base loads
 Ivb3 vb3 0 15u
 Ivb4 vb4 0 15u
+
+* in held at a Vbe, carrying the AC test voltage
 Vin in 0 dc 0.8 ac 1
 .control
 set num_threads=1

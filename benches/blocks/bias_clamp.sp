@@ -1,27 +1,34 @@
-bias: the in holder's floor clamp while holding (EN high, vcca still low)
-* EN high and vcca held at 1.0 V by an ideal source (the state during the
-* vcca ramp, vlow high), lines loaded by their far sinks; `in` swept by an
-* ideal source. Prints the holder's current against in, the floor levels
-* (in at 0.1 mA and at 0.5 mA of holder current), the current limit, and
-* Q2's enabled Vbe for reference (two npn13G2 Nx=10 at 1 mA, as in the core).
+* ---------------------------------------------------------------------------
+* bias_clamp.sp: in holder's floor clamp while holding
+* ---------------------------------------------------------------------------
 .option method=gear reltol=1e-4
+
+* supply, reference and EN
 Vvcc vcc 0 {vdd}
 Bref vcc iref i=10u*(temper+273.15)/300.15
 Ven ens 0 {vdd}
 Ren ens en 1k
 Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped bias
+
+* vcca held low, as during its ramp
 Vvca vcca 0 1.0
+
+* far sinks, drains at 0.8 V
 Vdin din 0 0.8
 XSIN din nb_in 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=80
 Vdpa dpa 0 0.8
 XSPA dpa nb_pa 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=60
 Vdot dot 0 0.8
 XSOT dot nb_ota 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=4
+
+* in, swept in DC
 Vin in 0 0.8
+
 * Q2's enabled Vbe: 1 mA into two diode-connected Nx=10
 Iq2 vcc q2 1m
 XQ2A q2 q2 0 0 npn13G2 Nx=10
 XQ2B q2 q2 0 0 npn13G2 Nx=10
+
 * Q1's sink at in (40 units), for its current
 Vds ds 0 0.8
 XSQ1 ds nb_in 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=40

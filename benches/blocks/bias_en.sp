@@ -1,10 +1,9 @@
-bias: lines, header, vb3/vb4, EN sequencing and the in holder (one transient)
-* Stand-ins per doc/interfaces.md: PTAT iref from vcc, EN through 1 kohm with
-* 10 ns edges (low 2 us, high 30 us, low 10 us), vcca loaded by 470 ohm and
-* 100 pF, each line by its far sink array (drain at 0.8 V), vb3/vb4 by 15 uA,
-* and `in` by the core's stand-in: 4 nF through 0.25 ohm, Q2's junction (two
-* diode-connected npn13G2 Nx=10) and a 40-unit nb_in sink.
+* ---------------------------------------------------------------------------
+* bias_en.sp: bias lines, header and enable sequencing
+* ---------------------------------------------------------------------------
 .option method=gear reltol=1e-4
+
+* supply, reference and EN: low 2 us, high 30 us, low 10 us
 Vvcc vcc 0 {vdd}
 Bref vcc irefm i=10u*(temper+273.15)/300.15
 Vmref irefm iref 0
@@ -12,10 +11,12 @@ Vmcc vcc vccb 0
 Ven ens 0 PWL(0 0 2u 0 2.01u {vdd} 32.01u {vdd} 32.02u 0)
 Ren ens en 1k
 Xb vccb 0 iref en inb vccab vb3 vb4 nb_in nb_pa nb_ota vped bias
+
 * vcca load: core and postamp (about 7 mA) and their decoupling
 Vmca vccab vcca 0
 Rl vcca 0 470
 Cl vcca 0 100p
+
 * far sinks, drains at 0.8 V
 Vdin din 0 0.8
 XSIN din nb_in 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=80
@@ -28,9 +29,11 @@ XSPE1 dpe vped spe1 0 sg13_hv_nmos w=20u l=1u ng=1 m=3
 XRPE1 spe1 0 0 rppd w=2e-06 l=5.902e-06 m=1 b=0
 XSPE2 dpe vped spe2 0 sg13_hv_nmos w=20u l=1u ng=1 m=3
 XRPE2 spe2 0 0 rppd w=2e-06 l=5.902e-06 m=1 b=0
+
 * cascode-base loads
 Ivb3 vb3 0 15u
 Ivb4 vb4 0 15u
+
 * in: photodiode 4 nF through 0.25 ohm, Q2's junction, Q1's sink (40 units)
 Vmin inb in 0
 Rpd in pd 0.25
@@ -38,6 +41,7 @@ Cpd pd 0 4n
 XQ2A in in 0 0 npn13G2 Nx=10
 XQ2B in in 0 0 npn13G2 Nx=10
 XSQ1 in nb_in 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=40
+
 .control
 set num_threads=1
 save v(vcc) v(vcca) v(in) v(nb_in) v(nb_pa) v(nb_ota) v(vped) v(vb3) v(vb4) v(en) i(vmref) i(vmcc) i(vmca) i(vmin) i(vdin) i(vdpa) i(vdot) i(vdpe)

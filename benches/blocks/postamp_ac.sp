@@ -1,14 +1,7 @@
-postamp: DC operating point, differential gain and bandwidth into the next-stage load
-* Stands in for the neighbours of doc/interfaces.md:
-*  - bias: nb_pa from a diode-connected unit array (sg13_hv_nmos w=10u l=1u m=4)
-*    fed by 80 uA x T/300.15 K from vcca;
-*  - core: input common mode = vcca - Ic1 r1, taken from a replica of r1
-*    (rppd 620 ohm) carrying 0.8 mA x T/300.15 K, so it follows the res corner
-*    and temperature as outm does (about vcca - 0.5 V at tt, - 0.42 V at
-*    ss_cold, - 0.54 V at ff_hot); ideal sources on top of it, ac on inp;
-*  - next stage: an npn13G2 Nx=2 pair input on outp/outn with its own 100 uA
-*    tail, collectors on a bench rail near the output common mode + 0.3 V,
-*    plus 100 fF of wire and 20 fF of ALC input on each output.
+* ---------------------------------------------------------------------------
+* postamp_ac.sp: post-amplifier gain and bandwidth into its load
+* ---------------------------------------------------------------------------
+
 .option method=gear reltol=1e-4
 .param vrail={vdd-1.1}
 

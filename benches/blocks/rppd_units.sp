@@ -1,13 +1,19 @@
-rppd unit forms: the drawn units against the schematic's single resistors
-* r1: w=2u l=9.44u m=2 against w=4u l=9.44u; r2: w=0.5u l=5.77u m=2 (l lengthened for the 6 nm width gain) against
-* w=1u l=5.7u. 1 mA into each; the difference must stay within 1 %.
+* ---------------------------------------------------------------------------
+* rppd_units.sp: drawn rppd units against single resistors
+* ---------------------------------------------------------------------------
+* The difference must stay within 1 %.
+* 1 mA into each form
 Ia 0 a 1m
 Ib 0 b 1m
 Ic 0 c 1m
 Id 0 d 1m
+
+* schematic resistors and drawn units
 XR1s a 0 0 rppd w=4e-6 l=9.44e-6 m=1 b=0
 XR1u b 0 0 rppd w=2e-6 l=9.44e-6 m=2 b=0
 XR2s c 0 0 rppd w=1e-6 l=5.7e-6 m=1 b=0
+* Lengthen the r2 unit to 5.77 um: the 6 nm width gain of the narrow
+* units would otherwise lower it.
 XR2u d 0 0 rppd w=0.5e-6 l=5.77e-6 m=2 b=0
 .control
 set num_threads=1
