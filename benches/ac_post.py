@@ -1,4 +1,6 @@
-"""Post-processing of the ac bench: reads ac_zt.txt from $SIGNOFF_DIR."""
+# ---------------------------------------------------------------------------
+# ac_post.py: transimpedance, bandwidth and peaking of the ac run
+# ---------------------------------------------------------------------------
 import os
 import sys
 

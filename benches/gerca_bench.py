@@ -1,10 +1,6 @@
-"""Measurements of the GERCA benches, and the runner of the command benches.
-
-Every function here turns simulator output into one of the figures named in
-signoff/gerca.limits.toml. Each raises MeasureError when its input is missing,
-garbled, or does not contain the event it looks for: a figure that cannot be
-measured is never reported as a pass, a zero or a default.
-"""
+# ---------------------------------------------------------------------------
+# gerca_bench.py: measurements of the benches and the command runner
+# ---------------------------------------------------------------------------
 import math
 import os
 import re
@@ -15,14 +11,15 @@ import sys
 import numpy as np
 
 
+# Raise MeasureError on missing, garbled or eventless input: a figure that
+# cannot be measured is never reported as a pass, a zero or a default.
 class MeasureError(RuntimeError):
     """A figure could not be measured from the data given."""
 
 
-# --------------------------------------------------------------------------
-# reading simulator output
-
-
+# ---------------------------------------------------------------------------
+# Reading simulator output
+# ---------------------------------------------------------------------------
 def read_wrdata(path, ncols=None):
     """Read an ngspice `wrdata` file into a 2-D float array.
 
@@ -59,10 +56,9 @@ def complex_columns(data, first):
     return data[:, first] + 1j * data[:, first + 1]
 
 
-# --------------------------------------------------------------------------
-# frequency response
-
-
+# ---------------------------------------------------------------------------
+# Frequency response
+# ---------------------------------------------------------------------------
 def _crossing(x0, x1, y0, y1, level):
     """Log-frequency interpolation of where y crosses level between two points."""
     frac = (y0 - level) / (y0 - y1)
@@ -209,10 +205,9 @@ def worst_margin(margins):
     return min(margins, key=lambda fm: fm[1])
 
 
-# --------------------------------------------------------------------------
-# transients
-
-
+# ---------------------------------------------------------------------------
+# Transients
+# ---------------------------------------------------------------------------
 def value_at(t, v, when):
     """Linear interpolation of a waveform at one time inside it."""
     t = np.asarray(t, float)
@@ -382,9 +377,9 @@ def vce_extremes(names, vc, ve):
     return float(peak[imax]), names[imax], float(low[imin]), names[imin]
 
 
-# --------------------------------------------------------------------------
-# netlists, for the command benches
-
+# ---------------------------------------------------------------------------
+# Netlists, for the command benches
+# ---------------------------------------------------------------------------
 
 SUBCKT_RE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 
@@ -467,10 +462,9 @@ def hbt_nodes(cells, top, prefix, top_nodes, model="npn13g2"):
     return found
 
 
-# --------------------------------------------------------------------------
-# running ngspice from a command bench
-
-
+# ---------------------------------------------------------------------------
+# Running ngspice from a command bench
+# ---------------------------------------------------------------------------
 def env(name):
     value = os.environ.get(name)
     if value is None or value == "":

@@ -1,13 +1,6 @@
-"""loop_alc: phase margin of the ambient-light cancellation loop.
-
-The loop runs outp/outn -> alc (Miller OTA integrator) -> vctl -> ALC sink
-in the core -> in -> core and post-amp -> outp/outn. In a copy of the channel
-(channel/gerca.spice) the core's vctl input is moved to a new node joined to
-the alc's output by a 0 V source; Tian's double injection there gives the
-loop gain, swept 100 Hz to 200 MHz, with ambient {iamb} (SIGNOFF_IAMB) and
-the loop settled in the operating point. Prints pm_deg (worst falling
-crossing), fu_khz (its frequency) and the number of crossings.
-"""
+# ---------------------------------------------------------------------------
+# loop_alc.py: phase margin of the ambient-light cancellation loop
+# ---------------------------------------------------------------------------
 import os
 import re
 import sys
@@ -42,6 +35,8 @@ def break_vctl(channel_text):
     return "\n".join(out) + "\n"
 
 
+# Tian's double injection at vctl: the core's vctl input is moved to vctl_inj,
+# joined to the ALC's output by a 0 V source.
 DECK = """* loop_alc: Tian double injection at vctl
 .include {header}
 {cells}

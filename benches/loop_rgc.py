@@ -1,16 +1,6 @@
-"""loop_rgc: regulating-loop phase margin of the main and dummy MRGC.
-
-Tian's double injection at B1 (architecture.md, Loops): in a copy of the core
-netlist that signoff hands over ($SIGNOFF_NETLIST, schematic or extracted),
-the base of Q1m (Q1d) is moved to a new node and a 0 V source joins it to
-B1; an ac voltage in that source, then an ac current into B1, give the
-voltage and current ratios whose combination is the loop gain. Swept to
-20 GHz; every falling 0 dB crossing is found and the worst margin printed:
-pm_deg (worst of both), pm_main_deg, pm_dummy_deg, and the crossing
-frequencies. Then a 1 ns, 100 uA current kick into `in` in transient, whose
-ringing must decay: kick_decay is the largest |v(in) - v(in, before)| from
-60 to 100 ns after the kick over the largest in the first 20 ns.
-"""
+# ---------------------------------------------------------------------------
+# loop_rgc.py: phase margin of the main and dummy MRGC loops
+# ---------------------------------------------------------------------------
 import os
 import re
 import sys
@@ -59,6 +49,7 @@ def break_core(netlist_text):
     return "\n".join(out) + "\n", done["m"], done["d"]
 
 
+# Tian's double injection at B1 of main and dummy, swept to 20 GHz
 DECK_AC = """* loop_rgc: Tian double injection at B1 of main and dummy
 .include {header}
 .include cells_broken.spice
@@ -92,6 +83,7 @@ wrdata loop_rgc_ac.txt tvm2 tim tvd2 tid
 .end
 """
 
+# 1 ns, 100 uA current kick into in; its ringing must decay
 DECK_KICK = """* loop_rgc: current kick into in
 .include {header}
 {cells}
@@ -145,6 +137,7 @@ def main():
     gb.run_ngspice(DECK_KICK.format(header=header, cells=cells, channel=channel, fixture=fixture), work, "loop_rgc_kick")
     kick = gb.read_wrdata(os.path.join(work, "loop_rgc_kick.txt"), ncols=2)
     t, vin = kick[:, 0], kick[:, 1]
+    # decay: largest deviation 60-100 ns after the kick over the largest in the first 20 ns
     before = gb.window_mean(t, vin, 0.5e-9, 4.5e-9)
     dev = np.abs(vin - before)
     early = dev[(t >= 5e-9) & (t <= 25e-9)].max()

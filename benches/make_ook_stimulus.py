@@ -1,26 +1,23 @@
-"""Writes benches/ook_stimulus.spice, the photocurrent of the ook bench.
-
-A PRBS15 (x^15 + x^14 + 1) burst at 50 Mb/s, 0 / 20 uA, with 1 ns edges,
-held at the burst's mean (design review R4) until the burst starts. The
-burst is 1,600 bits of the sequence: 500 bits, then its longest runs (15
-ones, then 14 zeros), then the zero-heavy stretch after them, where a
-first-order high-pass of 70-165 bits' time constant (the ALC's unity of
-48-113 kHz) wanders furthest over the whole period. Run `python3
-benches/make_ook_stimulus.py` after changing any constant below; the
-bench's post-processing (benches/ook_post.py) reads the same constants, and
-benches/ook.sp's tran must reach T_STOP.
-"""
+# ---------------------------------------------------------------------------
+# make_ook_stimulus.py: photocurrent of the ook bench
+# ---------------------------------------------------------------------------
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
+# Run this script after changing any constant below: benches/ook_post.py
+# reads the same constants, and the tran of benches/ook.sp must reach T_STOP.
+
+# PRBS15 burst, 50 Mb/s, held at its mean until it starts
 T_EN = 0.5e-6        # EN rising edge
 T_BURST = 20.5e-6    # burst start: 20 us after EN, over 5 ALC time constants at 45 kHz
 T_BIT = 20e-9        # 50 Mb/s
 N_BITS = 1600        # 32 us of burst
 LEAD = 500           # bits before the run of 15 ones
+# The burst holds the longest runs and the zero-heavy stretch after them,
+# where the ALC's high-pass wanders furthest over the whole period.
 START = gb.PRBS15_PERIOD - 14 - LEAD   # the run of 15 ones starts 14 bits before the period ends
 I_ONE = 20e-6        # photocurrent of a one; a zero is 0
 T_EDGE = 1e-9        # 0-100 % edge of the light

@@ -1,19 +1,6 @@
 # ---------------------------------------------------------------------------
-# model_agreement.py: real-number model's bandwidth against the transistors'
+# model_agreement.py: model's bandwidth against the transistors'
 # ---------------------------------------------------------------------------
-"""model: at one corner, the core's operating point is extracted
-(model/extract.py), the MRGC equations are filled (model/mrgc.py), the
-Verilator model that `make model` built is run with those parameters and
-measures its own -3 dB bandwidth, and the channel's ac on transistors is run
-through the same header and netlist. Prints bw_error_pct, model_bw_mhz,
-transistor_bw_mhz, fn_mhz and q. Benches share no results: every figure is
-made here, and the model binary is run, never built.
-
-The post-amplifier's gain and pole come from the same ac run, as the ratio
-(outp - outn) / (outm - outd) with its real loads: the gain at 1 MHz, the
-pole from that ratio's phase at 1 GHz. The ALC high-pass keeps the model's
-default: the bandwidth is measured from its 1 MHz midband, far above it.
-"""
 import os
 import re
 import subprocess
@@ -24,6 +11,8 @@ import gerca_bench as gb  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+# Run the model binary that make built and never build it here: benches
+# share no results, so every figure is made in this run.
 BINARY = os.path.join(ROOT, "build", "model", "obj", "tb_gerca")
 
 AC_DECK = """* model: the channel's ac on transistors, as bench ac
@@ -45,13 +34,14 @@ wrdata ac_zt.txt zt zm
 .end
 """
 
-# plusargs of model/gerca_params.sv that the equations fill
+# Plusargs that the equations fill. The ALC high-pass keeps the model's
+# default: the bandwidth is taken from the 1 MHz midband, far above it.
 PLUSARGS = ("fn_hz", "q", "zt_ohm", "fp1_hz")
 F_POLE = 1e9
 
 
 # ---------------------------------------------------------------------------
-# figures
+# Figures
 # ---------------------------------------------------------------------------
 def bw_error_pct(model_mhz, transistor_mhz):
     """|model - transistors| / transistors, in %."""
@@ -110,7 +100,7 @@ def postamp_from_ac(freq, zt, zm, f_mid=1e6, f_pole=F_POLE):
 
 
 # ---------------------------------------------------------------------------
-# runs
+# Runs
 # ---------------------------------------------------------------------------
 def model_bw(params, work, binary=BINARY):
     """Run the built model with the corner's parameters; its own bandwidth."""

@@ -1,9 +1,6 @@
-"""Post-processing of the noise_density bench: reads noise_density.txt
-from $SIGNOFF_DIR.
-
-Prints the input-referred noise density in pA/sqrt(Hz) at 1, 10 and
-30 MHz, and in_rms_ua, its rms from 100 kHz to 30 MHz (which the noise
-bench's in_rms_ua, ngspice's own integral, should match)."""
+# ---------------------------------------------------------------------------
+# noise_density_post.py: noise density at 1, 10 and 30 MHz
+# ---------------------------------------------------------------------------
 import os
 import sys
 
@@ -18,6 +15,7 @@ def main():
     f, d = data[:, 0], data[:, 1]
     for fx, name in FREQS:
         gb.report(name, 1e12 * gb.noise_density(f, d, fx))
+    # rms from 100 kHz to 30 MHz, to match the noise bench's own integral
     gb.report("in_rms_ua", 1e6 * gb.integrated_noise(f, d, 1e5, 30e6))
 
 

@@ -1,16 +1,6 @@
 # ---------------------------------------------------------------------------
 # offset.py: output offset and ALC sink current, loop settled
 # ---------------------------------------------------------------------------
-"""offset: differential output offset and the ALC sink's current.
-
-One mismatch sample per run (signoff sets the seed in the header); .op with
-EN high and no light, the cancellation loop settled. The ALC sink's current
-is read through a 0 V source in the drain of every MOS of the core whose
-gate is vctl (the sink Malc, in the schematic one instance, in the
-extraction one per drawn unit, renamed by the extractor): device terminals
-and port nets survive extraction, instance names do not. Prints vos_mv
-(outp - outn) and isink_ua (the current into the sink's drains).
-"""
 import math
 import os
 import re
@@ -20,9 +10,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# Read the sink's current through a 0 V source in the drain of every core MOS
+# whose gate is vctl: device terminals and port nets survive extraction,
+# instance names do not.
 PROBE = "Visink"
 PROBE_NODE = "isink_d"
 
+# one mismatch sample per run; signoff sets its seed in the header
 DECK = """* offset: output offset and ALC sink current, loop settled, no light
 .include {header}
 {cells}

@@ -1,4 +1,6 @@
-"""Post-processing of the ook bench: reads ook.txt from $SIGNOFF_DIR."""
+# ---------------------------------------------------------------------------
+# ook_post.py: eye opening and errors of the ook run
+# ---------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,16 +1,13 @@
-"""Post-processing of the psrr bench: reads psrr.txt from $SIGNOFF_DIR.
-
-Prints psrr_1mhz_db and psrr_30mhz_db: |outp - outn| per volt of vcc in dB
-(20 log10 of the ratio; -60 dB is 1 mV of differential output per volt of
-supply ripple, and lower is better), and in_1mhz_db, v(in) per volt of
-vcc at 1 MHz in dB: the ripple at the input that the photodiode's
-capacitance turns into a current."""
+# ---------------------------------------------------------------------------
+# psrr_post.py: supply rejection at 1 and 30 MHz
+# ---------------------------------------------------------------------------
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
+# |outp - outn| per volt of vcc, in dB; lower is better
 FREQS = [(1e6, "psrr_1mhz_db"), (30e6, "psrr_30mhz_db")]
 
 
@@ -21,6 +18,7 @@ def main():
     vdiff, vsup = gb.complex_columns(data, 1), gb.complex_columns(data, 4)
     for f, name in FREQS:
         gb.report(name, gb.supply_gain_db(data[:, 0], vdiff, vsup, f))
+    # ripple at the input, which the photodiode turns into a current
     gb.report("in_1mhz_db", gb.supply_gain_db(data[:, 0], gb.complex_columns(data, 7), vsup, 1e6))
 
 

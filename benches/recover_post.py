@@ -1,8 +1,6 @@
-"""Post-processing of the recover bench: reads recover.txt from $SIGNOFF_DIR.
-
-Prints recovery_us (see benches/recover.sp), settled_mv (the differential
-output before the overload) and peak_mv (its largest distance from that
-value during and after the overload)."""
+# ---------------------------------------------------------------------------
+# recover_post.py: overload recovery time of the recover run
+# ---------------------------------------------------------------------------
 import os
 import sys
 
@@ -19,7 +17,9 @@ HOLD = 10e-6         # the record must end at least 10 us after the output is ba
 
 
 def measure(t, vdiff):
-    """(recovery_s, settled_v, peak_v) of a recover bench record."""
+    """(recovery_s, settled_v, peak_v) of a recover bench record: the time
+    from the overload's end until the output is back and stays within BAND,
+    the output before the overload, and its largest distance from that."""
     settled = gb.window_mean(t, vdiff, T_OV - 4e-6, T_OV)
     rec = gb.recovery_time(t, vdiff, T_OV, T_OV + T_OV_LEN, settled, BAND, HOLD)
     sel = t >= T_OV

@@ -1,4 +1,6 @@
-"""Post-processing of the settle bench: reads settle.txt from $SIGNOFF_DIR."""
+# ---------------------------------------------------------------------------
+# settle_post.py: settling error 20 us after enable
+# ---------------------------------------------------------------------------
 import os
 import sys
 

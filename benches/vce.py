@@ -1,24 +1,6 @@
-"""vce: the largest collector-emitter voltage of every HBT of the IP.
-
-Every npn13G2 below the channel instance is found in the netlist that
-signoff hands over (schematic or extracted), and its collector and emitter
-nodes are saved through one transient that covers, with ambient {iamb}
-(SIGNOFF_IAMB) flowing but for the step:
-  - the DC state with EN low (the operating point at t = 0);
-  - EN rising at 1 us (10 ns edge through 1 kohm), design review R6;
-  - the settled enabled state (DC);
-  - a 20 uA, 50 MHz light burst from 16 to 18 us (signal);
-  - at 22 us, the ambient stepped to 200 uA - {iamb} with 10 ns edges, so
-    200 uA is switched off after the loop settled on it, or switched on after
-    it settled on none (a case from the plan's second review, and R8); an
-    overload ambient above 200 uA (to 1 mA) is switched off to none;
-  - at 34 us, the ambient stepped back;
-  - EN falling at 46 us, design review R7; the record ends at 56 us.
-Prints vce_max_v (over every HBT of the IP, DC and transient), the device and
-time of it, vce_min_enabled_v (smallest VCE over the enabled, settled
-window, for saturation), and vce_load_v, the next-stage replica's largest
-VCE over that settled window, apart from the IP's (design review R2).
-"""
+# ---------------------------------------------------------------------------
+# vce.py: largest HBT collector-emitter voltage, enable and signal
+# ---------------------------------------------------------------------------
 import os
 import sys
 
@@ -29,6 +11,9 @@ import gerca_bench as gb  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# Save every HBT's collector and emitter through one transient: EN rises at
+# 1 us, a 50 MHz burst at 16-18 us, the ambient steps to 200 uA - iamb at
+# 22 us and back at 34 us, EN falls at 46 us.
 DECK = """* vce: every HBT through enable, ambient steps and disable
 .include {header}
 {cells}
@@ -55,8 +40,8 @@ I_OVERLOAD = 1e-3               # largest overload ambient, A
 def ambient_step(iamb):
     """Amplitude of the step source that takes the ambient from iamb to
     200 uA - iamb: +200 uA from 0 (light on), -200 uA from 200 uA (light
-    off, the second review's case 1). An overload above 200 uA, up to 1 mA,
-    is switched off: the step is -iamb. Any other iamb fails."""
+    off). An overload above 200 uA, up to 1 mA, is switched off: the step
+    is -iamb. Any other iamb fails."""
     if not 0 <= iamb <= I_OVERLOAD:
         raise gb.MeasureError("ambient %g A is outside 0..%g A" % (iamb, I_OVERLOAD))
     if iamb > I_STEP_TO:
@@ -103,12 +88,16 @@ def main():
     k = int(np.argmax((vc - ve)[names.index(dmax)]))
     print("vce_max at %s, t = %.3f us" % (dmax, t[k] * 1e6))
     gb.report("vce_max_v", vmax)
+
+    # smallest VCE while enabled and settled, for saturation
     win = (t >= T_SETTLED[0]) & (t <= T_SETTLED[1])
     if win.sum() < 10:
         raise gb.MeasureError("the settled window holds too few points")
     _, _, vmin, dmin = gb.vce_extremes(names, vc[:, win], ve[:, win])
     print("vce_min_enabled at %s" % dmin)
     gb.report("vce_min_enabled_v", vmin)
+
+    # next-stage replica, apart from the IP's
     lvc = np.array([wave(c) for _, c, _ in load])
     lve = np.array([wave(e) for _, _, e in load])
     lmax, _, _, _ = gb.vce_extremes([d[0] for d in load], lvc[:, win], lve[:, win])
