@@ -1,24 +1,9 @@
-"""check: the MRGC equations against the transistors, corner by corner.
+# ---------------------------------------------------------------------------
+# check.py: MRGC equations against the transistors, corner by corner
+# ---------------------------------------------------------------------------
+"""The MRGC equations against the transistors, corner by corner.
 
-For each corner: `signoff sim signoff/gerca.toml ac --corner C` (the channel
-with the extracted core; signoff also runs the corner's crossing rows, which
-are checked as well), the post-amplifier's block bench (tools/runblock
-benches/blocks/postamp_ac.sp, for its gain and -3 dB frequency, carried as
-one real pole), model/extract.py on each ac run folder, and model/mrgc.py.
-
-Prints, for every run, the transistors' -3 dB bandwidth and midband
-transimpedance beside the model's: the second-order form times the
-post-amplifier's pole (what the real-number model runs), the full
-reduced-circuit function (A) and the whole small-signal circuit by nodes.
-Writes OUT/model_check.json. Exits 1 if any run failed or any error of the
-second-order model exceeds the 10 % of the specification's row.
-
-    python3 model/check.py [--out build/model_check] [--corners tt ss_cold ff_hot]
-                           [--png doc/img/model_zt.png]
-
---png draws |Zt| of the transistors (the ac bench's ac_zt.txt) against the
-model's (biquad times the post-amplifier's pole, at the model's midband) at
-each corner, the date and command in its title.
+Usage: python3 model/check.py [--out DIR] [--corners C ...] [--png PNG]
 """
 import argparse
 import json
@@ -36,7 +21,7 @@ import extract  # noqa: E402
 import mrgc  # noqa: E402
 
 MeasureError = extract.MeasureError
-LIMIT_PCT = 10.0
+LIMIT_PCT = 10.0       # largest error of the second-order model, %
 AC_LINE = re.compile(r"^ac (\S+)(?: (.*?))?: (.*)$")
 
 
@@ -157,6 +142,8 @@ def main():
     out = os.path.abspath(args.out)
     os.makedirs(out, exist_ok=True)
     results, failed = [], []
+    # ac on the extracted core at each corner and its crossing rows, then the
+    # operating-point extraction and the equations on every run folder
     for corner in args.corners:
         sim_out = os.path.join(out, "ac_" + corner)
         proc = subprocess.run(["signoff", "sim", "signoff/gerca.toml", "ac", "--corner", corner,
@@ -207,6 +194,7 @@ def main():
             p["fn_hz"] / 1e6, p["q"], p["rin_ohm"], r["zt_transistors_dbohm"], r["zt_dbohm"]))
     for f in failed:
         print("FAILED %s" % f)
+    # |Zt| of transistors and model at each corner, titled with the date
     if args.png and results:
         plot(results, args.corners, os.path.abspath(os.path.join(ROOT, args.png)), out)
     sys.exit(1 if failed or not results else 0)

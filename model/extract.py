@@ -1,68 +1,6 @@
-"""extract: the main MRGC's small-signal parameters at one corner.
-
-Runs one ngspice deck: the channel (enabled, no light, ALC loop settled) with
-the cells of $SIGNOFF_NETLIST under the corner's model lines of
-$SIGNOFF_HEADER, and prints, in SI units, the parameters that model/mrgc.py
-takes (JSON on stdout; also written to $SIGNOFF_DIR/extract.json):
-
-  gm1 rpi1 cpi1 cmu1 re1  gm2 rpi2 cpi2 cmu2 re2  gm3 rpi3 cpi3 cmu3 re3
-  cmu4  r1 r2 ccm rcm rd cd  rs lpd cpd cpad  rv
-
-Devices are found by their terminal nets in cell core, so that the
-extraction of the drawn core (whose instance names the extractor changes)
-serves as well as the schematic:
-
-  Q1   npn13G2 whose emitter is `in` (the main input; the dummy's is `ind`)
-  Q2   npn13G2 whose base is `in` (the two Nx = 10 halves, taken in parallel)
-  Q3   npn13G2 whose collector is `outm`; its emitter must be Q1's collector
-  Q4   npn13G2 whose collector is Q1's base (B1); its emitter Q2's collector
-  r1   rppd between vcca and outm            r2   rppd between vcca and B1
-  Ccm  cap_cmim from B1 to a node other than gnd;  Rcm rppd from there to gnd
-  Rd   rppd from `in` to a node X (not gnd);        Cd  cap_cmim from X to gnd
-
-Where a role has several instances (parallel units) they are summed.
-
-Small-signal quantities of the HBT, read from ngspice's VBIC (level 9)
-operating-point parameters of the kit's inner instance Qnpn13G2:
-  gm    @q[gm], the internal junction's transconductance (dIc/dVbe')
-  rpi   1/@q[gpi]
-  cpi   @q[cbe] + @q[cbex]
-  cmu   @q[cbc] + @q[cbcx] + @q[cbep]: the intrinsic and extrinsic
-        base-collector charges and the parasitic pnp's emitter junction,
-        which lies from the extrinsic base to the collector
-  re    the model's re, scaled to the corner's temperature as VBIC does,
-        re (T/Tnom)^xre (the device's own rise by self-heating, about 1 K,
-        left out: 0.15 % of re)
-gm is intrinsic; mrgc.py takes the terminal gm/(1 + (gm + gpi) re). Checked
-on one Nx = 10 device at 0.8 mA, emitter grounded for ac: its collector
-current over base voltage at 1 GHz is 26.93 mS, the terminal form 26.87 mS.
-Below the HBT's thermal pole (rth cth = 5.4 ns, 30 MHz) self-heating lowers
-the terminal gm by a few per cent more (25.2 mS at 1 MHz there, at 1.8 V
-VCE); no op parameter gives that, and the model leaves it out.
-The base and collector resistances (rbx, rbi, rcx, rci) are not carried:
-in series with B1's 1.5 kohm, or in the collector, they move the input pair
-by well under 1 %.
-
-Resistors and capacitors are measured, not read from their names or sizes:
-the deck copies each role's instance lines onto a 1 V test source of their
-own (body to ground) at the same temperature; a resistor is 1 V over its op
-current, a capacitor the imaginary part of its current at 1 MHz over
-2 pi f. The extraction's wiring capacitance is left out of these (it adds
-1-2 % to Ccm, and 0.2 pF to the pad's 1 pF).
-
-rv, the small-signal resistance of vcca's source: r1 and r2 return to
-vcca, and the bias cell's header (about 4.5 ohm) makes Q1's signal current
-move it. A second bias cell in the same deck, from its own supply, has its
-vcca loaded by the channel's header current (read through a 0 V probe in
-the channel, then set by `alter` before a second op; the two drops must
-agree within 1 mV) and its `in` held at the channel's; rv is the real part
-of its vcca's impedance at 1 MHz (flat within 1 % to 1 GHz at tt).
-
-The photodiode (rs, lpd, cpd, cpad) is read from benches/fixture.spice.
-
-By hand: extract.py RUNDIR WORKDIR, RUNDIR a run folder of `signoff sim`
-(its run.sp gives the corner's model lines, its cells.spice the cells).
-"""
+# ---------------------------------------------------------------------------
+# extract.py: main MRGC's small-signal parameters at one corner
+# ---------------------------------------------------------------------------
 import json
 import math
 import os
@@ -75,6 +13,8 @@ import gerca_bench as gb  # noqa: E402
 
 MeasureError = gb.MeasureError
 
+# what model/mrgc.py takes, SI units; printed as JSON and written to
+# SIGNOFF_DIR/extract.json
 KEYS = ["gm1", "rpi1", "cpi1", "cmu1", "re1",
         "gm2", "rpi2", "cpi2", "cmu2", "re2",
         "gm3", "rpi3", "cpi3", "cmu3", "re3",
@@ -90,10 +30,21 @@ OP_PARAMS = ["gm", "gpi", "cbe", "cbex", "cbc", "cbcx", "cbep", "ic", "vbe", "vb
 MODEL_PARAMS = ["re", "xre", "tnom"]
 F_METER = 1e6
 
-# --------------------------------------------------------------------------
-# finding the devices by their nets
-
-
+# ---------------------------------------------------------------------------
+# Finding the devices by their nets
+# ---------------------------------------------------------------------------
+# Find the devices by their terminal nets in cell core, not by name: the
+# extractor renames the drawn core's instances.
+#
+#   Q1   npn13G2 whose emitter is `in` (the main input; the dummy's is `ind`)
+#   Q2   npn13G2 whose base is `in` (the two Nx = 10 halves, taken in parallel)
+#   Q3   npn13G2 whose collector is `outm`; its emitter must be Q1's collector
+#   Q4   npn13G2 whose collector is Q1's base (B1); its emitter Q2's collector
+#   r1   rppd between vcca and outm            r2   rppd between vcca and B1
+#   Ccm  cap_cmim from B1 to a node other than gnd;  Rcm rppd from there to gnd
+#   Rd   rppd from `in` to a node X (not gnd);        Cd  cap_cmim from X to gnd
+#
+# Where a role has several instances (parallel units) they are summed.
 def _lines(body):
     """Instance lines of a body with '+' continuations joined."""
     out = []
@@ -179,9 +130,9 @@ def find_core_devices(cells_text, cell="core"):
     return roles
 
 
-# --------------------------------------------------------------------------
-# the deck
-
+# ---------------------------------------------------------------------------
+# The deck
+# ---------------------------------------------------------------------------
 DECK = """* extract: operating point of the core in the channel, enabled, no light
 .include {header}
 {cells}
@@ -218,6 +169,13 @@ echo "eq rv 0 ohm = $&eqv"
 .end
 """
 
+# rv, the small-signal resistance of vcca's source: r1 and r2 return to
+# vcca, and the bias cell's header (about 4.5 ohm) makes Q1's signal current
+# move it. A second bias cell in the same deck, from its own supply, has its
+# vcca loaded by the channel's header current (read through a 0 V probe in
+# the channel, then set by `alter` before a second op; the two drops must
+# agree within 1 mV) and its `in` held at the channel's; rv is the real part
+# of its vcca's impedance at 1 MHz (flat within 1 % to 1 GHz at tt).
 PROBE = "veqhdr"
 PROBE_NET = "vcca_eqhdr"
 
@@ -255,6 +213,12 @@ def probe_header(channel, cells_text):
     return "\n".join(out) + "\n", meter
 
 
+# Resistors and capacitors are measured, not read from their names or sizes:
+# the deck copies each role's instance lines onto a 1 V test source of their
+# own (body to ground) at the same temperature; a resistor is 1 V over its op
+# current, a capacitor the imaginary part of its current at 1 MHz over
+# 2 pi f. The extraction's wiring capacitance is left out of these (it adds
+# 1-2 % to Ccm, and 0.2 pF to the pad's 1 pF).
 def _meter_lines(role, insts):
     """The role's instance lines moved onto node m_<role> and ground."""
     out = ["Vm_%s m_%s 0 dc 1 ac 1" % (role, role)]
@@ -296,9 +260,9 @@ def build_deck(header, cells_text, channel, fixture, roles, inst_prefix="xdut.xc
                        bias_meter=bias_meter, probe=PROBE)
 
 
-# --------------------------------------------------------------------------
-# reading the log
-
+# ---------------------------------------------------------------------------
+# Reading the log
+# ---------------------------------------------------------------------------
 EQ_LINE = re.compile(r"^\s*eq\s+(\w+)\s+(\d+)\s+(\w+)\s*=\s*(.*?)\s*$")
 
 
@@ -343,6 +307,26 @@ def _get(vals, role, k, param):
     return vals[key]
 
 
+# Small-signal quantities of the HBT, read from ngspice's VBIC (level 9)
+# operating-point parameters of the kit's inner instance Qnpn13G2:
+#   gm    @q[gm], the internal junction's transconductance (dIc/dVbe')
+#   rpi   1/@q[gpi]
+#   cpi   @q[cbe] + @q[cbex]
+#   cmu   @q[cbc] + @q[cbcx] + @q[cbep]: the intrinsic and extrinsic
+#         base-collector charges and the parasitic pnp's emitter junction,
+#         which lies from the extrinsic base to the collector
+#   re    the model's re, scaled to the corner's temperature as VBIC does,
+#         re (T/Tnom)^xre (the device's own rise by self-heating, about 1 K,
+#         left out: 0.15 % of re)
+# gm is intrinsic; mrgc.py takes the terminal gm/(1 + (gm + gpi) re). Checked
+# on one Nx = 10 device at 0.8 mA, emitter grounded for ac: its collector
+# current over base voltage at 1 GHz is 26.93 mS, the terminal form 26.87 mS.
+# Below the HBT's thermal pole (rth cth = 5.4 ns, 30 MHz) self-heating lowers
+# the terminal gm by a few per cent more (25.2 mS at 1 MHz there, at 1.8 V
+# VCE); no op parameter gives that, and the model leaves it out.
+# The base and collector resistances (rbx, rbi, rcx, rci) are not carried:
+# in series with B1's 1.5 kohm, or in the collector, they move the input pair
+# by well under 1 %.
 def hbt_values(vals, role, temp_c):
     """(gm, rpi, cpi, cmu, re) of a role, its pieces in parallel."""
     gm = gpi = cpi = cmu = gre = 0.0
@@ -374,6 +358,7 @@ def passive_value(vals, role, param):
     return v
 
 
+# the photodiode, read from benches/fixture.spice
 FIXTURE = {"rs": ("rpd", "r"), "lpd": ("lpd", "l"), "cpd": ("cpd", "c"), "cpad": ("cpad", "c")}
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
                "n": 1e-9, "p": 1e-12, "f": 1e-15}

@@ -1,42 +1,11 @@
-// GERCA channel: real-number model of the transimpedance front end.
-//
-// In: iph, the photocurrent into `in` (A), signal and ambient together.
-// Out: vdiff = outp - outn (V). One step of dt per rising edge of clk;
-// rst (synchronous) clears every state.
-//
-// The channel, as a chain of its equations (s = j 2 pi f):
-//
-//   ALC       i_ac(s)  = iph(s) * s / (s + whp)             first-order high-pass:
-//                                                           the loop sinks the average photocurrent
-//   MRGC      v_in(s)  = zt * i_ac(s) * wn^2 / (s^2 + s wn/q + wn^2)
-//                                                           the input pole pair, unity DC gain
-//   post-amp  v_p1(s)  = v_in(s) / (1 + s/wp1)              pair pole
-//   follower  v_p2(s)  = v_p1(s) / (1 + s/wp2)              emitter-follower pole
-//   output    vdiff    = vlim * tanh(v_p2 / vlim)           compression of the differential output
-//
-// with wn = 2 pi fn_hz, whp = 2 pi fhp_hz, wpk = 2 pi fpk_hz. A pole at or
-// above 1e12 Hz is off (that section passes its input).
-//
-// Discretisation: the bilinear transform s = K (1 - 1/z) / (1 + 1/z), with
-// K prewarped for each section at its own corner, K = w0 / tan(w0 dt / 2),
-// so that each pole (and the pair's natural frequency) lands at its analog
-// frequency exactly. Each section is a direct-form-I difference equation
-//   y[n] = b0 x[n] + b1 x[n-1] + b2 x[n-2] - a1 y[n-1] - a2 y[n-2].
-// With k = K / w0:
-//   high-pass:  b0 = k/(1+k), b1 = -k/(1+k),           a1 = (1-k)/(1+k)
-//   low-pass:   b0 = b1 = 1/(1+k),                       a1 = (1-k)/(1+k)
-//   pole pair:  D = k^2 + k/q + 1, b0 = b2 = 1/D, b1 = 2/D,
-//               a1 = 2 (1 - k^2)/D, a2 = (k^2 - k/q + 1)/D
-// Each section has the analog section's DC (or high-frequency) gain exactly.
-//
-// Parameters are plusargs (package gerca_params): +fn_hz +q +zt_ohm +fp1_hz
-// +fp2_hz +fhp_hz +vlim_v +dt (s). Every frequency that is on must lie
-// below the Nyquist frequency 1/(2 dt), and fhp_hz below fn_hz.
+// --------------------------------------------------------------------------
+// gerca.sv: real-number model of the transimpedance front end
+// --------------------------------------------------------------------------
 `timescale 1ps / 1fs
 module gerca (
-  input  logic clk,
-  input  logic rst,
-  input  real  iph,    // photocurrent into `in` (A)
+  input  logic clk,    // one step of dt per rising edge
+  input  logic rst,    // synchronous: clears every state
+  input  real  iph,    // photocurrent into `in` (A), signal and ambient
   output real  vdiff   // outp - outn (V)
 );
 
@@ -50,6 +19,35 @@ module gerca (
   real bq_b0, bq_b1, bq_b2, bq_a1, bq_a2;
   real p1_b0, p1_b1, p1_a1;
   real p2_b0, p2_b1, p2_a1;
+
+  // --------------------------------------------------------------------------
+  // Sections of the channel
+  // --------------------------------------------------------------------------
+  //   ALC       i_ac(s)  = iph(s) * s / (s + whp)             first-order high-pass:
+  //                                                           the loop sinks the average photocurrent
+  //   MRGC      v_in(s)  = zt * i_ac(s) * wn^2 / (s^2 + s wn/q + wn^2)
+  //                                                           the input pole pair, unity DC gain
+  //   post-amp  v_p1(s)  = v_in(s) / (1 + s/wp1)              pair pole
+  //   follower  v_p2(s)  = v_p1(s) / (1 + s/wp2)              emitter-follower pole
+  //   output    vdiff    = vlim * tanh(v_p2 / vlim)           compression of the differential output
+  //
+  // with s = j 2 pi f, wn = 2 pi fn_hz, whp = 2 pi fhp_hz, wpk = 2 pi fpk_hz.
+  // A pole at or above 1e12 Hz is off: that section passes its input.
+
+  // --------------------------------------------------------------------------
+  // Discretisation
+  // --------------------------------------------------------------------------
+  // Prewarp the bilinear transform s = K (1 - 1/z) / (1 + 1/z) for each
+  // section at its own corner, K = w0 / tan(w0 dt / 2), so that each pole
+  // (and the pair's natural frequency) lands at its analog frequency exactly.
+  // Each section is a direct-form-I difference equation
+  //   y[n] = b0 x[n] + b1 x[n-1] + b2 x[n-2] - a1 y[n-1] - a2 y[n-2]
+  // with k = K / w0:
+  //   high-pass:  b0 = k/(1+k), b1 = -k/(1+k),           a1 = (1-k)/(1+k)
+  //   low-pass:   b0 = b1 = 1/(1+k),                       a1 = (1-k)/(1+k)
+  //   pole pair:  D = k^2 + k/q + 1, b0 = b2 = 1/D, b1 = 2/D,
+  //               a1 = 2 (1 - k^2)/D, a2 = (k^2 - k/q + 1)/D
+  // Each keeps the analog section's DC (or high-frequency) gain exactly.
 
   // prewarped bilinear constant k = K / w0 = 1 / tan(w0 dt / 2)
   function automatic real warp(real f_hz, real step);

@@ -1,26 +1,24 @@
-// GERCA model parameters: every one a plusarg with a stated default.
-//
-// The channel model (gerca.sv) and its bench (tb_gerca.sv) read their
-// parameters through this package, so that both see the same value. A
-// plusarg whose value is not a plain decimal number (e.g. +fn_hz=4.5e7x,
-// +q=abc, +fn_hz with no value) stops the run with $fatal: a garbled
-// setting never falls back to its default.
+// --------------------------------------------------------------------------
+// gerca_params.sv: model parameters, plusargs with stated defaults
+// --------------------------------------------------------------------------
 `timescale 1ps / 1fs
 package gerca_params;
 
   // defaults of the channel model (typical corner, schematic)
-  localparam real FN_HZ_DEFAULT  = 45e6;   // natural frequency of the input pole pair
-  localparam real Q_DEFAULT      = 0.6;    // its quality factor
-  localparam real ZT_OHM_DEFAULT = 2.6e3;  // midband differential transimpedance
-  localparam real FP1_HZ_DEFAULT = 4e9;    // post-amplifier pole
-  localparam real FP2_HZ_DEFAULT = 1e12;   // follower pole (1e12 and above: off)
-  localparam real FHP_HZ_DEFAULT = 60e3;   // ALC high-pass corner
-  localparam real VLIM_V_DEFAULT = 0.6;    // limit of the output's tanh compression
-  localparam real DT_DEFAULT     = 0.1e-9; // fixed time step (s)
+  localparam real FN_HZ_DEFAULT  = 45e6;    // natural frequency of the input pole pair
+  localparam real Q_DEFAULT      = 0.6;     // its quality factor
+  localparam real ZT_OHM_DEFAULT = 2.6e3;   // midband differential transimpedance
+  localparam real FP1_HZ_DEFAULT = 4e9;     // post-amplifier pole
+  localparam real FP2_HZ_DEFAULT = 1e12;    // follower pole (1e12 and above: off)
+  localparam real FHP_HZ_DEFAULT = 60e3;    // ALC high-pass corner
+  localparam real VLIM_V_DEFAULT = 0.6;     // limit of the output's tanh compression
+  localparam real DT_DEFAULT     = 0.1e-9;  // fixed time step (s)
 
   // a pole at or above this frequency is left out of the model
   localparam real F_OFF_HZ = 1e12;
 
+  // Stop the run on a plusarg that is not a plain decimal number (4.5e7x, abc,
+  // no value): a garbled setting must never fall back to its default.
   // true when s is a plain decimal number: [+-] digits [. digits] [e [+-] digits]
   function automatic bit is_number(string s);
     int i = 0;

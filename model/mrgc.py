@@ -1,149 +1,37 @@
-r"""mrgc: the MRGC's transimpedance, input impedance and input pole pair.
-
-The equations of "A High Bandwidth Modified Regulated Cascode TIA for High
-Capacitance Photodiodes in VLC" (Kassem and Darwazeh), section II.B, derived
-again from the small-signal circuit of its Fig. 3, with what this core adds:
-the photodiode's series resistance Rs, lead inductance L and pad capacitance
-Cpad; Q1's base current; Q4's and the compensation's capacitance at B1; and
-each HBT's terminal quantities, its emitter resistance RE taken in (design
-review R9).
-
-Parameters: a plain dict with the keys of model/extract.py (SI units):
-  gm1 rpi1 cpi1 cmu1 re1   Q1, common base, emitter on `in`, base on B1
-  gm2 rpi2 cpi2 cmu2 re2   Q2, common emitter, base on `in` (both halves)
-  gm3 rpi3 cpi3 cmu3 re3   Q3, common-base cascode on Q1's collector C1
-  cmu4                     Q4, Q2's cascode: its c-mu loads B1
-  r1 r2                    loads of outm and of B1, to vcca
-  ccm rcm                  B1 compensation, Ccm in series with Rcm to ground
-  rd cd                    pad damping at `in`, Rd in series with Cd
-  rs lpd cpd cpad          photodiode: Cpd -- Rs -- L -- `in`, Cpad at `in`
-and, optionally, rv (the small-signal resistance of vcca's source, the
-bias cell's header, default 0) and cout (further load on outm, default 0).
-
-1. Terminal quantities (R9). gm is VBIC's internal junction's. With RE in
-   the emitter, and k = 1 + (gm + 1/rpi) RE:
-       G = gm / k,   g'pi = 1 / (rpi k),   c'pi = cpi / k
-   (exact for the admittances seen at the terminals while
-   2 pi f cpi RE << 1, i.e. to some 50 GHz here).
-
-2. The small-signal circuit. Paper's Fig. 3, with the nodes
-       in (v), B1 (b), C1 (c), outm (o)
-   Q1: y1 = g'pi1 + s c'pi1 from B1 to in, G1 (b - v) from C1 to in,
-       cmu1 from B1 to C1.
-   Q2: G2 v from B1 to ground (through its cascode Q4, taken as an ideal
-       current buffer); g'pi2, c'pi2 and cmu2 from in to ground.
-   Q3: base at AC ground; C1 is its emitter, 1/(G3 + g'pi3) ohm, and Q3
-       passes the current gain
-           alpha3 = G3 r'pi3 / (1 + G3 r'pi3),   r'pi3 = 1/g'pi3,
-       to outm, with cmu3 (+ cout) and r1 there. C1 is low in impedance but
-       not quiet: Q1's signal current moves it by
-           c = -k13 (b - v),   k13 = G1 / (G3 + g'pi3),
-       about as much as B1, in antiphase, so cmu1 carries
-       s cmu1 (b - c) = s cmu1 b + s cmu1 k13 (b - v): cmu1 to ground, and
-       cmu1 k13 between B1 and in in B1's equation alone (its current goes
-       on through Q3, not into `in`). The MRGC thus moves Q1's c-mu off the
-       input, as the paper says, but leaves it doubled at B1.
-   B1: r2, cmu4, and Ccm (Rcm is left out below 1/(2 pi Rcm Ccm), 1.6 GHz).
-   vcca: r1 and r2 return to vcca, whose source has resistance rv (the
-   header, about 4.5 ohm). Q1's signal current, drawn through Q3 and r1,
-   moves vcca, and r2 carries that to B1 (10 % of A at typical). The
-   current drawn from vcca is alpha3 G1 (b - v) + g2 (vcca - b), so
-       vcca = kv (g2 b - alpha3 G1 (b - v)),   kv = rv / (1 + rv / r2)
-   and the current leaving B1 through r2 is
-       g2 (b - vcca) = g2' b + gv (b - v),
-       g2' = g2 (1 - kv g2),   gv = kv alpha3 G1 g2,   g2 = 1/r2
-   (gv acts between B1 and in in B1's equation alone). The dummy side and
-   the post-amplifier see vcca in common mode; outm below is outm - vcca.
-   Lead: Cpd -- Rs -- L -- in; Cpad at in (the Rd-Cd damping is a short
-   only near its 5 GHz tank and is left out of the closed form).
-
-   With Cg = cmu1 + cmu4 + Ccm, Cin = c'pi2 + cmu2 + Cpad:
-
-   KCL at B1:   b (g2' + s Cg) + (y1 + gv + s cmu1 k13)(b - v) + G2 v = 0
-       =>  v - b = v NB / DB,
-           NB = (g2' + G2) + s Cg                               = n0 + n1 s
-           DB = (g2' + g'pi1 + gv) + s (Cg + c'pi1 + cmu1 k13)  = d0 + d1 s
-   KCL at in:   iL = v (g'pi2 + s Cin) + (G1 + y1)(v - b)
-       =>  Yrgc = iL / v = [ (g'pi2 + s Cin) DB + (G1 + y1) NB ] / DB
-                = P(s) / DB,   P = p0 + p1 s + p2 s^2
-           p0 = g'pi2 d0 + (G1 + g'pi1) n0
-           p1 = g'pi2 d1 + Cin d0 + (G1 + g'pi1) n1 + c'pi1 n0
-           p2 = Cin d1 + c'pi1 n1
-   Lead:  Iph = s Cpd vpd + iL,  vpd = v + (Rs + s L) iL
-       =>  v / Iph = DB / Den,
-           Den = P (1 + s Cpd Rs + s^2 Cpd L) + s Cpd DB
-   Output: outm = alpha3 G1 r1 (v - b) / (1 + s r1 Co),  Co = cmu3 + cout
-
-   So the transimpedance to outm (light into `in` raises outm):
-
-       Zt(s) = alpha3 G1 r1 NB(s) / [ Den(s) (1 + s r1 Co) ]            (A)
-
-       Den = a0 + a1 s + a2 s^2 + a3 s^3 + a4 s^4
-           a0 = p0
-           a1 = p1 + p0 Cpd Rs + Cpd d0
-           a2 = p2 + p1 Cpd Rs + p0 Cpd L + Cpd d1
-           a3 = p2 Cpd Rs + p1 Cpd L
-           a4 = p2 Cpd L
-   and with the output pole, b_k = a_k + r1 Co a_(k-1) (five poles in all).
-
-3. Midband (s -> 0):
-       Rin    = d0 / p0
-              -> 1 / (G1 (1 + G2 r2))        (paper's (1), g'pi = 0, rv = 0)
-       A      = G2 / d0,  the regulating gain with its loads
-       Zt(0)  = alpha3 G1 r1 n0 / p0   -> r1          (paper's (4))
-
-4. The input pole pair: the second-order form of (A), as the paper takes
-   its (7)-(8), keeps b0, b1, b2:
-       wn^2 = b0 / b2,     Q = sqrt(b0 b2) / b1
-   and its -3 dB frequency, with u = 1 - 1/(2 Q^2):
-       f3 = wn / (2 pi) * sqrt(u + sqrt(u^2 + 1))
-
-5. The paper's forms are the limit Rs = L = Cpad = 0, g'pi = 0, RE = 0,
-   rv = 0, cmu4 = Ccm = 0, gm3 = gm1 (so k13 = 1), r'pi3 large: there
-   (Cpd -> cin)
-       b0 r2 = gm1 (1 + A)                                  A = gm2 r2
-       b2 r2 = cin (cpi1 r2 + 2 cmu1 r2 + cmu3 r1) + cpi1 cmu1 r2
-               + cpi1 cmu3 r1 (1 + A) + cmu1 cmu3 gm1 r1 r2
-       b1 r2 = cin + cpi1 (1 + A) + cmu1 gm1 r2 + cmu3 gm1 r1 (1 + A)
-   which are the paper's (7) and (8) divided through by gm1 rpi3 as rpi3
-   grows, less their terms in 1/gm1 (cin cmu1/gm1 in b, cmu1 (1 + A) in d
-   and the like: C1's own impedance in the second order, under 1 % of wn
-   and Q for a 4 nF photodiode), and with the slip in d mended: the
-   paper's bracket
-   cpi1 (1 + A + cpi1 gm1 rpi3 + A gm1 rpi3) holds a capacitance in a
-   dimensionless sum; derived again, it is cpi1 (1 + A + gm1 rpi3 +
-   A gm1 rpi3). The term cmu1 gm1 r2 rpi3 that (7) lists twice is right:
-   once from gm1, once from gm3 = gm1. (paper_wn_q() codes (7)-(8) so
-   mended, with gm3 = gm1 as the paper takes it, for the tests.)
-
-Which form the model uses: the second-order form of 4 (fn_hz = wn/2 pi
-and Q of model_params()), which is within 2.0 % of the transistors' -3 dB
-bandwidth at the three corners and at their 85 C, 3.0 V crossings
-(model/check.py). transfer_function() gives the whole of (A), the function
-the second-order form is taken from, as numpy polynomials in s, and
-nodal_response() the whole small-signal circuit (RE as a resistor, C1 with
-Q3's input, Rcm, Rd-Cd, vcca) as the check on both.
-
-Left out, and what it is worth: the HBTs' self-heating (VBIC's thermal
-network, rth cth = 5.4 ns for Nx = 10: a gm doublet near 30 MHz; below
-it the transistors' terminal gm is about 4 % lower for Q1 and 1.5 % for Q2
-at typical, from the ac bench at 1 MHz; carried with those droops it would
-move f3 by -1 to -3 %, no nearer the transistors on the whole); base and
-collector resistances; Q4's own poles (near fT); the dummy's response to
-vcca; the extraction's wiring capacitance (0.3 pF at in, 20 fF at B1).
-"""
+# ---------------------------------------------------------------------------
+# mrgc.py: MRGC transimpedance, input impedance and input pole pair
+# ---------------------------------------------------------------------------
 import math
 
 import numpy as np
 from numpy.polynomial import Polynomial
 
+# The equations of "A High Bandwidth Modified Regulated Cascode TIA for High
+# Capacitance Photodiodes in VLC" (Kassem and Darwazeh), section II.B,
+# derived again from the small-signal circuit of its Fig. 3, with what this
+# core adds: the photodiode's series resistance Rs, lead inductance L and
+# pad capacitance Cpad; Q1's base current; Q4's and the compensation's
+# capacitance at B1; and each HBT's emitter resistance RE.
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+# keys of model/extract.py, SI units
+#   gm1 rpi1 cpi1 cmu1 re1   Q1, common base, emitter on `in`, base on B1
+#   gm2 rpi2 cpi2 cmu2 re2   Q2, common emitter, base on `in` (both halves)
+#   gm3 rpi3 cpi3 cmu3 re3   Q3, common-base cascode on Q1's collector C1
+#   cmu4                     Q4, Q2's cascode: its c-mu loads B1
+#   r1 r2                    loads of outm and of B1, to vcca
+#   ccm rcm                  B1 compensation, Ccm in series with Rcm to ground
+#   rd cd                    pad damping at `in`, Rd in series with Cd
+#   rs lpd cpd cpad          photodiode: Cpd -- Rs -- L -- `in`, Cpad at `in`
+# optional: rv, the small-signal resistance of vcca's source (the bias
+# cell's header), and cout, further load on outm; both default to 0
 KEYS = ["gm1", "rpi1", "cpi1", "cmu1", "re1",
         "gm2", "rpi2", "cpi2", "cmu2", "re2",
         "gm3", "rpi3", "cpi3", "cmu3", "re3",
         "cmu4", "r1", "r2", "ccm", "rcm", "rd", "cd",
         "rs", "lpd", "cpd", "cpad"]
-
-
 OPTIONAL = ["cout", "rv"]
 POSITIVE = ["gm1", "gm2", "gm3", "rpi1", "rpi2", "rpi3", "r1", "r2", "cpd"]
 
@@ -174,12 +62,82 @@ def check(p):
     return q
 
 
+# ---------------------------------------------------------------------------
+# 1. Terminal quantities
+# ---------------------------------------------------------------------------
+# gm is VBIC's internal junction's. With RE in the emitter, and
+# k = 1 + (gm + 1/rpi) RE:
+#     G = gm / k,   g'pi = 1 / (rpi k),   c'pi = cpi / k
+# (exact for the admittances seen at the terminals while
+# 2 pi f cpi RE << 1, i.e. to some 50 GHz here).
 def terminal(gm, rpi, cpi, re_):
     """(G, g'pi, c'pi) of an HBT with RE in its emitter (section 1)."""
     k = 1.0 + (gm + 1.0 / rpi) * re_
     return gm / k, 1.0 / (rpi * k), cpi / k
 
 
+# ---------------------------------------------------------------------------
+# 2. The small-signal circuit
+# ---------------------------------------------------------------------------
+# Paper's Fig. 3, with the nodes
+#     in (v), B1 (b), C1 (c), outm (o)
+# Q1: y1 = g'pi1 + s c'pi1 from B1 to in, G1 (b - v) from C1 to in,
+#     cmu1 from B1 to C1.
+# Q2: G2 v from B1 to ground (through its cascode Q4, taken as an ideal
+#     current buffer); g'pi2, c'pi2 and cmu2 from in to ground.
+# Q3: base at AC ground; C1 is its emitter, 1/(G3 + g'pi3) ohm, and Q3
+#     passes the current gain
+#         alpha3 = G3 r'pi3 / (1 + G3 r'pi3),   r'pi3 = 1/g'pi3,
+#     to outm, with cmu3 (+ cout) and r1 there. C1 is low in impedance but
+#     not quiet: Q1's signal current moves it by
+#         c = -k13 (b - v),   k13 = G1 / (G3 + g'pi3),
+#     about as much as B1, in antiphase, so cmu1 carries
+#     s cmu1 (b - c) = s cmu1 b + s cmu1 k13 (b - v): cmu1 to ground, and
+#     cmu1 k13 between B1 and in in B1's equation alone (its current goes
+#     on through Q3, not into `in`). The MRGC thus moves Q1's c-mu off the
+#     input, as the paper says, but leaves it doubled at B1.
+# B1: r2, cmu4, and Ccm (Rcm is left out below 1/(2 pi Rcm Ccm), 1.6 GHz).
+# vcca: r1 and r2 return to vcca, whose source has resistance rv (the
+# header, about 4.5 ohm). Q1's signal current, drawn through Q3 and r1,
+# moves vcca, and r2 carries that to B1 (10 % of A at typical). The
+# current drawn from vcca is alpha3 G1 (b - v) + g2 (vcca - b), so
+#     vcca = kv (g2 b - alpha3 G1 (b - v)),   kv = rv / (1 + rv / r2)
+# and the current leaving B1 through r2 is
+#     g2 (b - vcca) = g2' b + gv (b - v),
+#     g2' = g2 (1 - kv g2),   gv = kv alpha3 G1 g2,   g2 = 1/r2
+# (gv acts between B1 and in in B1's equation alone). The dummy side and
+# the post-amplifier see vcca in common mode; outm below is outm - vcca.
+# Lead: Cpd -- Rs -- L -- in; Cpad at in (the Rd-Cd damping is a short
+# only near its 5 GHz tank and is left out of the closed form).
+#
+# With Cg = cmu1 + cmu4 + Ccm, Cin = c'pi2 + cmu2 + Cpad:
+#
+# KCL at B1:   b (g2' + s Cg) + (y1 + gv + s cmu1 k13)(b - v) + G2 v = 0
+#     =>  v - b = v NB / DB,
+#         NB = (g2' + G2) + s Cg                               = n0 + n1 s
+#         DB = (g2' + g'pi1 + gv) + s (Cg + c'pi1 + cmu1 k13)  = d0 + d1 s
+# KCL at in:   iL = v (g'pi2 + s Cin) + (G1 + y1)(v - b)
+#     =>  Yrgc = iL / v = [ (g'pi2 + s Cin) DB + (G1 + y1) NB ] / DB
+#              = P(s) / DB,   P = p0 + p1 s + p2 s^2
+#         p0 = g'pi2 d0 + (G1 + g'pi1) n0
+#         p1 = g'pi2 d1 + Cin d0 + (G1 + g'pi1) n1 + c'pi1 n0
+#         p2 = Cin d1 + c'pi1 n1
+# Lead:  Iph = s Cpd vpd + iL,  vpd = v + (Rs + s L) iL
+#     =>  v / Iph = DB / Den,
+#         Den = P (1 + s Cpd Rs + s^2 Cpd L) + s Cpd DB
+# Output: outm = alpha3 G1 r1 (v - b) / (1 + s r1 Co),  Co = cmu3 + cout
+#
+# So the transimpedance to outm (light into `in` raises outm):
+#
+#     Zt(s) = alpha3 G1 r1 NB(s) / [ Den(s) (1 + s r1 Co) ]            (A)
+#
+#     Den = a0 + a1 s + a2 s^2 + a3 s^3 + a4 s^4
+#         a0 = p0
+#         a1 = p1 + p0 Cpd Rs + Cpd d0
+#         a2 = p2 + p1 Cpd Rs + p0 Cpd L + Cpd d1
+#         a3 = p2 Cpd Rs + p1 Cpd L
+#         a4 = p2 Cpd L
+# and with the output pole, b_k = a_k + r1 Co a_(k-1) (five poles in all).
 def coefficients(params):
     """The quantities of section 2: terminal values, p, a, b (the
     denominator with the output pole), numerator (alpha3 G1 r1) NB."""
@@ -219,6 +177,13 @@ def transfer_function(params):
     return Polynomial([c["gain"] * c["n"][0], c["gain"] * c["n"][1]]), Polynomial(c["b"])
 
 
+# ---------------------------------------------------------------------------
+# 3. Midband
+# ---------------------------------------------------------------------------
+#     Rin    = d0 / p0
+#            -> 1 / (G1 (1 + G2 r2))        (paper's (1), g'pi = 0, rv = 0)
+#     A      = G2 / d0,  the regulating gain with its loads
+#     Zt(0)  = alpha3 G1 r1 n0 / p0   -> r1          (paper's (4))
 def midband(params):
     """Rin (ohm), current gain outm-current / photocurrent, and Zt(0) to
     outm (ohm) (section 3)."""
@@ -229,6 +194,14 @@ def midband(params):
             "a_loop": c["G2"] / c["d"][0]}
 
 
+# ---------------------------------------------------------------------------
+# 4. The input pole pair
+# ---------------------------------------------------------------------------
+# The second-order form of (A), as the paper takes
+# its (7)-(8), keeps b0, b1, b2:
+#     wn^2 = b0 / b2,     Q = sqrt(b0 b2) / b1
+# and its -3 dB frequency, with u = 1 - 1/(2 Q^2):
+#     f3 = wn / (2 pi) * sqrt(u + sqrt(u^2 + 1))
 def second_order(params):
     """wn (rad/s), Q and the -3 dB frequency (Hz) of the input pole pair
     (section 4)."""
@@ -275,9 +248,9 @@ def response(params, f, poles_hz=()):
     return h
 
 
-# --------------------------------------------------------------------------
-# the whole small-signal circuit, by nodes: the check on (A)
-
+# ---------------------------------------------------------------------------
+# The whole small-signal circuit, by nodes: the check on (A)
+# ---------------------------------------------------------------------------
 _NODES = ["pd", "in", "dmp", "e1", "b1", "cm", "c1", "e3", "out", "e2", "vcca", "iL"]
 
 
@@ -363,10 +336,26 @@ def nodal_response(params, f, node="outm"):
     return np.array(out)
 
 
-# --------------------------------------------------------------------------
-# the paper's forms, (7) and (8) as derived again (section 5)
-
-
+# ---------------------------------------------------------------------------
+# 5. The paper's forms
+# ---------------------------------------------------------------------------
+# The limit Rs = L = Cpad = 0, g'pi = 0, RE = 0,
+# rv = 0, cmu4 = Ccm = 0, gm3 = gm1 (so k13 = 1), r'pi3 large: there
+# (Cpd -> cin)
+#     b0 r2 = gm1 (1 + A)                                  A = gm2 r2
+#     b2 r2 = cin (cpi1 r2 + 2 cmu1 r2 + cmu3 r1) + cpi1 cmu1 r2
+#             + cpi1 cmu3 r1 (1 + A) + cmu1 cmu3 gm1 r1 r2
+#     b1 r2 = cin + cpi1 (1 + A) + cmu1 gm1 r2 + cmu3 gm1 r1 (1 + A)
+# which are the paper's (7) and (8) divided through by gm1 rpi3 as rpi3
+# grows, less their terms in 1/gm1 (cin cmu1/gm1 in b, cmu1 (1 + A) in d
+# and the like: C1's own impedance in the second order, under 1 % of wn
+# and Q for a 4 nF photodiode), and with the slip in d mended: the
+# paper's bracket
+# cpi1 (1 + A + cpi1 gm1 rpi3 + A gm1 rpi3) holds a capacitance in a
+# dimensionless sum; derived again, it is cpi1 (1 + A + gm1 rpi3 +
+# A gm1 rpi3). The term cmu1 gm1 r2 rpi3 that (7) lists twice is right:
+# once from gm1, once from gm3 = gm1. (paper_wn_q() codes (7)-(8) so
+# mended, with gm3 = gm1 as the paper takes it, for the tests.)
 def paper_wn_q(gm1, gm2, r1, r2, rpi3, cin, cpi1, cmu1, cmu3):
     """wn and Q of the paper's (7)-(8), its slip in d mended, gm3 = gm1."""
     A = gm2 * r2
@@ -388,10 +377,21 @@ def paper_rin(gm1, gm2, r2):
     return 1.0 / (gm1 * (1 + gm2 * r2))
 
 
-# --------------------------------------------------------------------------
-# what the real-number model takes
-
-
+# ---------------------------------------------------------------------------
+# What the real-number model takes
+# ---------------------------------------------------------------------------
+# The model runs the second-order form of section 4 (fn_hz and Q): within
+# 2.0 % of the transistors' -3 dB bandwidth at the three corners and at their
+# 85 C, 3.0 V crossings (model/check.py). transfer_function() (all of (A))
+# and nodal_response() (the whole circuit) are the checks on it.
+#
+# Left out, and what it is worth: the HBTs' self-heating (VBIC's thermal
+# network, rth cth = 5.4 ns for Nx = 10: a gm doublet near 30 MHz; below
+# it the transistors' terminal gm is about 4 % lower for Q1 and 1.5 % for Q2
+# at typical, from the ac bench at 1 MHz; carried with those droops it would
+# move f3 by -1 to -3 %, no nearer the transistors on the whole); base and
+# collector resistances; Q4's own poles (near fT); the dummy's response to
+# vcca; the extraction's wiring capacitance (0.3 pF at in, 20 fF at B1).
 def model_params(extracted, postamp=None):
     """Plusargs of the real-number model from an extracted dict.
 

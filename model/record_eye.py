@@ -1,18 +1,9 @@
-"""Eye of the model's OOK record (build/model/record.txt by default).
+# ---------------------------------------------------------------------------
+# record_eye.py: eye of the model's OOK record
+# ---------------------------------------------------------------------------
+"""Eye of the model's OOK record.
 
-The record is "t vdiff" at every step of the model bench (model/tb_gerca.sv):
-4,000 bits of the PRBS15 from the ook bench's start, the burst from the ook
-bench's T_BURST at its T_BIT. The eye is the ook bench's (gerca_bench.eye):
-eye_pct, the vertical opening at the eye centre as a share of the settled
-swing, and errors, the bits on the wrong side of zero there. A missing,
-garbled or short record exits non-zero.
-
-    python3 model/record_eye.py [RECORD] [--png PNG]
-
---png draws the eye (two bits' span from the eye centre less one bit, every
-bit of the record) into PNG, titled with the model's parameters as the
-bench printed them (RUN_LOG, build/model/run.log beside the record) and the
-record's date.
+Usage: python3 model/record_eye.py [RECORD] [--png PNG]
 """
 import os
 import sys
@@ -32,6 +23,7 @@ def bits():
     return gb.prbs15(N_BITS, stim.START)
 
 
+# the ook bench's eye: opening at the eye centre and errors at zero
 def score(path):
     """(eye_pct, errors, sample_delay_bits) of a record file."""
     data = gb.read_wrdata(path, ncols=2)
@@ -55,6 +47,8 @@ def model_line(path):
     raise gb.MeasureError("%s holds no \"model: \" line" % log)
 
 
+# two bits' span around every bit, titled with the model's parameters from
+# the run log beside the record
 def plot(path, png):
     import time
 

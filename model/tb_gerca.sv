@@ -1,26 +1,6 @@
-// GERCA model bench: the 4,000-bit OOK record and the model's own bandwidth.
-//
-// 1. Record. 50 Mb/s on-off keying, 0 / 20 uA with 1 ns edges over 100 uA of
-//    ambient, the PRBS15 (x^15 + x^14 + 1) of the ook bench from the same
-//    start (bit 32253 of the period from the all-ones seed: 500 bits before
-//    the run of 15 ones), held at the burst's mean until the burst starts at
-//    20.5 us, as the ook bench does (benches/make_ook_stimulus.py). The
-//    photocurrent is the ook bench's piecewise-linear wave: each change of
-//    level ramps over T_EDGE from the start of its bit. Writes "t vdiff" at
-//    every step to +record=PATH (default build/model/record.txt; +record=none
-//    writes nothing). model/record_eye.py scores its eye.
-// 2. Bandwidth. A tone sweep of the model: at each frequency the model is
-//    reset, driven by a small tone (output 1e-3 of vlim_v, far inside the
-//    tanh), settled, and its amplitude taken by correlation over whole
-//    periods. Midband is the amplitude at 1 MHz, as in the ac bench; the
-//    -3 dB frequency is the last fall through midband - 3 dB of a sweep at
-//    20 points a decade, refined by bisection in log frequency. Prints
-//    model_zt_dbohm=VALUE and model_bw_mhz=VALUE.
-//
-// Bench plusargs: +record=PATH, +prbs_dump=N, +prbs_start=S; any other
-// plusarg that is not the model's stops the run (gerca_params::check_plusargs).
-// +prbs_dump=N prints N bits of the PRBS15 from +prbs_start=S (default the
-// record's start) and stops: the check of this port against the Python.
+// --------------------------------------------------------------------------
+// tb_gerca.sv: model bench, OOK record and bandwidth
+// --------------------------------------------------------------------------
 `timescale 1ps / 1fs
 module tb_gerca;
 
@@ -28,23 +8,23 @@ module tb_gerca;
 
   // the ook bench's burst (benches/make_ook_stimulus.py), 4,000 bits long here
   localparam int  PRBS15_PERIOD = 32767;
-  localparam int  N_BITS = 4000;
-  localparam int  LEAD = 500;                          // bits before the run of 15 ones
-  localparam int  START = PRBS15_PERIOD - 14 - LEAD;   // 32253
-  localparam real T_BURST = 20.5e-6;                   // burst start (hold at the mean before)
-  localparam real T_BIT = 20e-9;                       // 50 Mb/s
-  localparam real T_EDGE = 1e-9;                       // 0-100 % edge of the light
-  localparam real I_ONE = 20e-6;                       // photocurrent of a one
-  localparam real I_AMB = 100e-6;                      // ambient under the burst
-  localparam real T_STOP = T_BURST + (N_BITS + 3) * T_BIT;
+  localparam int  N_BITS        = 4000;
+  localparam int  LEAD          = 500;                        // bits before the run of 15 ones
+  localparam int  START         = PRBS15_PERIOD - 14 - LEAD;  // 32253
+  localparam real T_BURST       = 20.5e-6;                    // burst start (hold at the mean before)
+  localparam real T_BIT         = 20e-9;                      // 50 Mb/s
+  localparam real T_EDGE        = 1e-9;                       // 0-100 % edge of the light
+  localparam real I_ONE         = 20e-6;                      // photocurrent of a one
+  localparam real I_AMB         = 100e-6;                     // ambient under the burst
+  localparam real T_STOP        = T_BURST + (N_BITS + 3) * T_BIT;
 
   // the sweep
-  localparam real F_MID = 1e6;          // midband, as the ac bench
-  localparam real PER_DECADE = 20.0;    // coarse sweep points a decade
-  localparam real SETTLE_TO = 1e-4;     // a tone is settled when its transient is below this share
-  localparam int  BISECTIONS = 14;      // log-frequency refinement of the crossing
-  localparam int  MIN_PERIODS = 8;      // correlation window: at least 8 periods
-  localparam int  MIN_SAMPLES = 2000;   // and at least 2000 steps
+  localparam real F_MID       = 1e6;   // midband, as the ac bench
+  localparam real PER_DECADE  = 20.0;  // coarse sweep points a decade
+  localparam real SETTLE_TO   = 1e-4;  // a tone is settled when its transient is below this share
+  localparam int  BISECTIONS  = 14;    // log-frequency refinement of the crossing
+  localparam int  MIN_PERIODS = 8;     // correlation window: at least 8 periods
+  localparam int  MIN_SAMPLES = 2000;  // and at least 2000 steps
 
   logic clk = 1'b0;
   logic rst = 1'b1;
@@ -55,7 +35,9 @@ module tb_gerca;
 
   real dt, half_ps;
 
-  // ------------------------------------------------------------------ steps
+  // --------------------------------------------------------------------------
+  // Steps
+  // --------------------------------------------------------------------------
 
   // one step: apply i, read this step's output, then advance the states
   task automatic step(input real i, output real v);
@@ -74,7 +56,9 @@ module tb_gerca;
     rst = 1'b0;
   endtask
 
-  // ------------------------------------------------------------------ PRBS15
+  // --------------------------------------------------------------------------
+  // PRBS15
+  // --------------------------------------------------------------------------
 
   // port of gerca_bench.prbs15: bits start .. start + nbits - 1 of the
   // sequence from the all-ones seed, cyclic over the period of 32767 bits
@@ -95,7 +79,9 @@ module tb_gerca;
     for (int k = 0; k < nbits; k++) out[k] = period[(start + k) % PRBS15_PERIOD];
   endfunction
 
-  // ------------------------------------------------------------------ record
+  // --------------------------------------------------------------------------
+  // Record
+  // --------------------------------------------------------------------------
 
   // the photocurrent at time t: mean before the burst, then each bit's
   // level reached over T_EDGE from the start of the bit
@@ -112,6 +98,10 @@ module tb_gerca;
     return I_AMB + now;
   endfunction
 
+  // 50 Mb/s OOK, 0 / 20 uA with 1 ns edges over 100 uA of ambient: the ook
+  // bench's PRBS15 from the same start, held at the burst's mean until
+  // T_BURST. Writes "t vdiff" at every step to +record=PATH (default
+  // build/model/record.txt; +record=none writes nothing).
   task automatic record(string path);
     bit bits[];
     int fd, ones, nsteps;
@@ -140,7 +130,9 @@ module tb_gerca;
              N_BITS, START, mean * 1e6, nsteps + 1, dt, nsteps * dt, path);
   endtask
 
-  // ------------------------------------------------------------------ sweep
+  // --------------------------------------------------------------------------
+  // Sweep
+  // --------------------------------------------------------------------------
 
   real tau_fast;   // sum of the low-pass sections' slowest time constants (s)
   real tau_hp;     // the ALC's time constant (s)
@@ -187,6 +179,10 @@ module tb_gerca;
     return 20.0 * $log10(x);
   endfunction
 
+  // Tone sweep: reset, drive a small tone (output 1e-3 of vlim_v, far inside
+  // the tanh), settle, and take the amplitude by correlation over whole
+  // periods. The -3 dB frequency is the last fall through midband - 3 dB at
+  // 20 points a decade, refined by bisection in log frequency.
   task automatic bandwidth();
     real amp, z, zmid, level, f, f_lo, f_hi, f_top, z_prev, f_prev, fm, bw;
     bit found;
@@ -232,8 +228,13 @@ module tb_gerca;
     $display("model_bw_mhz=%.6g", bw * 1e-6);
   endtask
 
-  // ------------------------------------------------------------------ run
+  // --------------------------------------------------------------------------
+  // Run
+  // --------------------------------------------------------------------------
 
+  // Plusargs beside the model's: +record=PATH, +prbs_dump=N, +prbs_start=S;
+  // any other stops the run. +prbs_dump prints N bits of the PRBS15 and stops,
+  // to check this port against the Python.
   initial begin
     bit bits[];
     int ndump, start;
