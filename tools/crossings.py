@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-# ==========================================================================
+# ---------------------------------------------------------------------------
 # crossings.py: channel benches at the corner crossings, one table
-# ==========================================================================
-"""Runs the benches ac, loop_rgc, vce and settle with `signoff sim` at each
-crossing of process, temperature, supply and passives that the ranges allow
-but the three corners leave out, each run in its own folder under
-build/crossings/, and writes every figure printed into doc/crossings.md.
+# ---------------------------------------------------------------------------
+"""Channel benches at the crossings that the corners leave out.
 
-A run that fails, a figure with no value, and a row that signoff did not
-find met are failures: they stand in the table and the exit status is 1.
-
-    tools/crossings.py [-j 2] [--table-only] [--only CROSSING ...]
+Usage: tools/crossings.py [-j 2] [--table-only] [--only CROSSING ...]
 """
 import argparse
 import csv
@@ -25,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/crossings.toml"
-OUT = "build/crossings"
+OUT = "build/crossings"         # one run folder a bench, crossing and ambient
 DOC = "doc/crossings.md"
 
 # name, corner of CONFIG, --at settings, words for the table
@@ -48,8 +42,9 @@ class CrossingError(RuntimeError):
     """signoff's output could not be read."""
 
 
-# --------------------------------------------------------------------------
-# reading signoff's output
+# ---------------------------------------------------------------------------
+# Reading signoff's output
+# ---------------------------------------------------------------------------
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_RE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(%s)$" % NUMBER)
@@ -153,7 +148,7 @@ def limit_words(spec):
     return " ".join(words)
 
 
-# the specification's ambient range, A; a run above it is an overload case
+# top of the ambient range, A; a run above it is an overload case
 IAMB_RANGE = 2e-4
 IAMB_RE = re.compile(r"\biamb=(%s)" % NUMBER)
 
@@ -238,10 +233,9 @@ def worst(lines, row, limits, overloads=False):
     return None if best is None else best[1]
 
 
-# --------------------------------------------------------------------------
-# running
-
-
+# ---------------------------------------------------------------------------
+# Running
+# ---------------------------------------------------------------------------
 def run_folder(crossing, bench, iamb):
     tag = "%s_%s" % (crossing, bench) + ("" if iamb is None else "_iamb_%g" % iamb)
     return os.path.join(OUT, tag)
@@ -350,6 +344,8 @@ def write_doc(lines, summaries, path, how, cores=None):
                 "%s in %d of %d runs" % (k, cores.count(k), len(cores)) for k in sorted(set(cores))))
 
 
+# A failed run, a figure with no value and a row not met are failures: they
+# stand in the table and the exit status is 1.
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=2, help="signoff sim runs at once")

@@ -1,19 +1,10 @@
 #!/usr/bin/env python3
-# ==========================================================================
-# dsfigures.py: the datasheet's measurements that no row of the
-# specification limits, from signoff sim runs, one table
-# ==========================================================================
-"""Runs the benches behind the datasheet's unlimited figures with `signoff
-sim`, each in its own folder under build/ds/, and writes their figures into
-doc/measurements.md: input resistance over temperature (bench rin of
-signoff/core.toml), differential supply rejection (psrr), recovery from an
-overload (recover), input-referred noise density (noise_density), and the
-runs that the transimpedance and eye pictures are drawn from (ac, ook).
+# ---------------------------------------------------------------------------
+# dsfigures.py: datasheet measurements from signoff sim runs
+# ---------------------------------------------------------------------------
+"""The datasheet's measurements that no row limits, from signoff sim runs.
 
-A run that fails, or a figure that a table needs and no run printed, is a
-failure: it stands in the table and the exit status is 1.
-
-    tools/dsfigures.py [-j 1] [--table-only] [--only RUN ...]
+Usage: tools/dsfigures.py [-j 1] [--table-only] [--only RUN ...]
 """
 import argparse
 import datetime
@@ -27,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import crossings  # noqa: E402
 
-OUT = "build/ds"
+OUT = "build/ds"                # one run folder a run name
 DOC = "doc/measurements.md"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TEMPS = [-40.0, 27.0, 85.0]
@@ -73,10 +64,9 @@ def run_one(run, jobs):
     return proc.returncode
 
 
-# --------------------------------------------------------------------------
-# reading the runs
-
-
+# ---------------------------------------------------------------------------
+# Reading the runs
+# ---------------------------------------------------------------------------
 def parse_where(where):
     """'ss_cold temp=-40.0 vdd=3.0' -> ('ss_cold', {'temp': -40.0, 'vdd': 3.0})."""
     words = where.split()
@@ -158,10 +148,9 @@ def netlist_word(folder):
     raise FigureError("%s does not say how it simulated the core" % folder)
 
 
-# --------------------------------------------------------------------------
-# the document
-
-
+# ---------------------------------------------------------------------------
+# The document
+# ---------------------------------------------------------------------------
 def fmt(v, digits=3):
     return "%.*g" % (digits, v)
 
@@ -271,6 +260,8 @@ def write_doc(secs, path, how):
             fh.write("## %s\n\n%s\n" % (title, text))
 
 
+# A failed run, or a figure that a table needs and no run printed, is a
+# failure: it stands in the table and the exit status is 1.
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=1, help="cores for each signoff sim")

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # layout_png.py: picture of the drawn core for the docs
 # ---------------------------------------------------------------------------
-# klayout -zz -r tools/layout_png.py -rd gds=build/core.gds -rd png=doc/img/core_layout.png
-# (make layout-png); it generated doc/img/core_layout.png.
+# Usage: klayout -zz -r tools/layout_png.py -rd gds=build/core.gds
+#        -rd png=doc/img/core_layout.png (make layout-png)
 import pya
 
 GDS = globals().get('gds', 'build/core.gds')

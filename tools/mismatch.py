@@ -1,17 +1,9 @@
 # ---------------------------------------------------------------------------
 # mismatch.py: offset and ALC sink range over mismatch samples
 # ---------------------------------------------------------------------------
-"""Writes the table of `make mismatch` from the run folders of
-`signoff sim signoff/gerca.toml offset --corner C --samples N --out DIR`.
+"""Offset and ALC sink range over mismatch samples, one table.
 
-    python3 tools/mismatch.py --samples N --out doc/mismatch.md DIR...
-
-Each DIR is one corner's run (its name is the corner). Every sample's
-command.log must hold vos_mv and isink_ua; a sample that is missing, failed
-or garbled is counted as failed and written into the table. Per corner:
-mean, sigma and mean +/- 3 sigma of vos_mv; least, mean, sigma and greatest
-of isink_ua; the room, the least sink current in sigmas of the sink current.
-Exits 1 where a sample failed or the room is under ROOM_MIN.
+Usage: python3 tools/mismatch.py --samples N --out doc/mismatch.md DIR...
 """
 import argparse
 import datetime
@@ -20,7 +12,7 @@ import os
 import re
 import sys
 
-ROOM_MIN = 4.0
+ROOM_MIN = 4.0      # least sink current in sigmas; under it the exit is 1
 FIGURES = ("vos_mv", "isink_ua")
 
 
@@ -46,6 +38,8 @@ def parse_sample(text):
     return tuple(out)
 
 
+# A sample that is missing, failed or garbled counts as failed and stands in
+# the table.
 def read_corner(run_dir, samples):
     """Read samples 1..samples of one corner's run folder. Returns
     (values, failures): a list of (vos_mv, isink_ua) and a list of
@@ -91,6 +85,8 @@ def _mean_sigma(xs):
     return mean, sigma
 
 
+# vos_mv: mean, sigma, mean +/- 3 sigma; isink_ua: least, mean, sigma,
+# greatest, and the room, the least current in sigmas of the current
 def corner_stats(corner, values, failures):
     """Statistics of one corner; room is least / sigma of isink_ua. With
     fewer than two samples the statistics are NaN and the corner fails."""

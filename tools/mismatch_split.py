@@ -1,14 +1,6 @@
 # ---------------------------------------------------------------------------
 # mismatch_split.py: ALC sink spread from each device group alone
 # ---------------------------------------------------------------------------
-"""Which mismatch sets the ALC sink's spread: the offset deck with mismatch
-left on one group of devices only (mm_ok=0 on every other kit device), at
-the seeds of signoff's samples, in build/mismatch_split/. Reads the corner's
-header from a run of `make mismatch` (build/mismatch/CORNER). By hand:
-    python3 tools/mismatch_split.py CORNER [SAMPLES]
-Prints the sigma of isink_ua and vos_mv for each group, and each run that
-failed (the table stands; the exit is then non-zero).
-"""
 import concurrent.futures as cf
 import os
 import re
@@ -23,6 +15,7 @@ import offset  # noqa: E402
 
 KIT = ("npn13g2", "rppd", "rsil", "rhigh", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
 # group: (cell, instance-name pattern)
+# mismatch is left on one group at a time, mm_ok=0 on every other kit device
 GROUPS = {
     "all": [(".*", ".*")],
     "core Q1 sinks Ms1m/Ms1d": [("core", "xms1[md]")],
@@ -78,6 +71,8 @@ def run_one(args):
         return group, seed, str(err)
 
 
+# Usage: python3 tools/mismatch_split.py CORNER [SAMPLES], after `make mismatch`,
+# whose run of the corner gives the header and signoff's seeds.
 def main():
     corner = sys.argv[1]
     n = int(sys.argv[2]) if len(sys.argv) > 2 else 30

@@ -1,16 +1,6 @@
-"""Draws the datasheet's plots (doc/img/*.png) from signoff sim runs.
-
-Reads the data that the benches wrote in their run folders. By default the
-folders of plain `signoff sim` runs, so run first:
-    signoff sim signoff/gerca.toml ac
-    signoff sim signoff/gerca.toml ook --corner tt
-    signoff sim signoff/gerca.toml settle --corner tt
-then `make plots` (or `python3 tools/plots.py eye wander` for some). With
---runs build/ds it reads the runs of tools/dsfigures.py (`make ds-plots`),
-which also draw rin_temp, noise and psrr. Every PNG it writes says in its title
-which bench, corner and netlist (schematic or extracted core, read from the
-run folder) it comes from, and the run's command and date.
-"""
+# ---------------------------------------------------------------------------
+# plots.py: datasheet plots from signoff sim runs
+# ---------------------------------------------------------------------------
 import os
 import sys
 import time
@@ -29,6 +19,9 @@ import make_ook_stimulus as stim  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import dsfigures  # noqa: E402
 
+# Run `signoff sim signoff/gerca.toml ac` (and ook, settle with --corner tt)
+# before `make plots`. Every picture's title names its bench, corner, netlist
+# (schematic or extracted core), command and date.
 RUNS = os.path.join(ROOT, "build", "signoff")
 OUT = os.path.join(ROOT, "docs", "img")
 
