@@ -1,6 +1,6 @@
-"""Tests of the datasheet's measurements: supply rejection, noise density,
-overload recovery (benches/gerca_bench.py and the benches' post scripts)
-and the tables of tools/dsfigures.py."""
+# ---------------------------------------------------------------------------
+# test_dsfigures.py: supply rejection, noise density, recovery, tables
+# ---------------------------------------------------------------------------
 import math
 import os
 import subprocess
@@ -31,7 +31,9 @@ def figures_of(text):
     return {k.strip(): float(v) for k, v in (l.split("=") for l in text.splitlines() if " = " in l)}
 
 
-# ---------------------------------------------------------------- supply rejection
+# ---------------------------------------------------------------------------
+# Supply rejection
+# ---------------------------------------------------------------------------
 
 def test_supply_gain_known_answer():
     f = np.logspace(5, 8, 121)
@@ -72,7 +74,9 @@ def test_psrr_post_fails_on_bad_input(case):
     assert "psrr_1mhz_db" not in out
 
 
-# ---------------------------------------------------------------- noise density
+# ---------------------------------------------------------------------------
+# Noise density
+# ---------------------------------------------------------------------------
 
 def test_noise_density_known_answer():
     f = np.logspace(5, 8, 121)
@@ -120,7 +124,9 @@ def test_noise_density_post_fails_on_bad_input(case):
     assert "in_1mhz_pa" not in out
 
 
-# ---------------------------------------------------------------- recovery
+# ---------------------------------------------------------------------------
+# Recovery
+# ---------------------------------------------------------------------------
 
 def overload_record(sign=1.0, tau=2e-6, kick=0.5, settled=0.01, t_stop=69e-6):
     """Settled output, clipped at settled + sign 1 V through the overload,
@@ -179,7 +185,9 @@ def test_recover_post_fails_without_a_record():
     assert "recovery_us" not in out
 
 
-# ---------------------------------------------------------------- tables
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
 
 def test_parse_where():
     assert dsfigures.parse_where("ss_cold temp=-40.0 vdd=3.0") == ("ss_cold", {"temp": -40.0, "vdd": 3.0})
@@ -233,7 +241,9 @@ def test_read_log_fails_on_a_missing_or_unfinished_log(tmp_path):
         dsfigures.read_log(os.path.join(CASES, "runs_ok", "psrr.log"), "rin")   # no rin figures in it
 
 
-# ---------------------------------------------------------------- pictures
+# ---------------------------------------------------------------------------
+# Pictures
+# ---------------------------------------------------------------------------
 
 def test_plots_refuse_bad_arguments():
     import plots

@@ -1,6 +1,6 @@
-"""Tests of the operating-point extraction (model/extract.py): devices found
-by their nets in the extracted core, the reading of a stored log of a real
-run, and what must fail."""
+# ---------------------------------------------------------------------------
+# test_extract.py: operating-point extraction of the MRGC core
+# ---------------------------------------------------------------------------
 import os
 import sys
 
@@ -23,7 +23,9 @@ def fixture():
         return fh.read()
 
 
-# ------------------------------------------------------------ devices
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
 
 def test_roles_in_the_extracted_core():
     roles = extract.find_core_devices(case("extract_core.spice"))
@@ -66,7 +68,9 @@ def test_no_core_fails():
         extract.find_core_devices(".subckt other a b\n.ends other\n")
 
 
-# ------------------------------------------------------------ stored log
+# ---------------------------------------------------------------------------
+# Stored log
+# ---------------------------------------------------------------------------
 
 def test_known_values_of_the_stored_run():
     out = extract.extracted(case("extract_tt.log"), 27.0, fixture())
@@ -145,7 +149,9 @@ def test_header_meter_drift_fails():
         extract.extracted(text, 27.0, fixture())
 
 
-# ------------------------------------------------------------ fixture, header
+# ---------------------------------------------------------------------------
+# Fixture, header
+# ---------------------------------------------------------------------------
 
 def test_fixture_values_and_missing_element():
     fx = extract.read_fixture(fixture())

@@ -1,4 +1,6 @@
-"""Tests of the GERCA bench measurements (benches/gerca_bench.py)."""
+# ---------------------------------------------------------------------------
+# test_measure.py: bench measurements
+# ---------------------------------------------------------------------------
 import os
 import sys
 
@@ -15,7 +17,9 @@ import vce  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-# ---------------------------------------------------------------- reading
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
 
 def test_read_wrdata_reads_columns():
     d = gb.read_wrdata(os.path.join(CASES, "wrdata_small.txt"), ncols=3)
@@ -34,7 +38,9 @@ def test_read_wrdata_rejects_wrong_width():
         gb.read_wrdata(os.path.join(CASES, "wrdata_small.txt"), ncols=5)
 
 
-# ---------------------------------------------------------------- ac
+# ---------------------------------------------------------------------------
+# Ac
+# ---------------------------------------------------------------------------
 
 def one_pole(f, r0, fp):
     return r0 / (1 + 1j * f / fp)
@@ -74,7 +80,9 @@ def test_transimpedance_fails_on_short_or_unordered_input():
         gb.transimpedance([1e6, 2e6], [1, 1], 1e6)
 
 
-# ---------------------------------------------------------------- loops
+# ---------------------------------------------------------------------------
+# Loops
+# ---------------------------------------------------------------------------
 
 def test_tian_combination_recovers_the_loop_gain():
     # side A: i_a = Ya v_a + G v_b; side B: i_b = Yb v_b (see tian_loop_gain)
@@ -115,7 +123,9 @@ def test_worst_margin_without_crossing_fails():
         gb.worst_margin([])
 
 
-# ---------------------------------------------------------------- transients
+# ---------------------------------------------------------------------------
+# Transients
+# ---------------------------------------------------------------------------
 
 def test_settling_error_known_answer():
     t = np.linspace(0, 40e-6, 4001)
@@ -274,7 +284,9 @@ def test_vce_extremes_mismatch_fails():
         gb.vce_extremes(["a"], np.zeros((2, 3)), np.zeros((2, 3)))
 
 
-# ---------------------------------------------------------------- netlists
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
 
 NETLIST = """
 .subckt leaf vcca gnd in out
@@ -358,7 +370,9 @@ def test_nodesets_of_an_empty_log_fail():
         gb.nodesets("Error: no operating point\n")
 
 
-# ---------------------------------------------------------------- vce stimulus
+# ---------------------------------------------------------------------------
+# Vce stimulus
+# ---------------------------------------------------------------------------
 
 def test_ambient_step_switches_the_light_on_and_off():
     # from no light the step turns 200 uA on; from 200 uA it turns it off

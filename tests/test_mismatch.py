@@ -1,4 +1,6 @@
-"""Tests of the table of `make mismatch` (tools/mismatch.py)."""
+# ---------------------------------------------------------------------------
+# test_mismatch.py: table of the mismatch runs
+# ---------------------------------------------------------------------------
 import math
 import os
 import sys

@@ -1,4 +1,6 @@
-"""Tests of the per-group mismatch switch of tools/mismatch_split.py."""
+# ---------------------------------------------------------------------------
+# test_mismatch_split.py: per-group mismatch switch
+# ---------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,5 +1,6 @@
-"""Tests of model/check.py's reading of `signoff sim` and of the
-bandwidth of a response (model/mrgc.py f3_of)."""
+# ---------------------------------------------------------------------------
+# test_model_check.py: reading signoff sim and response bandwidth
+# ---------------------------------------------------------------------------
 import math
 import os
 import sys

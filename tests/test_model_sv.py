@@ -1,10 +1,6 @@
-"""Tests of the real-number model (model/gerca.sv) and its bench (model/tb_gerca.sv).
-
-The model is built from source with Verilator (make's model binary target,
-one job); a missing verilator or a failed build fails every test here. The
-bandwidth the bench prints is measured from the model's own run (a tone
-sweep), and is checked here against known answers.
-"""
+# ---------------------------------------------------------------------------
+# test_model_sv.py: real-number model and its bench
+# ---------------------------------------------------------------------------
 import math
 import os
 import re
@@ -25,6 +21,8 @@ CASES = os.path.join(ROOT, "tests", "cases")
 BIN = os.path.join(ROOT, "build", "model", "obj", "tb_gerca")
 
 
+# Build the model with make, one job: a missing verilator or a failed build
+# fails every test here.
 @pytest.fixture(scope="session")
 def model_bin():
     proc = subprocess.run(["make", "-C", ROOT, "MODEL_JOBS=1", "build/model/obj/tb_gerca"],
@@ -54,7 +52,9 @@ def bandwidth(model_bin, *args):
     return figure(proc.stdout, "model_bw_mhz"), figure(proc.stdout, "model_zt_dbohm")
 
 
-# ---------------------------------------------------------------- PRBS15 port
+# ---------------------------------------------------------------------------
+# PRBS15 port
+# ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("start", [stim.START, 0, 12345])
 def test_prbs15_first_64_bits_agree_with_python(model_bin, start):
@@ -72,7 +72,9 @@ def test_prbs15_default_start_is_the_ook_benchs(model_bin):
     assert "prbs15 start=%d bits=%s" % (stim.START, "".join(str(b) for b in gb.prbs15(64, stim.START))) in proc.stdout
 
 
-# ---------------------------------------------------------------- bandwidth
+# ---------------------------------------------------------------------------
+# Bandwidth
+# ---------------------------------------------------------------------------
 
 # one pole at 20 MHz dominates: the pair at 2 GHz (q 0.5) and the ALC at
 # 60 kHz move the -3 dB point by under 0.5 %
@@ -134,7 +136,9 @@ def test_halved_transimpedance_is_6db_lower(model_bin):
     assert zt1 - zt2 == pytest.approx(20 * math.log10(2), abs=0.02)
 
 
-# ---------------------------------------------------------------- garbled input
+# ---------------------------------------------------------------------------
+# Garbled input
+# ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("arg", ["+fn_hz=4.5e7x", "+q=abc", "+fn_hz", "+zt_ohm=", "+fp1_hz=1e",
                                  "+dt=-1e-10", "+q=0", "+fp1_hz=6e9", "+fhp_hz=50e6",
@@ -145,7 +149,9 @@ def test_garbled_plusarg_fails(model_bin, arg):
     assert "model_bw_mhz" not in proc.stdout
 
 
-# ---------------------------------------------------------------- the record's eye
+# ---------------------------------------------------------------------------
+# The record's eye
+# ---------------------------------------------------------------------------
 
 def square_record(path, sign=1.0):
     """An ideal record: +1 V for a one, -1 V for a zero, from the burst's start."""

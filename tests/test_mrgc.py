@@ -1,6 +1,6 @@
-"""Tests of the MRGC equations (model/mrgc.py): the paper's limit, a case
-worked by hand, planted slips that must move it out of tolerance, and the
-closed form against the whole small-signal circuit."""
+# ---------------------------------------------------------------------------
+# test_mrgc.py: MRGC equations against known answers
+# ---------------------------------------------------------------------------
 import json
 import math
 import os

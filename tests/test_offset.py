@@ -1,5 +1,6 @@
-"""Tests of the offset bench's measurement (benches/offset.py): the 0 V
-probe on the ALC sink's drain and the reading of its log."""
+# ---------------------------------------------------------------------------
+# test_offset.py: sink probe and log of the offset bench
+# ---------------------------------------------------------------------------
 import os
 import sys
 
@@ -34,7 +35,9 @@ def cell_lines(text, cell):
     return out
 
 
-# ---------------------------------------------------------------- probe
+# ---------------------------------------------------------------------------
+# Probe
+# ---------------------------------------------------------------------------
 
 def test_probe_takes_the_drain_of_malc():
     lines = cell_lines(offset.probe_sink(case("core_one.spice")), "core")
@@ -77,7 +80,9 @@ def test_probe_fails_on_a_missing_cell():
         offset.probe_sink(case("core_one.spice"), cell="nokit_core")
 
 
-# ---------------------------------------------------------------- log
+# ---------------------------------------------------------------------------
+# Log
+# ---------------------------------------------------------------------------
 
 def test_parse_log_known_answer():
     vals = offset.parse_log(case("log_good.txt"))
