@@ -77,9 +77,13 @@ def main():
         fixture = fh.read().replace("{iamb}", repr(iamb))
     with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
         intact = fh.read()
+
+    # nodesets from the intact channel
     ns = gb.op_nodesets(header, cells, intact, fixture, "Ven enx 0 {vdd}", work)
     gb.run_ngspice(DECK.format(header=header, cells=cells, channel=channel, fixture=fixture, nodesets=ns),
                    work, "loop_alc_ac")
+
+    # loop gain and margins
     data = gb.read_wrdata(os.path.join(work, "loop_alc_ac.txt"), ncols=6)
     loop = gb.tian_loop_gain(gb.complex_columns(data, 1), gb.complex_columns(data, 4))
     margins = gb.phase_margins(data[:, 0], loop)

@@ -112,12 +112,16 @@ def main():
     header = gb.env("SIGNOFF_HEADER")
     with open(gb.env("SIGNOFF_NETLIST")) as fh:
         cells = fh.read()
+
+    # injection points and nodesets
     broken, retm, retd = break_core(cells)
     with open(os.path.join(work, "cells_broken.spice"), "w") as fh:
         fh.write(broken)
     channel = include_text("channel/gerca.spice")
     fixture = include_text("benches/fixture.spice").replace("{iamb}", "0")
     ns = gb.op_nodesets(header, cells, channel, fixture, "Ven enx 0 {vdd}", work)
+
+    # loop gains and margins
     gb.run_ngspice(DECK_AC.format(header=header, channel=channel, fixture=fixture, retm=retm, retd=retd,
                                   nodesets=ns), work, "loop_rgc_ac")
     data = gb.read_wrdata(os.path.join(work, "loop_rgc_ac.txt"), ncols=12)
@@ -134,10 +138,12 @@ def main():
         gb.report("f_%s_mhz" % name, worst[name][0] / 1e6)
     gb.report("pm_deg", min(worst["main"][1], worst["dummy"][1]))
 
+    # current kick
     gb.run_ngspice(DECK_KICK.format(header=header, cells=cells, channel=channel, fixture=fixture), work, "loop_rgc_kick")
     kick = gb.read_wrdata(os.path.join(work, "loop_rgc_kick.txt"), ncols=2)
     t, vin = kick[:, 0], kick[:, 1]
-    # decay: largest deviation 60-100 ns after the kick over the largest in the first 20 ns
+
+    # ringing 60-100 ns after the kick over the first 20 ns
     before = gb.window_mean(t, vin, 0.5e-9, 4.5e-9)
     dev = np.abs(vin - before)
     early = dev[(t >= 5e-9) & (t <= 25e-9)].max()

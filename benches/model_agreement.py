@@ -139,10 +139,16 @@ def main():
     header = gb.env("SIGNOFF_HEADER")
     with open(gb.env("SIGNOFF_NETLIST")) as fh:
         cells = fh.read()
+
+    # transistors
     t, gain, pole = transistor_ac(header, cells, work)
+
+    # equations filled from the operating point
     values = extract.run(header, cells, work)
     params = mrgc.model_params(values, {"gain": gain, "poles_hz": [pole]})
     params["fp1_hz"] = pole
+
+    # model run and figures
     m = model_bw(params, work)
     gb.report("bw_error_pct", bw_error_pct(m, t))
     gb.report("model_bw_mhz", m)

@@ -110,10 +110,14 @@ def main():
     header = gb.env("SIGNOFF_HEADER")
     with open(gb.env("SIGNOFF_NETLIST")) as fh:
         cells = probe_sink(fh.read())
+
+    # channel and fixture
     with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
         channel = fh.read()
     with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
         fixture = fh.read().replace("{iamb}", "0")
+
+    # run and figures
     log = gb.run_ngspice(DECK.format(header=header, cells=cells, channel=channel,
                                      fixture=fixture, probe=PROBE), work, "offset")
     vals = parse_log(log)

@@ -59,6 +59,8 @@ def main():
         channel = fh.read()
     with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
         fixture = fh.read().replace("{iamb}", repr(iamb))
+
+    # every HBT of the IP, and the load pair
     cells = gb.read_subckts(cells_text + "\n" + channel)
     dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]
     if len(dut) != 1:
@@ -70,6 +72,8 @@ def main():
     devices = hbts + load
     nodes = sorted({n for _, c, e in devices for n in (c, e) if n not in ("0", "gnd")})
     saves = " ".join("v(%s)" % n for n in nodes)
+
+    # transient
     deck = DECK.format(header=header, cells=cells_text, channel=channel, fixture=fixture,
                        step="%g" % ambient_step(iamb), saves=saves, vectors=saves)
     gb.run_ngspice(deck, work, "vce")
@@ -81,6 +85,7 @@ def main():
     def wave(n):
         return zero if n in ("0", "gnd") else col[n]
 
+    # largest VCE anywhere
     names = [d[0] for d in hbts]
     vc = np.array([wave(c) for _, c, _ in hbts])
     ve = np.array([wave(e) for _, _, e in hbts])
