@@ -352,6 +352,8 @@ def main(argv=None):
     ap.add_argument("--table-only", action="store_true", help="write the table from the run folders")
     ap.add_argument("--only", nargs="*", help="crossings to run (the table lists all)")
     args = ap.parse_args(argv)
+
+    # jobs to run
     rows = read_rows(CONFIG)
     jobs = []
     for name, corner, at, _ in CROSSINGS:
@@ -360,6 +362,8 @@ def main(argv=None):
         for bench, iambs in BENCHES:
             for iamb in iambs:
                 jobs.append((name, corner, at, bench, iamb, 1))
+
+    # runs, or the record of the last
     start = time.time()
     if not args.table_only:
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -379,6 +383,8 @@ def main(argv=None):
         except OSError:
             ran = "a run whose command was not recorded"
         how = "table rewritten by `tools/crossings.py --table-only` from the run folders of %s" % ran
+
+    # table from the run folders
     lines, summaries, cores = [], [], []
     for name, _, _, _ in CROSSINGS:
         for bench, iambs in BENCHES:
@@ -388,6 +394,8 @@ def main(argv=None):
                 summaries.append(summary)
                 cores.append(core_netlist(os.path.join(ROOT, run_folder(name, bench, iamb))))
     write_doc(lines, summaries, os.path.join(ROOT, DOC), how, cores)
+
+    # failures
     bad = [l for l in lines if l[-1]]
     for l in bad:
         print("FAILED %s %s %s %s: %s" % (l[0], l[1], l[2], l[3], l[8]))

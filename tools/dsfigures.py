@@ -268,6 +268,8 @@ def main(argv=None):
     ap.add_argument("--table-only", action="store_true", help="write the document from the run logs")
     ap.add_argument("--only", nargs="*", help="runs to make (the document reads all)")
     args = ap.parse_args(argv)
+
+    # runs to make
     names = [r[0] for r in RUNS]
     unknown = [n for n in (args.only or []) if n not in names]
     if unknown:
@@ -276,6 +278,8 @@ def main(argv=None):
         for run in RUNS:
             if not args.only or run[0] in args.only:
                 run_one(run, args.jobs)
+
+    # commit of the runs
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE,
                          stderr=subprocess.DEVNULL, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "benches", "signoff", "channel",
@@ -283,8 +287,12 @@ def main(argv=None):
                            text=True).stdout.strip()
     how = "Written %s at commit %s%s from the run logs in %s" % (
         datetime.date.today().isoformat(), rev, " with uncommitted changes to the design or benches" if dirty else "", OUT)
+
+    # document
     secs = sections(os.path.join(ROOT, OUT))
     write_doc(secs, os.path.join(ROOT, DOC), how)
+
+    # report and failures
     for title, text, failed in secs:
         print("%s%s" % ("FAILED " if failed else "", title))
         print(text)

@@ -165,15 +165,21 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.samples < 2:
         ap.error("--samples must be 2 or more")
+
+    # statistics of each corner
     stats = []
     for d in a.dirs:
         values, failures = read_corner(d, a.samples)
         stats.append(corner_stats(os.path.basename(os.path.normpath(d)), values, failures))
+
+    # table
     sources = sorted({source_of(d) for d in a.dirs})
     text = render(stats, a.samples, "; ".join(sources), a.command, run_date(a.dirs, a.samples))
     with open(a.out, "w") as fh:
         fh.write(text)
     sys.stdout.write(text)
+
+    # failures
     bad = [s["corner"] for s in stats if not s["ok"]]
     if bad:
         print("mismatch: FAILED at %s" % ", ".join(bad), file=sys.stderr)

@@ -79,11 +79,15 @@ def main():
     src = os.path.join(ROOT, "build", "mismatch", corner, "spec", "offset", "%s_sample_1" % corner, "header.spice")
     with open(src) as fh:
         header_text = fh.read()
+
+    # leaf cells with the sink probe
     base = ""
     for c in ("core", "postamp", "alc", "bias"):
         with open(os.path.join(ROOT, "build", "%s.spice" % c)) as fh:
             base += fh.read() + "\n"
     base = offset.probe_sink(base)
+
+    # one run a group and seed
     jobs = []
     for g, spec in GROUPS.items():
         cells = keep_only(base, spec)
@@ -99,6 +103,8 @@ def main():
                 res[g].append(v)
             else:
                 failed[g].append((seed, v))
+
+    # table and failures
     print("| group with mismatch (%s, %d samples) | failed | sigma isink_ua | sigma vos_mv |" % (corner, n))
     print("|---|---|---|---|")
     for g, vals in res.items():
