@@ -181,6 +181,8 @@ def main():
                     failed.append("%s: model off by %.2f %%" % (name, row["error_pct"]))
             except (MeasureError, mrgc.ModelError, OSError, KeyError) as err:
                 failed.append("%s: %s" % (name, err))
+
+    # record and table
     with open(os.path.join(out, "model_check.json"), "w") as fh:
         json.dump({"results": results, "failed": failed}, fh, indent=1)
     print("| run | transistors MHz | model (biquad x post-amp pole) MHz | error % | (A) MHz | error % "
@@ -192,6 +194,8 @@ def main():
             r["run"], r["bw_transistors_hz"] / 1e6, r["bw_model_hz"] / 1e6, r["error_pct"],
             r["bw_reduced_hz"] / 1e6, r["error_reduced_pct"], r["bw_nodal_hz"] / 1e6, r["error_nodal_pct"],
             p["fn_hz"] / 1e6, p["q"], p["rin_ohm"], r["zt_transistors_dbohm"], r["zt_dbohm"]))
+
+    # failures and plot
     for f in failed:
         print("FAILED %s" % f)
     # |Zt| of transistors and model at each corner, titled with the date
