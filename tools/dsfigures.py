@@ -1,19 +1,10 @@
 #!/usr/bin/env python3
-# ==========================================================================
-# dsfigures.py: the datasheet's measurements that no row of the
-# specification limits, from signoff sim runs, one table
-# ==========================================================================
-"""Runs the benches behind the datasheet's unlimited figures with `signoff
-sim`, each in its own folder under build/ds/, and writes their figures into
-doc/measurements.md: input resistance over temperature (bench rin of
-signoff/core.toml), differential supply rejection (psrr), recovery from an
-overload (recover), input-referred noise density (noise_density), and the
-runs that the transimpedance and eye pictures are drawn from (ac, ook).
+# ---------------------------------------------------------------------------
+# dsfigures.py: datasheet measurements from signoff sim runs
+# ---------------------------------------------------------------------------
+"""The datasheet's measurements that no row limits, from signoff sim runs.
 
-A run that fails, or a figure that a table needs and no run printed, is a
-failure: it stands in the table and the exit status is 1.
-
-    tools/dsfigures.py [-j 1] [--table-only] [--only RUN ...]
+Usage: tools/dsfigures.py [-j 1] [--table-only] [--only RUN ...]
 """
 import argparse
 import datetime
@@ -27,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import crossings  # noqa: E402
 
-OUT = "build/ds"
+OUT = "build/ds"                # one run folder a run name
 DOC = "doc/measurements.md"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TEMPS = [-40.0, 27.0, 85.0]
@@ -73,10 +64,9 @@ def run_one(run, jobs):
     return proc.returncode
 
 
-# --------------------------------------------------------------------------
-# reading the runs
-
-
+# ---------------------------------------------------------------------------
+# Reading the runs
+# ---------------------------------------------------------------------------
 def parse_where(where):
     """'ss_cold temp=-40.0 vdd=3.0' -> ('ss_cold', {'temp': -40.0, 'vdd': 3.0})."""
     words = where.split()
@@ -158,10 +148,9 @@ def netlist_word(folder):
     raise FigureError("%s does not say how it simulated the core" % folder)
 
 
-# --------------------------------------------------------------------------
-# the document
-
-
+# ---------------------------------------------------------------------------
+# The document
+# ---------------------------------------------------------------------------
 def fmt(v, digits=3):
     return "%.*g" % (digits, v)
 
@@ -271,12 +260,16 @@ def write_doc(secs, path, how):
             fh.write("## %s\n\n%s\n" % (title, text))
 
 
+# A failed run, or a figure that a table needs and no run printed, is a
+# failure: it stands in the table and the exit status is 1.
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=1, help="cores for each signoff sim")
     ap.add_argument("--table-only", action="store_true", help="write the document from the run logs")
     ap.add_argument("--only", nargs="*", help="runs to make (the document reads all)")
     args = ap.parse_args(argv)
+
+    # runs to make
     names = [r[0] for r in RUNS]
     unknown = [n for n in (args.only or []) if n not in names]
     if unknown:
@@ -285,6 +278,8 @@ def main(argv=None):
         for run in RUNS:
             if not args.only or run[0] in args.only:
                 run_one(run, args.jobs)
+
+    # commit of the runs
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE,
                          stderr=subprocess.DEVNULL, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "benches", "signoff", "channel",
@@ -292,8 +287,12 @@ def main(argv=None):
                            text=True).stdout.strip()
     how = "Written %s at commit %s%s from the run logs in %s" % (
         datetime.date.today().isoformat(), rev, " with uncommitted changes to the design or benches" if dirty else "", OUT)
+
+    # document
     secs = sections(os.path.join(ROOT, OUT))
     write_doc(secs, os.path.join(ROOT, DOC), how)
+
+    # report and failures
     for title, text, failed in secs:
         print("%s%s" % ("FAILED " if failed else "", title))
         print(text)
