@@ -23,7 +23,7 @@ import dsfigures  # noqa: E402
 # before `make plots`. Every picture's title names its bench, corner, netlist
 # (schematic or extracted core), command and date.
 RUNS = os.path.join(ROOT, "build", "signoff")
-OUT = os.path.join(ROOT, "docs", "img")
+OUT = os.path.join(ROOT, "doc", "img")
 
 
 # None: the default folders of signoff sim, build/signoff/gerca.sim.BENCH;
