@@ -31,11 +31,12 @@ reference and sequences enable.
 
 The tables below are the ones that `signoff run` wrote to
 build/signoff/gerca/spec/table.md and build/signoff/core/spec/table.md in
-`.ci/run` (which runs `make test`) on a clean clone of commit cc18ab6 on
-2026-12-23 (ngspice 45, IHP SG13G2 0.3.0 models, 5 min 21 s in all), copied
-unchanged. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives and
-HBT wcs), ff_hot (ff, 3.6 V, 85 C, bcs); the last three rows of the channel
-are the worst crossings, held in CI.
+`.ci/run` (which runs `make test`) on a clean clone of commit ac9ba1d on
+2026-12-23 (ngspice 45, IHP SG13G2 0.3.0 models, Verilator 5.046; 6 min 27 s
+in all), copied unchanged. Both verdicts are SIGNOFF PASS. Corners: tt
+(3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives and HBT wcs), ff_hot (ff,
+3.6 V, 85 C, bcs); the last three rows of the channel are the worst
+crossings, held in CI.
 
 **Which figures are from the extracted core.** Every row of the channel is
 simulated with the core (main and dummy MRGC and their sinks) extracted from
@@ -45,10 +46,10 @@ schematics; signoff's notes say so ("bias, postamp, alc: simulated from the
 SPICE netlist, with no layout extracted"), and each run's netlists/core.spice
 opens with "core, extracted by Magic". signoff's status column says "on the
 schematic" for every row of the channel, because three of its four cells are
-schematics. The core's own rows (input resistance) are on its extraction.
-The model row is not measured (the model is not built) and stands in
-signoff/pending; the channel's verdict is SIGNOFF OPEN, the core's SIGNOFF
-PASS (DRC zero errors, LVS matched, extraction run, the layout fault caught).
+schematics. The model row compares the real-number model, filled from the
+extracted core's operating point, with the channel's ac at the same corner.
+The core's own rows (input resistance) are on its extraction; its check
+also holds DRC (zero errors), LVS (matched) and the planted layout fault.
 
 The channel (signoff/gerca.toml):
 
@@ -68,7 +69,7 @@ The channel (signoff/gerca.toml):
 | input-referred noise current, 100 kHz to 30 MHz, from .noise | at most 6 | 1.4341 | uA | tt | 1.4341 | 1.4341 | met on the schematic |
 | stretch: input-referred noise current, 100 kHz to 30 MHz | at most 4 | 1.4341 | uA | tt | 1.4341 | 1.4341 | met on the schematic (stretch) |
 | supply power, enabled, no light, averaged over a transient | at most 60 | 21.673 | mW | tt | 21.673 | 21.673 | met on the schematic |
-| bandwidth of the real-number model against the transistors, \|model - transistors\| / transistors | at most 10 |  | % |  |  |  | not measured |
+| bandwidth of the real-number model against the transistors, \|model - transistors\| / transistors | at most 10 | 2.0465 | % | ff_hot | 0.088897 | 2.0465 | met on the schematic |
 | -3 dB bandwidth of the differential transimpedance at ss, 85 C, 3.0 V | at least 30 | 41.329 | MHz | ss_cold temp=85 vdd=3.0 | 41.329 | 41.329 | met on the schematic |
 | largest collector-emitter voltage of any HBT at ss, 85 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.2933 | V | ss_cold iamb=0 temp=85 vdd=3.6 | 1.2748 | 1.2933 | met on the schematic |
 | largest collector-emitter voltage of any HBT at ff, -40 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.3371 | V | ff_hot iamb=0.0002 temp=-40 vdd=3.6 | 1.335 | 1.3371 | met on the schematic |
@@ -80,8 +81,10 @@ The core alone (signoff/core.toml):
 | input resistance of the core at 1 MHz, with the photodiode bench model, bias lines from bench replicas | at most 1.05 | 0.73961 | ohm | ss_cold | 0.68209 | 0.73961 | met |
 | input resistance of the core at 1 MHz, ss at 85 C and 3.0 V | at most 1.05 | 1.0432 | ohm | ss_cold temp=85 vdd=3.0 | 1.0432 | 1.0432 | met |
 
-The crossings and the mismatch at the extremes, run outside CI on the
-extracted core, are in doc/crossings.md and doc/mismatch.md.
+The crossings, the mismatch at the extremes and the datasheet's
+measurements, run outside CI on the extracted core, are in
+doc/crossings.md, doc/mismatch.md and doc/measurements.md; the datasheet is
+doc/datasheet.md.
 
 ## Use
 

@@ -68,8 +68,8 @@ wcs) and ff_hot (ff, 3.6 V, 85 C, bcs), with the typical figure at tt. The
 channel is simulated in ngspice 45 with the core extracted from its drawn
 layout (capacitance only) and the post-amplifier, ALC and bias cell as
 schematics. Unless the source column says otherwise, a figure is from
-`signoff run` in `.ci/run` on a clean clone of commit cc18ab6 on
-2026-12-23.
+`signoff run` in `.ci/run` on a clean clone of commit ac9ba1d on
+2026-12-23 (the same figures as its run on cc18ab6, before the model).
 
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
