@@ -403,20 +403,25 @@ def read_subckts(text):
     return cells
 
 
-def instances(body):
-    """(name, nodes, subcircuit) of every X line of a subcircuit body,
-    continuation lines joined; parameters (a=b) are left out."""
+def joined_lines(body):
+    """Non-comment lines of a subcircuit body, '+' continuations joined."""
     joined = []
     for raw in body:
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
+            joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    return joined
+
+
+def instances(body):
+    """(name, nodes, subcircuit) of every X line of a subcircuit body,
+    continuation lines joined; parameters (a=b) are left out."""
     out = []
-    for line in joined:
+    for line in joined_lines(body):
         if not line[0] in "xX":
             continue
         words = [w for w in line.split() if "=" not in w]

@@ -15,24 +15,10 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 # share no results, so every figure is made in this run.
 BINARY = os.path.join(ROOT, "build", "model", "obj", "tb_gerca")
 
-AC_DECK = """* model: the channel's ac on transistors, as bench ac
-.include {header}
-{cells}
-{channel}
-{fixture}
-Ven enx 0 {{vdd}}
-Isig 0 pd dc 0 ac 1
-.option method=gear reltol=1e-4
-.control
-set num_threads=1
-op
-ac dec 40 1k 2G
-let zt = v(outp)-v(outn)
-let zm = v(xdut.outm)-v(xdut.outd)
-wrdata ac_zt.txt zt zm
-.endc
-.end
-"""
+# The transistors' side is bench ac's own deck, with its includes inlined
+# and the post-amplifier's input (outm - outd) written beside zt.
+AC_WRDATA = "wrdata ac_zt.txt zt"
+AC_ZM = "let zm = v(xdut.outm)-v(xdut.outd)\nwrdata ac_zt.txt zt zm"
 
 # Plusargs that the equations fill. The ALC high-pass keeps the model's
 # default: the bandwidth is taken from the 1 MHz midband, far above it.
@@ -116,14 +102,28 @@ def model_bw(params, work, binary=BINARY):
     return parse_model_log(proc.stdout)
 
 
+def ac_deck(ac_text, header, cells, channel, fixture):
+    """Bench ac's deck made runnable here: header and cells after its title,
+    its two includes inlined, zm written beside zt. Fails if ac.sp no longer
+    holds the lines it rewrites."""
+    lines = ac_text.splitlines()
+    needs = {".include channel/gerca.spice": channel, ".include benches/fixture.spice": fixture,
+             AC_WRDATA: AC_ZM}
+    for key in needs:
+        if sum(1 for l in lines if l.strip() == key) != 1:
+            raise gb.MeasureError("benches/ac.sp does not hold the line %r once" % key)
+    out = [lines[0], ".include %s" % header, cells]
+    out += [needs.get(l.strip(), l) for l in lines[1:]]
+    return "\n".join(out) + "\n"
+
+
 def transistor_ac(header, cells, work):
     """The channel's ac on transistors: (bandwidth MHz, post-amp gain, pole)."""
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        channel = fh.read()
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
-        fixture = fh.read().replace("{iamb}", "0")
-    gb.run_ngspice(AC_DECK.format(header=header, cells=cells, channel=channel,
-                                  fixture=fixture), work, "model_ac")
+    texts = []
+    for part in (("benches", "ac.sp"), ("channel", "gerca.spice"), ("benches", "fixture.spice")):
+        with open(os.path.join(ROOT, *part)) as fh:
+            texts.append(fh.read())
+    gb.run_ngspice(ac_deck(texts[0], header, cells, texts[1], texts[2]), work, "model_ac")
     data = gb.read_wrdata(os.path.join(work, "ac_zt.txt"), ncols=6)
     zt = gb.complex_columns(data, 1)
     zm = gb.complex_columns(data, 4)

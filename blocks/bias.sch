@@ -279,7 +279,7 @@ C {lab_pin.sym} 3100 4420 0 0 {name=l30002 sig_type=std_logic lab=ent}
 C {lab_pin.sym} 3140 4450 0 1 {name=l30003 sig_type=std_logic lab=v3u}
 C {lab_pin.sym} 3140 4420 0 1 {name=l30004 sig_type=std_logic lab=vcc}
 T {EN low: RV3U across RVA while vcca falls;} 3210 4380 0 0 0.2 0.2 {}
-T {EN high: off (Vsg <= 0); vcca is down in ns} 3210 4394 0 0 0.2 0.2 {}
+T {EN high: off (Vsg <= 0); w=2u: its on resistance is small beside RV3U's 39 k} 3210 4394 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3640 4420 0 0 {name=RV3U w=1e-06 l=150e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 4390 0 1 {name=l30005 sig_type=std_logic lab=v3u}
 C {lab_pin.sym} 3640 4450 0 1 {name=l30006 sig_type=std_logic lab=vb3}

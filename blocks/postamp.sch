@@ -61,7 +61,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l27 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 180 0 0 0 {name=l28 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 0 1 {name=l29 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 220 0 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {pair side at 0.6 mA as four Nx=1 instances (QA1-QA4): the kit draws one area per instance whatever Nx, so four draws halve the Vbe offset} 270 -40 0 0 0.2 0.2 {}
+T {pair side at 0.6 mA as four Nx=1 instances (QA1-QA4), Nx=4 in all: the kit draws one 10 % area sample per instance whatever its Nx, so four draws halve the Vbe offset; RE 7 ohm in parallel, Cbc doubled, still 3.8-4.7 GHz} 270 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 580 0 0 0 {name=l32 sig_type=std_logic lab=inn}

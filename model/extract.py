@@ -45,20 +45,6 @@ F_METER = 1e6
 #   Rd   rppd from `in` to a node X (not gnd);        Cd  cap_cmim from X to gnd
 #
 # Where a role has several instances (parallel units) they are summed.
-def _lines(body):
-    """Instance lines of a body with '+' continuations joined."""
-    out = []
-    for raw in body:
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def _parse_instance(line):
     """(name, nodes, model, line) of an X line; None for other lines."""
     if line[0] not in "xX":
@@ -74,7 +60,7 @@ def find_core_devices(cells_text, cell="core"):
     cells = gb.read_subckts(cells_text)
     if cell not in cells:
         raise MeasureError("cell %s is not in the netlist" % cell)
-    insts = [i for i in (_parse_instance(l) for l in _lines(cells[cell][1])) if i]
+    insts = [i for i in (_parse_instance(l) for l in gb.joined_lines(cells[cell][1])) if i]
     hbts = [i for i in insts if i[2] == HBT]
     ress = [i for i in insts if i[2] == RES]
     caps = [i for i in insts if i[2] == CAP]

@@ -103,3 +103,21 @@ def test_postamp_short_sweep_fails():
     f, zt, zm = _one_pole(4.6, 4e9)
     with pytest.raises(gb.MeasureError):
         mb.postamp_from_ac(f[:200], zt[:200], zm[:200])
+
+
+def test_ac_deck_is_bench_ac_with_zm():
+    with open(os.path.join(ROOT, "benches", "ac.sp")) as fh:
+        ac = fh.read()
+    deck = mb.ac_deck(ac, "HEADER.spice", "* cells", "* channel", "* fixture")
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include HEADER.spice", "* cells"]
+    assert "* channel" in lines and "* fixture" in lines
+    assert not any(l.startswith(".include channel") or l.startswith(".include benches") for l in lines)
+    assert "wrdata ac_zt.txt zt zm" in lines and "wrdata ac_zt.txt zt" not in lines
+    # the sweep is bench ac's own
+    assert "ac dec 40 1k 2G" in lines
+
+
+def test_ac_deck_fails_when_ac_changes():
+    with pytest.raises(gb.MeasureError):
+        mb.ac_deck("* title\nac dec 40 1k 2G\n", "H", "", "", "")

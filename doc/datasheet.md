@@ -200,9 +200,10 @@ within 0.06 mV of its settled value 20 us after EN at every corner.
 Bench settle at tt with 200 uA of ambient, on the schematic core before it
 was drawn (`signoff sim signoff/gerca.toml settle --corner tt`, 2026-12-23).
 
-When EN falls, the header turns off and vcca is pulled down within a few
-ns, vb3 is lifted toward vcca, and the lines and cascode bases follow 0.5 to
-1.2 us later. No HBT sees more than 1.33 V at the three corners.
+When EN falls, the header turns off and vcca is below 1 V 10 ns later, vb3
+is lifted toward vcca, and the lines follow 0.8 us later (block bench
+bias_en at tt, `tools/runblock`, 2026-12-23, after the disable-edge change).
+No HBT sees more than 1.33 V at the three corners.
 
 ## 8. Layout of the core
 
