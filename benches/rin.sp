@@ -44,8 +44,9 @@ Vsense  pin    in     0
 * ---------------------------------------------------------------------------
 * Next stage: the post-amplifier's input pair and tail
 * ---------------------------------------------------------------------------
-XQA     vcca   outm   ea    0  npn13G2 Nx=2
-XQB     vcca   outd   eb    0  npn13G2 Nx=2
+* Nx=4 a side: the area of the post-amp's four Nx=1 instances
+XQA     vcca   outm   ea    0  npn13G2 Nx=4
+XQB     vcca   outd   eb    0  npn13G2 Nx=4
 XREA    ea     tail   0     rppd w=4e-6 l=1.4e-6 m=1 b=0
 XREB    eb     tail   0     rppd w=4e-6 l=1.4e-6 m=1 b=0
 Itail   tail   0      1.12m
