@@ -65,18 +65,14 @@ wrdata loop_alc_ac.txt tv2 ti
 """
 
 
-def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
-    iamb = float(gb.env("SIGNOFF_IAMB"))
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells = fh.read()
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        channel = break_vctl(fh.read())
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
-        fixture = fh.read().replace("{iamb}", repr(iamb))
+def measure(header, cells, iamb, work):
+    """The ALC loop's 0 dB crossings [(Hz, margin deg), ...] at ambient iamb
+    (A), by Tian's double injection at vctl, in folder work."""
     with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
         intact = fh.read()
+    channel = break_vctl(intact)
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
+        fixture = fh.read().replace("{iamb}", repr(iamb))
 
     # nodesets from the intact channel
     ns = gb.op_nodesets(header, cells, intact, fixture, "Ven enx 0 {vdd}", work)
@@ -86,7 +82,16 @@ def main():
     # loop gain and margins
     data = gb.read_wrdata(os.path.join(work, "loop_alc_ac.txt"), ncols=6)
     loop = gb.tian_loop_gain(gb.complex_columns(data, 1), gb.complex_columns(data, 4))
-    margins = gb.phase_margins(data[:, 0], loop)
+    return gb.phase_margins(data[:, 0], loop)
+
+
+def main():
+    work = gb.env("SIGNOFF_DIR")
+    header = gb.env("SIGNOFF_HEADER")
+    iamb = float(gb.env("SIGNOFF_IAMB"))
+    with open(gb.env("SIGNOFF_NETLIST")) as fh:
+        cells = fh.read()
+    margins = measure(header, cells, iamb, work)
     for fc, pm in margins:
         print("crossing: %.4g Hz, %.1f deg" % (fc, pm))
     fc, pm = gb.worst_margin(margins)

@@ -20,10 +20,15 @@ BINARY = os.path.join(ROOT, "build", "model", "obj", "tb_gerca")
 AC_WRDATA = "wrdata ac_zt.txt zt"
 AC_ZM = "let zm = v(xdut.outm)-v(xdut.outd)\nwrdata ac_zt.txt zt zm"
 
-# Plusargs that the equations fill. The ALC high-pass keeps the model's
-# default: the bandwidth is taken from the 1 MHz midband, far above it.
-PLUSARGS = ("fn_hz", "q", "zt_ohm", "fp1_hz")
+# Plusargs that the equations and the ALC loop fill.
+PLUSARGS = ("fn_hz", "q", "zt_ohm", "fp1_hz", "fhp_hz")
 F_POLE = 1e9
+
+# The model's burst sits over 100 uA of ambient (tb_gerca.sv I_AMB): the
+# ALC loop is measured there. Its loop gain is an integrator's, K/s, so the
+# light it leaves uncancelled is s/(s + K): a high-pass whose corner is the
+# loop's unity frequency.
+ALC_IAMB = 100e-6
 
 
 # ---------------------------------------------------------------------------
@@ -49,6 +54,16 @@ def parse_model_log(text):
     if not value > 0:
         raise gb.MeasureError("model_bw_mhz is not positive: %r" % hits[0])
     return value
+
+
+def alc_corner_hz(margins):
+    """The ALC high-pass corner: the lowest 0 dB crossing of the loop."""
+    if not margins:
+        raise gb.MeasureError("the ALC loop gain has no 0 dB crossing")
+    fc = min(f for f, _ in margins)
+    if not fc > 0:
+        raise gb.MeasureError("the ALC loop's crossing is not positive: %r" % fc)
+    return fc
 
 
 def plusargs(params):
@@ -88,11 +103,12 @@ def postamp_from_ac(freq, zt, zm, f_mid=1e6, f_pole=F_POLE):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def model_bw(params, work, binary=BINARY):
-    """Run the built model with the corner's parameters; its own bandwidth."""
+def model_bw(params, work, binary=BINARY, record="none"):
+    """Run the built model with the corner's parameters; its own bandwidth.
+    record: where it writes its OOK record ("none": nowhere)."""
     if not (os.path.isfile(binary) and os.access(binary, os.X_OK)):
         raise gb.MeasureError("no model binary at %s: `make model` builds it" % binary)
-    cmd = [binary, "+record=none"] + plusargs(params)
+    cmd = [binary, "+record=%s" % record] + plusargs(params)
     proc = subprocess.run(cmd, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True, timeout=600)
     with open(os.path.join(work, "model.log"), "w") as fh:
@@ -134,7 +150,9 @@ def transistor_ac(header, cells, work):
 
 def main():
     import extract
+    import loop_alc
     import mrgc
+    import record_eye
     work = gb.env("SIGNOFF_DIR")
     header = gb.env("SIGNOFF_HEADER")
     with open(gb.env("SIGNOFF_NETLIST")) as fh:
@@ -148,13 +166,23 @@ def main():
     params = mrgc.model_params(values, {"gain": gain, "poles_hz": [pole]})
     params["fp1_hz"] = pole
 
-    # model run and figures
-    m = model_bw(params, work)
+    # ALC high-pass from the same corner's loop, at the burst's ambient
+    alc_dir = os.path.join(work, "alc")
+    os.makedirs(alc_dir, exist_ok=True)
+    params["fhp_hz"] = alc_corner_hz(loop_alc.measure(header, cells, ALC_IAMB, alc_dir))
+
+    # model run, its OOK record scored as bench ook scores the transistors
+    record = os.path.join(work, "model_record.txt")
+    m = model_bw(params, work, record=record)
+    eye_pct, errors, _ = record_eye.score(record)
     gb.report("bw_error_pct", bw_error_pct(m, t))
     gb.report("model_bw_mhz", m)
     gb.report("transistor_bw_mhz", t)
     gb.report("fn_mhz", params["fn_hz"] / 1e6)
     gb.report("q", params["q"])
+    gb.report("fhp_khz", params["fhp_hz"] / 1e3)
+    gb.report("model_eye_pct", eye_pct)
+    gb.report("model_errors", errors)
 
 
 if __name__ == "__main__":

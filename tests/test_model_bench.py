@@ -50,21 +50,41 @@ def test_model_log_empty_fails():
 
 
 def test_plusargs_need_every_parameter():
-    p = {"fn_hz": 45e6, "q": 0.6, "zt_ohm": 2600.0, "fp1_hz": 4e9}
+    p = {"fn_hz": 45e6, "q": 0.6, "zt_ohm": 2600.0, "fp1_hz": 4e9, "fhp_hz": 80e3}
     assert mb.plusargs(p)[0] == "+fn_hz=45000000"
     del p["q"]
     with pytest.raises(gb.MeasureError):
         mb.plusargs(p)
 
 
+def test_plusargs_need_the_alc_corner():
+    p = {"fn_hz": 45e6, "q": 0.6, "zt_ohm": 2600.0, "fp1_hz": 4e9, "fhp_hz": 80e3}
+    assert "+fhp_hz=80000" in mb.plusargs(p)
+    del p["fhp_hz"]
+    with pytest.raises(gb.MeasureError):
+        mb.plusargs(p)
+
+
+def test_alc_corner_is_the_lowest_crossing_in_both_orders():
+    # the integrator's unity at 80 kHz; a second crossing far above it
+    assert mb.alc_corner_hz([(80e3, 89.0), (3e6, 120.0)]) == pytest.approx(80e3)
+    assert mb.alc_corner_hz([(3e6, 120.0), (80e3, 89.0)]) == pytest.approx(80e3)
+
+
+@pytest.mark.parametrize("margins", [[], [(0.0, 90.0)], [(-5e3, 90.0)]])
+def test_alc_corner_rejects_no_crossing(margins):
+    with pytest.raises(gb.MeasureError):
+        mb.alc_corner_hz(margins)
+
+
 def test_plusargs_reject_a_negative_value():
-    p = {"fn_hz": 45e6, "q": -0.6, "zt_ohm": 2600.0, "fp1_hz": 4e9}
+    p = {"fn_hz": 45e6, "q": -0.6, "zt_ohm": 2600.0, "fp1_hz": 4e9, "fhp_hz": 80e3}
     with pytest.raises(gb.MeasureError):
         mb.plusargs(p)
 
 
 def test_missing_binary_fails(tmp_path):
-    p = {"fn_hz": 45e6, "q": 0.6, "zt_ohm": 2600.0, "fp1_hz": 4e9}
+    p = {"fn_hz": 45e6, "q": 0.6, "zt_ohm": 2600.0, "fp1_hz": 4e9, "fhp_hz": 80e3}
     with pytest.raises(gb.MeasureError):
         mb.model_bw(p, str(tmp_path), binary=str(tmp_path / "nokit_tb"))
 
