@@ -377,6 +377,38 @@ def vce_extremes(names, vc, ve):
     return float(peak[imax]), names[imax], float(low[imin]), names[imin]
 
 
+# An HBT conducts when its base-emitter voltage is at least this: npn13G2
+# carries about 80 nA at 0.5 V at 85 C (0.72 V at 80 uA, about 70 mV a
+# decade) and far less when colder, while every HBT that carries the
+# channel's currents sits at 0.65 V or more.
+VBE_ON = 0.5
+
+
+def vce_min_conducting(names, vc, vb, ve, vbe_on=VBE_ON):
+    """Least collector-emitter voltage over the samples at which a device
+    conducts (vbe >= vbe_on), over devices and time.
+
+    names: device names; vc, vb, ve: arrays (devices x samples). An HBT that
+    is off (a clamp diode while enabled) says nothing about saturation and
+    is left out. Returns (vmin, name_of_min). Raises MeasureError when the
+    records do not match or when no device conducts at any sample.
+    """
+    vc = np.atleast_2d(np.asarray(vc, float))
+    vb = np.atleast_2d(np.asarray(vb, float))
+    ve = np.atleast_2d(np.asarray(ve, float))
+    if not (vc.shape == vb.shape == ve.shape) or vc.shape[0] != len(names) or vc.size == 0:
+        raise MeasureError("collector, base and emitter records do not match the %d devices" % len(names))
+    if not (np.all(np.isfinite(vc)) and np.all(np.isfinite(vb)) and np.all(np.isfinite(ve))):
+        raise MeasureError("the HBT records hold NaN or infinite values")
+    on = (vb - ve) >= vbe_on
+    if not on.any():
+        raise MeasureError("no HBT conducts (Vbe >= %g V) in the window" % vbe_on)
+    vce = np.where(on, vc - ve, np.inf)
+    low = vce.min(axis=1)
+    i = int(np.argmin(low))
+    return float(low[i]), names[i]
+
+
 # ---------------------------------------------------------------------------
 # Netlists, for the command benches
 # ---------------------------------------------------------------------------
@@ -429,8 +461,9 @@ def instances(body):
     return out
 
 
-def hbt_nodes(cells, top, prefix, top_nodes, model="npn13g2"):
-    """Every HBT below `top`: (path, collector node, emitter node).
+def hbt_nodes(cells, top, prefix, top_nodes, model="npn13g2", base=False):
+    """Every HBT below `top`: (path, collector node, emitter node), or
+    (path, collector node, base node, emitter node) with base=True.
 
     Walks the hierarchy from cell `top`, instantiated as `prefix` (e.g.
     'xdut') on the nets `top_nodes` (in port order), mapping each cell's
@@ -451,7 +484,10 @@ def hbt_nodes(cells, top, prefix, top_nodes, model="npn13g2"):
             if sub == model:
                 if len(nodes) < 3:
                     raise MeasureError("HBT %s.%s has %d nodes" % (path, name, len(nodes)))
-                found.append(("%s.%s" % (path, name), net(nodes[0]), net(nodes[2])))
+                if base:
+                    found.append(("%s.%s" % (path, name), net(nodes[0]), net(nodes[1]), net(nodes[2])))
+                else:
+                    found.append(("%s.%s" % (path, name), net(nodes[0]), net(nodes[2])))
             elif sub in cells:
                 sports = cells[sub][0]
                 if len(sports) != len(nodes):

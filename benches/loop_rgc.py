@@ -49,8 +49,9 @@ def break_core(netlist_text):
     return "\n".join(out) + "\n", done["m"], done["d"]
 
 
-# Tian's double injection at B1 of main and dummy, swept to 20 GHz
-DECK_AC = """* loop_rgc: Tian double injection at B1 of main and dummy
+# Tian's double injection at B1, one loop at a time (main, then dummy), so
+# that the other loop runs undisturbed; swept to 20 GHz
+DECK_AC = """* loop_rgc: Tian double injection at B1 of main, then of dummy
 .include {header}
 .include cells_broken.spice
 {nodesets}
@@ -63,22 +64,28 @@ Ven enx 0 {{vdd}}
 set num_threads=1
 op
 alterparam vacm=1
-alterparam vacd=1
 reset
 ac dec 40 100k 20G
 let tvm = -v(xdut.xcore.{retm})/v(xdut.xcore.b1m_inj)
-let tvd = -v(xdut.xcore.{retd})/v(xdut.xcore.b1d_inj)
 alterparam vacm=0
-alterparam vacd=0
 alterparam iacm=1
-alterparam iacd=1
 reset
 ac dec 40 100k 20G
 let tim = (1+i(v.xdut.xcore.vinjm))/(-1*i(v.xdut.xcore.vinjm))
+alterparam iacm=0
+alterparam vacd=1
+reset
+ac dec 40 100k 20G
+let tvd = -v(xdut.xcore.{retd})/v(xdut.xcore.b1d_inj)
+alterparam vacd=0
+alterparam iacd=1
+reset
+ac dec 40 100k 20G
 let tid = (1+i(v.xdut.xcore.vinjd))/(-1*i(v.xdut.xcore.vinjd))
 let tvm2 = ac1.tvm
-let tvd2 = ac1.tvd
-wrdata loop_rgc_ac.txt tvm2 tim tvd2 tid
+let tim2 = ac2.tim
+let tvd2 = ac3.tvd
+wrdata loop_rgc_ac.txt tvm2 tim2 tvd2 tid
 .endc
 .end
 """
@@ -100,6 +107,19 @@ wrdata loop_rgc_kick.txt v(in)
 .endc
 .end
 """
+
+
+def worst_of_loops(freq, loops):
+    """The worst (frequency, margin) of each loop gain in `loops` (a dict
+    of name to complex T over freq), printing every crossing. A loop with
+    no falling 0 dB crossing raises MeasureError."""
+    worst = {}
+    for name, loop in loops.items():
+        margins = gb.phase_margins(freq, loop)
+        for fc, pm in margins:
+            print("crossing_%s: %.4g Hz, %.1f deg" % (name, fc, pm))
+        worst[name] = gb.worst_margin(margins)
+    return worst
 
 
 def include_text(path):
@@ -126,14 +146,12 @@ def main():
                                   nodesets=ns), work, "loop_rgc_ac")
     data = gb.read_wrdata(os.path.join(work, "loop_rgc_ac.txt"), ncols=12)
     freq = data[:, 0]
+    if not all((data[:, k] == freq).all() for k in (3, 6, 9)):
+        raise gb.MeasureError("loop_rgc_ac.txt: the four injections have different frequencies")
     tmain = gb.tian_loop_gain(gb.complex_columns(data, 1), gb.complex_columns(data, 4))
     tdummy = gb.tian_loop_gain(gb.complex_columns(data, 7), gb.complex_columns(data, 10))
-    worst = {}
-    for name, loop in (("main", tmain), ("dummy", tdummy)):
-        margins = gb.phase_margins(freq, loop)
-        for fc, pm in margins:
-            print("crossing_%s: %.4g Hz, %.1f deg" % (name, fc, pm))
-        worst[name] = gb.worst_margin(margins)
+    worst = worst_of_loops(freq, {"main": tmain, "dummy": tdummy})
+    for name in ("main", "dummy"):
         gb.report("pm_%s_deg" % name, worst[name][1])
         gb.report("f_%s_mhz" % name, worst[name][0] / 1e6)
     gb.report("pm_deg", min(worst["main"][1], worst["dummy"][1]))

@@ -65,12 +65,13 @@ def main():
     dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]
     if len(dut) != 1:
         raise gb.MeasureError("the fixture has no single Xdut line")
-    hbts = gb.hbt_nodes(cells, "gerca", "xdut", dut[0][1:-1])
-    if len(hbts) < 10:
-        raise gb.MeasureError("found only %d HBTs in the channel" % len(hbts))
+    hbtb = gb.hbt_nodes(cells, "gerca", "xdut", dut[0][1:-1], base=True)
+    if len(hbtb) < 10:
+        raise gb.MeasureError("found only %d HBTs in the channel" % len(hbtb))
+    hbts = [(n, c, e) for n, c, _, e in hbtb]
     load = [("XQLp", "vnext", "ltail"), ("XQLn", "vnext", "ltail")]
-    devices = hbts + load
-    nodes = sorted({n for _, c, e in devices for n in (c, e) if n not in ("0", "gnd")})
+    devices = hbtb + [(n, c, "outp" if n == "XQLp" else "outn", e) for n, c, e in load]
+    nodes = sorted({n for _, c, b, e in devices for n in (c, b, e) if n not in ("0", "gnd")})
     saves = " ".join("v(%s)" % n for n in nodes)
 
     # transient
@@ -94,11 +95,13 @@ def main():
     print("vce_max at %s, t = %.3f us" % (dmax, t[k] * 1e6))
     gb.report("vce_max_v", vmax)
 
-    # smallest VCE while enabled and settled, for saturation
+    # smallest VCE of the HBTs that conduct while enabled and settled, for
+    # saturation; one that is off (a clamp) is left out
     win = (t >= T_SETTLED[0]) & (t <= T_SETTLED[1])
     if win.sum() < 10:
         raise gb.MeasureError("the settled window holds too few points")
-    _, _, vmin, dmin = gb.vce_extremes(names, vc[:, win], ve[:, win])
+    vb = np.array([wave(b) for _, _, b, _ in hbtb])
+    vmin, dmin = gb.vce_min_conducting(names, vc[:, win], vb[:, win], ve[:, win])
     print("vce_min_enabled at %s" % dmin)
     gb.report("vce_min_enabled_v", vmin)
 

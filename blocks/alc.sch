@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {alc: two-stage Miller OTA that is itself the ALC integrator, d(vctl)/dt = Gm (senp - senn)
-/ Cm, K = Gm/Cm ~ 4e5 /s. Both stages are referred to ground: a PMOS input pair into an NMOS
+/ Cm, K = Gm/Cm ~ 4e5 /s (Gm ~9 uS, Cm 23 pF). Both stages are referred to ground: a PMOS input pair into an NMOS
 mirror, an NMOS common-source output with a PMOS current-source load, and Cm from the
 ground-referred x to vctl, so vcc reaches vctl only through the load's output conductance
 and drain capacitance. vctl is preset to vped while EN is low and for ~3 us after it rises.} -500 -760 0 0 0.2 0.2 {}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 270 570 0 1 {name=l13 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 270 630 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 230 600 0 0 {name=l15 sig_type=std_logic lab=pbo}
 C {lab_pin.sym} 270 600 0 1 {name=l16 sig_type=std_logic lab=vcc}
-T {tail: two pbo units, 5 uA; slew 0.25 V/us\nabove K x 0.5 V; Vds >= 0.3 V left at\n3.0 V, -40 C and the inputs at 1.63 V} 300 530 0 0 0.2 0.2 {}
+T {tail: two pbo units, 5 uA; slew 0.22 V/us\nabove K x 0.5 V; Vds >= 0.3 V left at\n3.0 V, -40 C and the inputs at 1.63 V} 300 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 25 600 0 0 {name=R1 w=1u l=312u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 25 570 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 25 630 0 1 {name=l18 sig_type=std_logic lab=s1}
@@ -107,10 +107,10 @@ C {lab_pin.sym} 1020 30 0 1 {name=l50 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 980 0 0 0 {name=l51 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 1020 0 0 1 {name=l52 sig_type=std_logic lab=vcc}
 T {load, 10 uA: four pbo units; its gate\nfollows vcc, so vcc reaches vctl through\nits output conductance and drain\ncapacitance only} 1050 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=Cm model=cap_cmim w=58u l=58u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=Cm model=cap_cmim w=62u l=62u m=4 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1500 330 0 1 {name=l54 sig_type=std_logic lab=cz}
-T {integrating Miller cap: 4 x 58 um\nsquare, 20 pF; both plates ground-\nreferred} 1530 230 0 0 0.2 0.2 {}
+T {integrating Miller cap: 4 x 62 um\nsquare, 23 pF (the PMOS pair's Gm is\n~15 % above the NMOS pair's), both\nplates ground-referred} 1530 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=Rz w=1u l=77u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=l55 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1500 630 0 1 {name=l56 sig_type=std_logic lab=vctl}
