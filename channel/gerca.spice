@@ -13,6 +13,9 @@ xcore   vcca   gnd    in     outm   outd   vb3    vb4    nb_in  vctl   vped   co
 * differential post-amplifier: inp main, inn dummy
 xpa     vcca   gnd    outm   outd   outp   outn   nb_pa  postamp
 
+* overload protection: a fast sink at in, on outm's voltage over outd
+xguard  vcca   gnd    in     outm   outd   nb_in  guard
+
 * ambient-light cancellation
 xalc    vcc    gnd    outp   outn   vctl   en     nb_ota vped   alc
 .ends gerca
