@@ -67,13 +67,13 @@ C {lab_pin.sym} 520 330 0 1 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 300 0 0 {name=l27 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 520 300 0 1 {name=l28 sig_type=std_logic lab=s2}
 T {input pair (senp): as M1, separate\ninstance} 550 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=M4 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=M4 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l29 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 930 0 1 {name=l30 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -20 900 0 0 {name=l31 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 900 0 1 {name=l32 sig_type=std_logic lab=gnd}
-T {mirror load: 64 um2 and Vov ~0.4 V at\n2.5 uA (gm ~12 uS, about Gm): its mismatch\nadds ~1 mV sigma at the input} 50 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=M7 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load: Vov ~0.4 V at 2.5 uA keeps\ngm/I low, so its mismatch adds < 1 mV at\nthe input} 50 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=M7 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l33 sig_type=std_logic lab=x}
 C {lab_pin.sym} 520 930 0 1 {name=l34 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 480 900 0 0 {name=l35 sig_type=std_logic lab=d1}
@@ -95,12 +95,12 @@ C {sg13g2_pr/cap_cmim.sym} -750 600 0 0 {name=Cfn model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} -750 570 0 1 {name=l43 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -750 630 0 1 {name=l44 sig_type=std_logic lab=gnd}
 T {as Cfp} -720 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=M5 l=16u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=M5 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 1 {name=l45 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1020 930 0 1 {name=l46 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 980 900 0 0 {name=l47 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1020 900 0 1 {name=l48 sig_type=std_logic lab=gnd}
-T {second stage, 10 uA: L and density as\nM4, M7 and M8, so x stays near the diode\nlevel; gm ~50 uS; source at ground} 1050 830 0 0 0.2 0.2 {}
+T {second stage, 10 uA: L and density as\nM4, M7 and M8, so x stays near the diode\nlevel; gm ~70 uS; source at ground} 1050 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M6 l=2u w=10u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l49 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1020 30 0 1 {name=l50 sig_type=std_logic lab=vctl}
@@ -111,11 +111,11 @@ C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=Cm model=cap_cmim w=62u l=62u m=4 
 C {lab_pin.sym} 1500 270 0 1 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1500 330 0 1 {name=l54 sig_type=std_logic lab=cz}
 T {integrating Miller cap: 4 x 62 um\nsquare, 23 pF (the PMOS pair's Gm is\n~15 % above the NMOS pair's), both\nplates ground-referred} 1530 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=Rz w=1u l=115u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=Rz w=1u l=77u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=l55 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1500 630 0 1 {name=l56 sig_type=std_logic lab=vctl}
-T {30 k > 1/gm(M5) (~20 k) at every\ncorner: the right-half-plane zero moves\nto the left} 1530 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 900 0 0 {name=M8 l=16u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {20 k > 1/gm(M5) at every corner: the\nright-half-plane zero moves to the left} 1530 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 900 0 0 {name=M8 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 870 0 1 {name=l57 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 3520 930 0 1 {name=l58 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 3480 900 0 0 {name=l59 sig_type=std_logic lab=xb}
