@@ -6,11 +6,12 @@ S {}
 E {}
 T {guard: overload protection acting on outm's voltage. An NMOS pair compares outm with
 outd (the dummy's equal DC level; outd carries the same gate load); MG1's current,
-mirrored by MPd/MPo into gk, fights the fixed sink MNo (16 of the tail's 20 units).
-While outm - outd is under the threshold (MG1 under 320 uA), MNo holds gk at ground:
+mirrored by MPd/MPo into gk, fights the fixed sink MNo (15 of the tail's 20 units).
+While outm - outd is under the threshold (MG1 under 300 uA: 0.15 V at ff, -40 C, 0.17 V
+at tt, 0.18 V at ss, -40 C), MNo holds gk at ground (under 1 nA into in):
 QM1 and QSK0-4 are off, draw no current and make no noise. Above it the excess, up to
-80 uA, drives QM1 and QSK0-4 (50:1) to sink up to 4 mA from in, so Q1 keeps conducting
-and outm stays ~0.25 V over outd at 4 mA of light (Q3 DC + dV <= 1.45 V). Cdg sets the
+100 uA, drives QM1 and QSK0-4 (50:1) to sink up to 5 mA from in, so Q1 keeps conducting
+and outm stays ~0.22 V over outd at 4 mA of light (Q3 DC + dV <= 1.45 V). Cdg sets the
 loop's dominant pole (the loop closes through the MRGC's input and the photodiode).} -500 -760 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -540 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -500 -500 0 0 {name=p2 lab=gnd}
@@ -33,7 +34,7 @@ T {pair (outd): as MG1, so outd carries the\nsame capacitance as outm} 550 230 0
 C {sg13g2_pr/rppd.sym} 25 600 0 0 {name=RS1 w=2u l=2.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 25 570 0 1 {name=l9 sig_type=std_logic lab=sg1}
 C {lab_pin.sym} 25 630 0 1 {name=l10 sig_type=std_logic lab=tg}
-T {~380 ohm: with 2/gm, the pair's\ndegeneration; sets the threshold (MG1\nfrom 200 to 320 uA) and the slope} 55 530 0 0 0.2 0.2 {}
+T {~380 ohm: with 2/gm, the pair's\ndegeneration; sets the threshold (MG1\nfrom 200 to 300 uA) and the slope} 55 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 525 600 0 0 {name=RS2 w=2u l=2.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 525 570 0 1 {name=l11 sig_type=std_logic lab=sg2}
 C {lab_pin.sym} 525 630 0 1 {name=l12 sig_type=std_logic lab=tg}
@@ -56,24 +57,24 @@ C {lab_pin.sym} 520 30 0 1 {name=l22 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 480 0 0 0 {name=l23 sig_type=std_logic lab=dg1}
 C {lab_pin.sym} 520 0 0 1 {name=l24 sig_type=std_logic lab=vcca}
 T {mirror output into gk, 1:1} 550 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MNo l=2u w=20u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MNo l=2u w=20u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 1 {name=l25 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 1020 930 0 1 {name=l26 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 980 900 0 0 {name=l27 sig_type=std_logic lab=nb_in}
 C {lab_pin.sym} 1020 900 0 1 {name=l28 sig_type=std_logic lab=gnd}
-T {offset sink: 16 units, 320 uA = MG1's\ncurrent at the threshold; holds gk at\nground below it} 1050 830 0 0 0.2 0.2 {}
+T {offset sink: 15 units, 300 uA = MG1's\ncurrent at the threshold; holds gk at\nground below it} 1050 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=QM1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 270 0 1 {name=l29 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 1020 330 0 1 {name=l30 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 980 300 0 0 {name=l31 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 1020 300 0 1 {name=l32 sig_type=std_logic lab=gnd}
-T {mirror input, Nx=1: carries MPo - MNo,\n0 to 80 uA} 1050 230 0 0 0.2 0.2 {}
+T {mirror input, Nx=1: carries MPo - MNo,\n0 to 100 uA} 1050 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 300 0 0 {name=QSK0 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1520 270 0 1 {name=l33 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1520 330 0 1 {name=l34 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1480 300 0 0 {name=l35 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 1520 300 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {sink at in: 5 x Nx=10 (50:1 to QM1),\nup to 4 mA; VCE = in ~0.8 V} 1550 230 0 0 0.2 0.2 {}
+T {sink at in: 5 x Nx=10 (50:1 to QM1),\nup to 5 mA; VCE = in ~0.8-1 V} 1550 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1760 300 0 0 {name=QSK1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1780 270 0 1 {name=l37 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1780 330 0 1 {name=l38 sig_type=std_logic lab=gnd}
