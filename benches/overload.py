@@ -38,30 +38,33 @@ I_PEAK = 4e-3        # light at the pulses' top, A
 # edges of the stimulus, for the ringing check: (time, name)
 STEPS = [(20e-6, "step_up_1m_4m"), (40e-6, "step_up_0_4m")]
 RING_WINDOW = 1.5e-6  # after an edge, s
+RING_SMOOTH = 2e-9    # moving average before the ringing check, s
 
 
-def ring_ratio(t, v, t_edge, window=RING_WINDOW):
+def ring_ratio(t, v, t_edge, window=RING_WINDOW, smooth=RING_SMOOTH):
     """Ringing of v after an upward step at t_edge: the largest excursion
     of v below its level at the end of the window, after its first peak,
-    as a share of the step (peak - level before the edge). A response that
-    rises and stays gives 0; one that rings gives the depth of its first
-    undershoot back toward the old level. Raises MeasureError when the
-    record does not cover the window or the step did not move v."""
+    as a share of the step (final level - level before the edge). A
+    response that rises and stays gives 0; one that rings gives the depth of
+    its first undershoot back toward the old level. v is first averaged over
+    `smooth` (on a 0.1 ns grid), so a sub-nanosecond glitch at the corner
+    of the stimulus's edge (the photodiode's lead and pad) is not taken for
+    the loop's ringing. Raises MeasureError when the record does not cover
+    the window or the step did not raise v."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
-    if t.size < 3 or t.size != v.size:
-        raise gb.MeasureError("record has %d times and %d values" % (t.size, v.size))
+    if t.size < 3 or t.size != v.size or np.any(np.diff(t) < 0):
+        raise gb.MeasureError("record has %d times and %d values, or times going back" % (t.size, v.size))
     if not (t[0] < t_edge - 0.2e-6 and t_edge + window <= t[-1]):
         raise gb.MeasureError("the record %g-%g s does not cover the step at %g s" % (t[0], t[-1], t_edge))
     before = gb.window_mean(t, v, t_edge - 0.2e-6, t_edge - 0.01e-6)
-    after = (t >= t_edge) & (t <= t_edge + window)
-    if after.sum() < 10:
-        raise gb.MeasureError("too few points after the step at %g s" % t_edge)
-    ta, va = t[after], v[after]
     final = gb.window_mean(t, v, t_edge + 0.8 * window, t_edge + window)
     step = final - before
     if step <= 0:
         raise gb.MeasureError("the step at %g s did not raise the record" % t_edge)
+    grid = np.arange(t_edge, t_edge + window, 0.1e-9)
+    n = max(1, int(round(smooth / 0.1e-9)))
+    va = np.convolve(np.interp(grid, t, v), np.ones(n) / n, mode="valid")
     ipk = int(np.argmax(va))
     below = final - va[ipk:].min()
     return max(0.0, float(below) / step)

@@ -36,12 +36,27 @@ def test_ring_ratio_clean_step_is_zero():
 def test_ring_ratio_known_undershoot():
     # a ring of 0.5 x level, decaying over 10 ns: the peak is 3/4 of a
     # period after the edge, and the dip after it, 5/4 of a period (13.9 ns)
-    # after the edge, is 0.5 exp(-13.9 ns / 10 ns) = 0.125 of the step
+    # after the edge, is 0.5 exp(-13.9 ns / 10 ns) = 0.125 of the step,
+    # less the 2 ns average's loss at 90 MHz (sinc: 0.947)
     t, v = step_record(0.5, True)
     r = overload.ring_ratio(t, v, T_EDGE)
-    assert r == pytest.approx(0.5 * np.exp(-1.25 / 90e6 / 10e-9), rel=0.05)
+    x = np.pi * 90e6 * 2e-9
+    assert r == pytest.approx(0.5 * np.exp(-1.25 / 90e6 / 10e-9) * np.sin(x) / x, rel=0.05)
     t2, v2 = step_record(0.25, True)
     assert overload.ring_ratio(t2, v2, T_EDGE) == pytest.approx(r / 2, rel=0.1)
+
+
+def test_ring_ratio_ignores_a_subnanosecond_glitch():
+    # a step of 0.15 V with a 20 % peak from 2 to 4 ns and then flat, but
+    # a 0.5 ns dip to the old level at 10 ns: the loop does not ring, the
+    # edge's corner glitches
+    t = np.linspace(19e-6, 22e-6, 300001)
+    x = t - T_EDGE
+    v = np.where(x < 0, 2.86, 2.86 + 0.15 * np.clip(x / 1e-9, 0, 1))
+    v[(x > 2e-9) & (x < 4e-9)] += 0.03
+    v[(x > 10e-9) & (x < 10.5e-9)] = 2.86
+    assert overload.ring_ratio(t, v, T_EDGE) == pytest.approx(0.25, abs=0.03)
+    assert overload.ring_ratio(t, v, T_EDGE, smooth=0.1e-9) == pytest.approx(1.0, abs=0.03)
 
 
 def test_ring_ratio_falling_record_fails():
