@@ -217,3 +217,63 @@ from the schematic (ngspice 45, IHP SG13G2 models), at the corner named;
     on supply rejection. Untried fixes: filter vctl before the sink near
     1 MHz, or turn the OTA's output stage to hang from ground; bias Q2 from
     a current source rather than r2 from vcca.
+
+## supply rejection, overload and the guard
+
+Figures in this part are on the channel with the core extracted from its
+drawing and the other cells as schematics, by `signoff sim` at the corner
+named, unless a line says otherwise.
+
+30. **The ALC's PMOS-input tail fell into triode** (bench psrr, tt; first
+    cut of the ground-referred OTA): 0.28 V of Vsd, so the tail node followed
+    vcc. Cause: the pair's body on the tail (0.2 V of reverse body bias) and
+    a PMOS line at 5 uA a unit. Fix: pair 80u/5u with each body on its own
+    source, line at 2.5 uA a unit (8 units), tail of 2 units: 0.35 V of Vsd
+    at ss_cold.
+31. **vctl still carried vcc at -33 dB (1 MHz) to -21 dB (10 MHz)** after
+    the OTA was referred to ground (bench psrr, scratch copy with r2's rail
+    held quiet, tt). Cause: the PMOS load line's Vsg moved with vcc, through
+    its NMOS master's output conductance (10u/1u with its drain at vcc - Vsg)
+    and Cgd. Fix: master 40u/4u, the load gates through 100 kohm and 7.8 pF
+    to vcc (0.2 MHz): -37.7 dB at 1 MHz, -26.7 dB at 30 MHz.
+32. **An input low-pass on the ALC's inputs made no measurable difference**
+    (same runs). It was aimed at the outputs' common-mode ripple; the cause
+    was 31. Kept: no DC current, small.
+33. **ALC unity at 139.6 kHz, over the 135 kHz target** (loop_alc, ff_hot,
+    200 uA). Cause: the PMOS pair's Gm about 15 % above the NMOS pair's.
+    Fix: Cm 20 to 23 pF: 122 kHz.
+34. **ALC offset 3 sigma grew from +/-4 mV to -11.3/+10.4 mV** (offset, 30
+    samples, tt; met against 30 mV). Cause: the ground-referred NMOS mirror
+    at 2u x 8u. A 4u x 32u mirror left 2 of 30 samples without an operating
+    point; 4u x 16u gave -6.0/+5.3 mV but the settle bench's disabled
+    operating point had no solution at tt with no light. Not fixed: 2u x 8u
+    kept.
+35. **No disabled operating point once the guard's offset sink went from 16
+    to 15 units** (settle, vce, power, tt, 0 uA). Cause: current sources of
+    the ALC left floating while nb_ota is 0 make the all-off solution
+    ill-conditioned. Fix: Mpoff holds the ALC's PMOS line at vcc while EN is
+    low; all three decks converge.
+36. **The guard's first cut oscillated at 70-100 MHz** after a 10 ns step to
+    4 mA (overload, ff at -40 C, 3.6 V; it rang at tt). Cause: its loop
+    closes through the MRGC's input and the photodiode's 1 nH and 4 nF with a
+    loop gain of about 29 and no dominant pole. Fix: 2 pF at the PMOS
+    mirror.
+37. **A faster guard saturated at 0.37 V of outm over outd** (400 uA tail,
+    50:1 sink). Cause: the 20u/0.5u PMOS mirror pushed the input device into
+    triode with outm near vcca. Fix: 60u/0.5u.
+38. **With a 0.2 V threshold Q3m sat at 1.45-1.48 V under 4 mA** (overload,
+    ff at -40 C, 3.6 V). Fix: offset sink of 15 units, threshold 0.15-0.18 V:
+    1.43-1.45 V held.
+39. **The overload bench read the lead's sub-nanosecond glitch as ringing**
+    (ring up to 2.0). Fix: ringing judged on a 2 ns average, with a test.
+40. **Q3m passes 1.5 V for about 20 ns on a 10 ns step to 4 mA at -40 C,
+    3.6 V** (overload, 1.564 V at ff, 1.550 V at tt, 1.533 V at ss there;
+    1.35-1.38 V at the three corners). Cause: the guard must have a dominant
+    pole (36), so it acts about 10 ns after the edge; meanwhile Q1 cuts off
+    and Q3m's VCE is vcca - c1m with c1m held by its capacitance, from a DC
+    VCE of 1.22 V there. Attempts, each run on that crossing: no pole
+    (oscillates), poles of 1 to 40 pF, other mirror ratios and currents, a
+    lower threshold: 1.54-1.68 V. Not fixed; row overload_vce_ff_m40c_3v6 in
+    signoff/pending. What would close it lies outside the guard: a fast sink
+    at c1m inside the core, or less DC VCE on Q3 at the cold, high-supply
+    corner.
