@@ -136,7 +136,7 @@ signoff/pending, which CI prints.
 |---|---|
 | blocks/ | the four leaf cells as xschem schematics and symbols: core (main and dummy MRGC), postamp, alc, bias |
 | model/ | the real-number model: mrgc.py (the MRGC's equations, derived again with the photodiode's parasitics), extract.py (gm, r-pi, c-pi, c-mu and RE from the core's operating point), check.py (make model-check), gerca.sv (the channel's equations, bilinear transform with prewarping), gerca_params.sv (its plusargs and defaults), tb_gerca.sv (Verilator bench: 4,000-bit PRBS15 record, tone-sweep bandwidth), record_eye.py (the record's eye, as the ook bench scores it) |
-| layout/core.py | the drawn core: one KLayout script placing the kit's SG13_dev cells common-centroid; `make` writes build/core.gds (never committed) |
+| layout/core.py | the drawn core: one KLayout script placing the kit's SG13_dev cells (Q2 common-centroid; Q1, Q3, Q4 mirror pairs about the column's middle; r1, r2 and the sinks interdigitated); `make` writes build/core.gds (never committed) |
 | channel/gerca.spice | the channel, hand-written SPICE: ports vcc gnd in outp outn en iref |
 | benches/ | one ngspice deck or command per bench (ac, loop_rgc, loop_alc, settle, vce, offset, noise, power, ook and model_agreement for the rows; psrr, recover and noise_density for the datasheet; rin for the core alone), the bench fixture, and their measurements (gerca_bench.py) |
 | benches/blocks/ | block benches, run by hand with tools/runblock at a corner or crossing |

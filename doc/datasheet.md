@@ -210,8 +210,13 @@ No HBT sees more than 1.33 V at the three corners.
 The core (main and dummy MRGC with their sinks) is drawn by layout/core.py
 from the kit's SG13_dev cells, 182.1 x 223.4 um (40,676 um2). The ten
 npn13G2 (Nx = 10) stand in one column, Q1m Q3m Q4m Q2ma Q2da Q2db Q2mb Q4d
-Q3d Q1d from top to bottom, mirrored about its middle so that each main
-device shares its centroid with its dummy. r1 and r2 are six equal units
+Q3d Q1d from top to bottom, mirrored about its middle. Only Q2 is
+common-centroid: its main halves Q2ma and Q2mb and its dummy halves Q2da and
+Q2db share the column's middle. Q1, Q3 and Q4 are mirror pairs, the main
+device and its dummy 64.0, 49.8 and 35.6 um apart (9, 7 and 5 rows of
+7.11 um), so a gradient along the column reaches them with opposite signs;
+splitting each into two halves drawn ABBA is left to the drawing of the
+remaining blocks. r1 and r2 are six equal units
 each in the order D A B B A D, with end dummies. The Q1 sinks are 80 units
 of 20u/2u in rows of ABBA, and Malc and Mped interdigitate. It is clean in
 DRC and matched in LVS (`signoff run signoff/core.toml`, 2026-12-23). The
