@@ -32,13 +32,16 @@ def bits():
     return b
 
 
-def pwl_points():
-    b = bits()
+def pwl_points(b=None, t_burst=T_BURST):
+    """(time, current) of the PWL light: bits b (the burst's by default)
+    from t_burst, held at their mean before it."""
+    if b is None:
+        b = bits()
     mean = I_ONE * sum(b) / len(b)
-    pts = [(0.0, mean), (T_BURST, mean)]
+    pts = [(0.0, mean), (t_burst, mean)]
     level = mean
     for k, bit in enumerate(b):
-        t = T_BURST + k * T_BIT
+        t = t_burst + k * T_BIT
         new = I_ONE * bit
         if new != level:
             pts.append((t + T_EDGE, new))
