@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 # The ook bench's PRBS15 light (benches/make_ook_stimulus.py: same bits from
 # the same start, 0 / 20 uA over 100 uA of ambient), cut to its first
-# N_BITS, with vcc stepping down 100 mV at one third of the burst and back
-# up at two thirds (1 ns edges). EN is tied to vcc through the fixture's
-# 1 kohm, as on a chip, so the channel starts enabled at its operating point
-# with the ALC settled at the burst's mean, and the supply steps reach the
-# bias's enable too.
+# N_BITS, with vcc stepping 100 mV down and back up four times inside it
+# (1 ns edges, each at its own phase of the bit, so that a disturbance
+# shorter than a bit cannot fall between the samples by luck). EN is tied to
+# vcc through the fixture's 1 kohm, as on a chip, so the channel starts
+# enabled at its operating point with the ALC settled at the burst's mean,
+# and the supply steps reach the bias's enable too.
 import os
 import re
 import sys
@@ -21,13 +22,18 @@ import make_ook_stimulus as stim  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # 1,200 bits hold the burst's run of 15 ones (bits 500-514) and of 14 zeros
-# (bits 515-528) and the zero-heavy stretch after them; vcc is 100 mV low
-# over all of them. 24 us of burst keeps the run near 2 minutes.
+# (bits 515-528) and the zero-heavy stretch after them. 24 us of burst keeps
+# the run near 3 minutes.
 N_BITS = 1200
 T_BURST = 2e-6        # burst start; the operating point is enabled and settled
-STEP_DOWN_BIT = N_BITS // 3       # 400: vcc falls 100 mV in this bit
-STEP_UP_BIT = 2 * N_BITS // 3     # 800: vcc rises back in this bit
-STEP_PHASE = 0.5      # edges start half a bit after the light's edge
+# vcc's edges, (bit, phase in the bit), alternately down and up, 130 bits
+# (2.6 us) apart from bit 120: every 1 us window either side of an edge
+# lies inside the burst and holds no other edge. The down edges start 0,
+# 1/4, 1/2 and 3/4 of a bit after the light's edge, the up edges 1/8, 3/8,
+# 5/8 and 7/8; the up edge at bit 510 falls inside the run of 15 ones,
+# just before the run of 14 zeros.
+EDGES = [(120, 0.0), (250, 0.125), (380, 0.25), (510, 0.375),
+         (640, 0.5), (770, 0.625), (900, 0.75), (1030, 0.875)]
 STEP_V = 0.1          # V
 T_EDGE = 1e-9         # 0-100 % edge of the supply step
 WINDOW = 1e-6         # excursion window before and after each step
@@ -68,19 +74,27 @@ def bits():
     return b
 
 
-def step_times(t_burst=T_BURST, t_bit=stim.T_BIT):
-    """Start of vcc's falling and rising edge."""
-    return (t_burst + (STEP_DOWN_BIT + STEP_PHASE) * t_bit,
-            t_burst + (STEP_UP_BIT + STEP_PHASE) * t_bit)
+def step_times(edges=None, t_burst=T_BURST, t_bit=stim.T_BIT):
+    """Start of each of vcc's edges, first down, then alternately up and
+    down."""
+    if edges is None:
+        edges = EDGES
+    return [t_burst + (k + phase) * t_bit for k, phase in edges]
 
 
-def vcc_source(t_down, t_up, dv=STEP_V, t_edge=T_EDGE):
-    """The stepped supply: {vdd}, dv lower from t_down to t_up, 1 edge each."""
-    if not (0 < t_edge and t_down + t_edge < t_up and dv > 0):
-        raise gb.MeasureError("the supply steps at %g s and %g s are out of order" % (t_down, t_up))
-    pts = [(0.0, "{vdd}"), (t_down, "{vdd}"), (t_down + t_edge, "{vdd-%g}" % dv),
-           (t_up, "{vdd-%g}" % dv), (t_up + t_edge, "{vdd}")]
-    return "Vcc     vcc    0      PWL(%s)" % " ".join("%.6g %s" % p for p in pts)
+def vcc_source(times, dv=STEP_V, t_edge=T_EDGE):
+    """The stepped supply: {vdd}, stepping dv down at times[0], up at
+    times[1], and so on, each edge t_edge long. It must end at {vdd}."""
+    times = list(times)
+    if len(times) < 2 or len(times) % 2 or t_edge <= 0 or dv <= 0 or times[0] <= 0:
+        raise gb.MeasureError("the supply needs pairs of edges, a positive step and edge")
+    if any(b - a <= t_edge for a, b in zip(times[:-1], times[1:])):
+        raise gb.MeasureError("the supply's edges are out of order or overlap: %s" % times)
+    pts = [(0.0, "{vdd}")]
+    for n, t in enumerate(times):
+        old, new = ("{vdd}", "{vdd-%g}" % dv) if n % 2 == 0 else ("{vdd-%g}" % dv, "{vdd}")
+        pts += [(t, old), (t + t_edge, new)]
+    return "Vcc     vcc    0      PWL(%s)" % " ".join("%.8g %s" % p for p in pts)
 
 
 def step_fixture(text, source):
@@ -129,15 +143,20 @@ def wrong_bits(t, v, bits_sent, t_first, t_bit, delay_bits):
     return [int(k) for k in np.nonzero(np.where(b == 1, s <= 0, s >= 0))[0]]
 
 
-def check_supply(t, vcc, t_down, t_up, dv=STEP_V):
-    """vcc must be dv lower between the steps than before and after them
-    (within 10 %): the deck really carries the steps."""
-    v0 = gb.window_mean(t, vcc, t_down - 0.5e-6, t_down - 0.01e-6)
-    v1 = gb.window_mean(t, vcc, t_up - 0.5e-6, t_up - 0.01e-6)
-    v2 = gb.window_mean(t, vcc, t_up + 0.05e-6, t_up + 0.5e-6)
-    if abs((v0 - v1) - dv) > 0.1 * dv or abs((v2 - v1) - dv) > 0.1 * dv:
-        raise gb.MeasureError("vcc reads %.4f, %.4f, %.4f V around the steps, not %g V steps" % (v0, v1, v2, dv))
-    return v0, v1
+def check_supply(t, vcc, times, dv=STEP_V):
+    """vcc must step dv down at the even edges and dv up at the odd ones
+    (within 10 %, over 0.5 us either side): the deck really carries the
+    steps. Returns vcc before the first edge and after it."""
+    levels = []
+    for n, te in enumerate(times):
+        before = gb.window_mean(t, vcc, te - 0.5e-6, te - 0.01e-6)
+        after = gb.window_mean(t, vcc, te + 0.05e-6, te + 0.5e-6)
+        want = -dv if n % 2 == 0 else dv
+        if abs((after - before) - want) > 0.1 * dv:
+            raise gb.MeasureError("vcc reads %.4f V then %.4f V at the edge at %g s, not a %+g V step"
+                                  % (before, after, te, want))
+        levels.append((before, after))
+    return levels[0]
 
 
 def main():
@@ -149,8 +168,8 @@ def main():
         channel = fh.read()
     with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
         fixture = fh.read()
-    t_down, t_up = step_times()
-    fixture = step_fixture(fixture, vcc_source(t_down, t_up)).replace("{iamb}", "0")
+    times = step_times()
+    fixture = step_fixture(fixture, vcc_source(times)).replace("{iamb}", "0")
 
     b = bits()
     pwl = "\n".join("+ %.5e %.4e" % p for p in stim.pwl_points(b, T_BURST))
@@ -161,23 +180,29 @@ def main():
     t, vdiff, vcc = data[:, 0], data[:, 1], data[:, 3]
     if t[-1] < T_STOP * 0.999:
         raise gb.MeasureError("the transient stopped at %g s" % t[-1])
-    v_hi, v_lo = check_supply(t, vcc, t_down, t_up)
-    print("vcc %.4f V, %.4f V between the steps at %.3f us (bit %d) and %.3f us (bit %d)"
-          % (v_hi, v_lo, t_down * 1e6, STEP_DOWN_BIT, t_up * 1e6, STEP_UP_BIT))
+    v_hi, v_lo = check_supply(t, vcc, times)
+    print("vcc %.4f V, %.4f V when stepped down" % (v_hi, v_lo))
 
     pct, errors, delay = gb.eye(t, vdiff, b, T_BURST, stim.T_BIT)
     wrong = wrong_bits(t, vdiff, b, T_BURST, stim.T_BIT, delay)
     if len(wrong) != errors:
         raise gb.MeasureError("%d wrong bits listed for %d errors" % (len(wrong), errors))
-    if wrong:
-        print("wrong bits: %s" % " ".join(str(k) for k in wrong))
     gb.report("eye_pct", pct)
     print("errors = %d" % errors)
     gb.report("sample_delay_bits", delay)
-    for name, t_step in (("step_down", t_down), ("step_up", t_up)):
-        exc, low, high = excursion(t, vdiff, t_step)
-        print("%s: output within %.1f to %.1f mV over the 1 us before" % (name, 1e3 * low, 1e3 * high))
-        gb.report("%s_excursion_mv" % name, 1e3 * exc)
+    worst = {"down": 0.0, "up": 0.0}
+    for n, ((k, phase), te) in enumerate(zip(EDGES, times)):
+        way = "down" if n % 2 == 0 else "up"
+        exc, low, high = excursion(t, vdiff, te)
+        near = [w for w in wrong if k <= w < k + 50]
+        print("edge %s at bit %d + %.3f (%.4f us): output %.1f to %.1f mV before, excursion %.1f mV, wrong bits %s"
+              % (way, k, phase, te * 1e6, 1e3 * low, 1e3 * high, 1e3 * exc, near or "none"))
+        worst[way] = max(worst[way], exc)
+    far = [w for w in wrong if not any(k <= w < k + 50 for k, _ in EDGES)]
+    if far:
+        print("wrong bits over 1 us from an edge: %s" % far)
+    gb.report("step_down_excursion_mv", 1e3 * worst["down"])
+    gb.report("step_up_excursion_mv", 1e3 * worst["up"])
 
 
 if __name__ == "__main__":

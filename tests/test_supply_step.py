@@ -37,24 +37,30 @@ def test_fixture_rewrite_needs_the_line_once(case):
         ss.step_fixture(read(os.path.join(CASES, case)), "Vcc vcc 0 0")
 
 
-def test_steps_inside_the_burst_at_one_and_two_thirds():
-    t_down, t_up = ss.step_times()
+def test_edges_inside_the_burst_with_their_windows():
+    times = ss.step_times()
     t_end = ss.T_BURST + ss.N_BITS * stim.T_BIT
-    assert ss.T_BURST < t_down < t_up < t_end
-    assert (t_down - ss.T_BURST) / (t_end - ss.T_BURST) == pytest.approx(1 / 3, abs=0.01)
-    assert (t_up - ss.T_BURST) / (t_end - ss.T_BURST) == pytest.approx(2 / 3, abs=0.01)
-    # a window of 1 us either side stays inside the burst, and the longest
-    # runs (bits 500-528) lie between the steps
-    assert t_down - ss.WINDOW > ss.T_BURST and t_up + ss.WINDOW < t_end
-    assert ss.STEP_DOWN_BIT < 500 and 529 < ss.STEP_UP_BIT
+    assert len(times) == 8
+    # 1 us either side of every edge lies inside the burst and holds no
+    # other edge
+    assert times[0] - ss.WINDOW > ss.T_BURST and times[-1] + ss.WINDOW < t_end
+    assert all(b - a > ss.WINDOW for a, b in zip(times[:-1], times[1:]))
+    # each direction meets four phases of the bit, a quarter of a bit apart
+    down = sorted(p for p in [e[1] for e in ss.EDGES[0::2]])
+    up = sorted(p for p in [e[1] for e in ss.EDGES[1::2]])
+    assert down == [0.0, 0.25, 0.5, 0.75] and up == [0.125, 0.375, 0.625, 0.875]
+    assert times[2] == pytest.approx(ss.T_BURST + 380.25 * 20e-9)
 
 
 def test_vcc_source_steps_down_then_up():
-    line = ss.vcc_source(10e-6, 20e-6)
+    line = ss.vcc_source([10e-6, 20e-6])
     assert line.split()[:3] == ["Vcc", "vcc", "0"]
     assert line.endswith("PWL(0 {vdd} 1e-05 {vdd} 1.0001e-05 {vdd-0.1} 2e-05 {vdd-0.1} 2.0001e-05 {vdd})")
-    with pytest.raises(gb.MeasureError):
-        ss.vcc_source(20e-6, 10e-6)
+    four = ss.vcc_source([1e-6, 2e-6, 3e-6, 4e-6])
+    assert four.count("{vdd-0.1}") == 4 and four.endswith("4.001e-06 {vdd})")
+    for bad in ([20e-6, 10e-6], [10e-6], [1e-6, 2e-6, 3e-6], [1e-6, 1.0005e-6]):
+        with pytest.raises(gb.MeasureError):
+            ss.vcc_source(bad)
 
 
 def test_bits_hold_the_longest_runs():
@@ -141,10 +147,14 @@ def test_wrong_bits_raises_beyond_record():
 
 
 def test_check_supply():
-    t = np.arange(0, 30e-6, 1e-9)
-    vcc = np.where((t >= 10e-6) & (t < 20e-6), 3.2, 3.3)
-    assert ss.check_supply(t, vcc, 10e-6, 20e-6) == pytest.approx((3.3, 3.2))
+    t = np.arange(0, 50e-6, 1e-9)
+    vcc = np.where(((t >= 10e-6) & (t < 20e-6)) | ((t >= 30e-6) & (t < 40e-6)), 3.2, 3.3)
+    times = [10e-6, 20e-6, 30e-6, 40e-6]
+    assert ss.check_supply(t, vcc, times) == pytest.approx((3.3, 3.2))
     with pytest.raises(gb.MeasureError):
-        ss.check_supply(t, np.full_like(t, 3.3), 10e-6, 20e-6)
+        ss.check_supply(t, np.full_like(t, 3.3), times)
+    # a step the wrong way
     with pytest.raises(gb.MeasureError):
-        ss.check_supply(t, vcc, 10e-6, 35e-6)
+        ss.check_supply(t, 6.5 - vcc, times)
+    with pytest.raises(gb.MeasureError):
+        ss.check_supply(t, vcc, [10e-6, 20e-6, 30e-6, 55e-6])
