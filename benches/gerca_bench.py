@@ -321,7 +321,7 @@ def longest_runs(bits):
     return best[1], best[0]
 
 
-def eye(t, v, bits, t_first, t_bit, phases=40, max_delay_bits=2):
+def eye(t, v, bits, t_first, t_bit, phases=40, max_delay_bits=2, centre=None):
     """Vertical eye opening and errors of an on-off-keyed record.
 
     t, v: the differential output; bits: the transmitted bits, bit k driven
@@ -332,12 +332,21 @@ def eye(t, v, bits, t_first, t_bit, phases=40, max_delay_bits=2):
     the opening as a share of the settled swing (the largest mean one minus
     mean zero over the instants tried) in percent, and the bits on the wrong
     side of zero at the eye centre. A closed eye gives a negative share.
+    centre: a mask of the bits that set the eye centre, the opening and the
+    swing (all bits when None), so that a disturbance on a few bits cannot
+    move the sampling instant; the errors always count every bit.
     """
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     bits = np.asarray(bits, int)
-    if bits.size < 16 or not (np.any(bits == 1) and np.any(bits == 0)):
-        raise MeasureError("need at least 16 bits with both ones and zeros")
+    if centre is None:
+        centre = np.ones(bits.size, bool)
+    centre = np.asarray(centre, bool)
+    if centre.shape != bits.shape:
+        raise MeasureError("the centre mask has %d entries for %d bits" % (centre.size, bits.size))
+    for b in (bits, bits[centre]):
+        if b.size < 16 or not (np.any(b == 1) and np.any(b == 0)):
+            raise MeasureError("need at least 16 bits with both ones and zeros (in the centre mask too)")
     last = t_first + (bits.size + max_delay_bits) * t_bit
     if t[0] > t_first or t[-1] < last:
         raise MeasureError("record %g-%g s does not cover the burst to %g s" % (t[0], t[-1], last))
@@ -346,12 +355,12 @@ def eye(t, v, bits, t_first, t_bit, phases=40, max_delay_bits=2):
     for step in range(int(max_delay_bits * phases) + 1):
         d = step / phases
         s = np.interp(t_first + (np.arange(bits.size) + d) * t_bit, t, v)
-        ones, zeros = s[bits == 1], s[bits == 0]
+        ones, zeros = s[centre & (bits == 1)], s[centre & (bits == 0)]
         opening = ones.min() - zeros.max()
         diff = ones.mean() - zeros.mean()
         swing = diff if swing is None else max(swing, diff)
         if best is None or opening > best[0]:
-            errors = int(np.sum(ones <= 0) + np.sum(zeros >= 0))
+            errors = int(np.sum(s[bits == 1] <= 0) + np.sum(s[bits == 0] >= 0))
             best = (opening, errors, d)
     opening, errors, d = best
     if swing <= 0:

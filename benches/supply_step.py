@@ -97,6 +97,19 @@ def vcc_source(times, dv=STEP_V, t_edge=T_EDGE):
     return "Vcc     vcc    0      PWL(%s)" % " ".join("%.8g %s" % p for p in pts)
 
 
+def undisturbed(n_bits, edges, span=WINDOW, t_bit=stim.T_BIT, max_delay_bits=2):
+    """Mask of the bits whose samples (up to max_delay_bits late) lie before
+    each edge or more than `span` after it: these set the eye's centre, so
+    that a spike on a few bits cannot move the sampling instant."""
+    mask = np.ones(n_bits, bool)
+    reach = int(np.ceil(span / t_bit)) + max_delay_bits
+    for k, _ in edges:
+        if not 0 <= k < n_bits:
+            raise gb.MeasureError("edge at bit %d is outside the %d bits" % (k, n_bits))
+        mask[k:k + reach + 1] = False
+    return mask
+
+
 def step_fixture(text, source):
     """The fixture with its `Vcc vcc 0 {vdd}` line replaced by `source`.
     Raises MeasureError unless that line is there exactly once."""
@@ -170,20 +183,28 @@ def main():
         fixture = fh.read()
     times = step_times()
     fixture = step_fixture(fixture, vcc_source(times)).replace("{iamb}", "0")
-
     b = bits()
     pwl = "\n".join("+ %.5e %.4e" % p for p in stim.pwl_points(b, T_BURST))
     deck = DECK.format(header=header, cells=cells_text, channel=channel, fixture=fixture,
                        nbits=N_BITS, tburst=T_BURST * 1e6, iamb=stim.I_AMB, pwl=pwl, tstop=T_STOP)
     gb.run_ngspice(deck, work, "supply_step")
-    data = gb.read_wrdata(os.path.join(work, "supply_step.txt"), ncols=4)
+    score(os.path.join(work, "supply_step.txt"))
+
+
+def score(path):
+    """Print the figures of a run's record (t, vdiff, t, vcc)."""
+    data = gb.read_wrdata(path, ncols=4)
     t, vdiff, vcc = data[:, 0], data[:, 1], data[:, 3]
+    times = step_times()
+    b = bits()
     if t[-1] < T_STOP * 0.999:
         raise gb.MeasureError("the transient stopped at %g s" % t[-1])
     v_hi, v_lo = check_supply(t, vcc, times)
     print("vcc %.4f V, %.4f V when stepped down" % (v_hi, v_lo))
 
-    pct, errors, delay = gb.eye(t, vdiff, b, T_BURST, stim.T_BIT)
+    # eye centre and opening from the bits away from the edges; the errors
+    # count every bit at that centre
+    pct, errors, delay = gb.eye(t, vdiff, b, T_BURST, stim.T_BIT, centre=undisturbed(len(b), EDGES))
     wrong = wrong_bits(t, vdiff, b, T_BURST, stim.T_BIT, delay)
     if len(wrong) != errors:
         raise gb.MeasureError("%d wrong bits listed for %d errors" % (len(wrong), errors))
@@ -194,11 +215,11 @@ def main():
     for n, ((k, phase), te) in enumerate(zip(EDGES, times)):
         way = "down" if n % 2 == 0 else "up"
         exc, low, high = excursion(t, vdiff, te)
-        near = [w for w in wrong if k <= w < k + 50]
+        near = [w for w in wrong if k <= w < k + 52]
         print("edge %s at bit %d + %.3f (%.4f us): output %.1f to %.1f mV before, excursion %.1f mV, wrong bits %s"
               % (way, k, phase, te * 1e6, 1e3 * low, 1e3 * high, 1e3 * exc, near or "none"))
         worst[way] = max(worst[way], exc)
-    far = [w for w in wrong if not any(k <= w < k + 50 for k, _ in EDGES)]
+    far = [w for w in wrong if not any(k <= w < k + 52 for k, _ in EDGES)]
     if far:
         print("wrong bits over 1 us from an edge: %s" % far)
     gb.report("step_down_excursion_mv", 1e3 * worst["down"])

@@ -258,6 +258,33 @@ def test_eye_inverted_record_is_closed_with_every_bit_wrong():
     assert errors > 30
 
 
+def test_eye_centre_mask_keeps_the_sampling_instant():
+    bits = gb.prbs7(127)
+    t, v = synthetic_ook(bits, 1e-6, 20e-9, 5e-9, 0.05, 1e-9)
+    _, _, d_clean = gb.eye(t, v, bits, 1e-6, 20e-9)
+    # -0.2 V over the samples of bits 61-62 (two ones), +0.2 V over those of
+    # bits 64-65 (two zeros), each two bits long: at the clean centre four
+    # bits are wrong, and every instant tried samples the spikes, so only
+    # the mask keeps the centre and the opening
+    assert bits[61:63] == [1, 1] and bits[64:66] == [0, 0]
+    spiked = v.copy()
+    for k, level in ((61, -0.2), (64, 0.2)):
+        start = 1e-6 + (k + d_clean - 0.5) * 20e-9
+        spiked[(t >= start) & (t < start + 40e-9)] = level
+    mask = np.ones(127, bool)
+    mask[55:75] = False
+    pct, errors, d = gb.eye(t, spiked, bits, 1e-6, 20e-9, centre=mask)
+    assert d == pytest.approx(d_clean)
+    assert errors == 4
+    assert pct > 95
+    pct_all, _, _ = gb.eye(t, spiked, bits, 1e-6, 20e-9)
+    assert pct_all < 0
+    with pytest.raises(gb.MeasureError):
+        gb.eye(t, v, bits, 1e-6, 20e-9, centre=mask[:100])
+    with pytest.raises(gb.MeasureError):
+        gb.eye(t, v, bits, 1e-6, 20e-9, centre=np.zeros(127, bool))
+
+
 def test_eye_flat_record_fails():
     bits = gb.prbs7(127)
     t = np.linspace(0, 5e-6, 5000)

@@ -158,3 +158,13 @@ def test_check_supply():
         ss.check_supply(t, 6.5 - vcc, times)
     with pytest.raises(gb.MeasureError):
         ss.check_supply(t, vcc, [10e-6, 20e-6, 30e-6, 55e-6])
+
+
+def test_undisturbed_mask_leaves_out_the_bits_after_each_edge():
+    mask = ss.undisturbed(400, [(100, 0.0), (250, 0.5)])
+    # 1 us is 50 bits, and the sample may lie 2 bits late
+    assert mask[:100].all() and not mask[100:153].any() and mask[153:250].all()
+    assert not mask[250:303].any() and mask[303:].all()
+    assert mask.sum() == 400 - 2 * 53
+    with pytest.raises(gb.MeasureError):
+        ss.undisturbed(400, [(400, 0.0)])
