@@ -6,8 +6,13 @@
 * supply: vcc feeds the IP alone, so power reads this source
 Vcc     vcc    0      {vdd}
 
+* Sources of the chip around the IP follow vcc as a chip's would: each
+* has full value from vcc = 2 V up (every settled bench is at 3.0-3.6 V),
+* none below 1 V, a linear start between (ramp and supply benches).
+.func fsup(v) {max(0, min(1, v - 1))}
+
 * reference: 10 uA x T/300.15 K into iref
-Biref   vcc    iref   I = 10u*(temper+273.15)/300.15
+Biref   vcc    iref   I = 10u*(temper+273.15)/300.15*fsup(v(vcc))
 
 * enable through 1 kohm of source resistance
 Ren     enx    en     1k
@@ -21,10 +26,13 @@ Iamb    0      pd     dc {iamb}
 
 * Put the next stage's input on its own rail, so that power leaves it out;
 * its collectors sit 0.2 V above the outputs' common mode.
-Bnext   vnext  0      V = 0.5*(v(outp)+v(outn)) + 0.2
+* The rail and the tail follow vcc; the tail, as a transistor's, needs
+* 0.3 V across it (ltail sits at 0.7 V or more when settled), so it cannot
+* pull outp and outn below ground while vcc is low.
+Bnext   vnext  0      V = min(0.5*(v(outp)+v(outn)) + 0.2, max(v(vcc), 0.2))
 XQLp    vnext  outp   ltail  0      npn13G2 Nx=2
 XQLn    vnext  outn   ltail  0      npn13G2 Nx=2
-Iltail  ltail  0      200u
+Bltail  ltail  0      I = 200u*fsup(v(vcc))*max(0, min(1, v(ltail)/0.3))
 Cwp     outp   0      100f
 Cwn     outn   0      100f
 

@@ -4,29 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {Enable buffer: EN pin (through the pad's 1 kohm) -> enb -> ent, hv CMOS on vcc} -100 -110 0 0 0.3 0.3 {}
+T {Enable buffer: EN pin (through the pad's 1 kohm) and sg -> NAND enb -> enq (qualified enable, a port: the ALC's preset), hv CMOS on vcc} -100 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MI1P l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 260 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 290 0 1 {name=l3 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 260 0 1 {name=l4 sig_type=std_logic lab=vcc}
-T {first inverter, trip near vcc/2;} 90 220 0 0 0.2 0.2 {}
+T {NAND with MI1Q/MI1M (en and sg), trip near vcc/2;} 90 220 0 0 0.2 0.2 {}
 T {small input load for the 1 kohm pin} 90 234 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 260 0 0 {name=MI1N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 260 0 0 {name=MI1N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l5 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 500 260 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 540 290 0 1 {name=l7 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 290 0 1 {name=l7 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 540 260 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {half the PMOS width: trip near vcc/2} 610 220 0 0 0.2 0.2 {}
+T {in series with MI1M: enb low only with en and sg high} 610 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 260 0 0 {name=MI2P l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l9 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1020 260 0 0 {name=l10 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 290 0 1 {name=l11 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 1060 290 0 1 {name=l11 sig_type=std_logic lab=enq}
 C {lab_pin.sym} 1060 260 0 1 {name=l12 sig_type=std_logic lab=vcc}
 T {drives hg pull-up, NAND, small holder} 1130 220 0 0 0.2 0.2 {}
 T {(about 0.1 pF): edges of a few ns} 1130 234 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 260 0 0 {name=MI2N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 230 0 1 {name=l13 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 1580 230 0 1 {name=l13 sig_type=std_logic lab=enq}
 C {lab_pin.sym} 1540 260 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1580 290 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1580 260 0 1 {name=l16 sig_type=std_logic lab=gnd}
@@ -218,7 +218,7 @@ T {1200 um: 5.5 ohm at ss_cold 3.0 V,} 90 3860 0 0 0.2 0.2 {}
 T {38 mV at 7 mA (limit 60 mV)} 90 3874 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 3900 0 0 {name=MHU l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3870 0 1 {name=l131 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 500 3900 0 0 {name=l132 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 500 3900 0 0 {name=l132 sig_type=std_logic lab=enq}
 C {lab_pin.sym} 540 3930 0 1 {name=l133 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 540 3900 0 1 {name=l134 sig_type=std_logic lab=vcc}
 T {EN low: hg to vcc; 16 um charges the header's gate} 610 3860 0 0 0.2 0.2 {}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 2600 4450 0 1 {name=l162 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 4420 0 0 {name=MV3U l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 4390 0 1 {name=l30001 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 3100 4420 0 0 {name=l30002 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 3100 4420 0 0 {name=l30002 sig_type=std_logic lab=enq}
 C {lab_pin.sym} 3140 4450 0 1 {name=l30003 sig_type=std_logic lab=v3u}
 C {lab_pin.sym} 3140 4420 0 1 {name=l30004 sig_type=std_logic lab=vcc}
 T {EN low: RV3U across RVA while vcca falls;} 3210 4380 0 0 0.2 0.2 {}
@@ -295,7 +295,7 @@ T {into in only while in is below a Vbe-tracking floor, about 25 mV under in's e
 T {even with 200 uA of ambient; limited to about 3 mA by RXS. Hands over to Q1 as vcca rises; off while enabled} -100 4630 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4940 0 0 {name=MHS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4910 0 1 {name=l10001 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 4940 0 0 {name=l10002 sig_type=std_logic lab=ent}
+C {lab_pin.sym} -20 4940 0 0 {name=l10002 sig_type=std_logic lab=enq}
 C {lab_pin.sym} 20 4970 0 1 {name=l10003 sig_type=std_logic lab=hs}
 C {lab_pin.sym} 20 4940 0 1 {name=l10004 sig_type=std_logic lab=vcc}
 T {EN low: small path on; EN high: off (Vsg = 0)} 90 4900 0 0 0.2 0.2 {}
@@ -426,7 +426,7 @@ T {0.5 uA PTAT: then takes hx to ground (in ~0.5 us),} 610 5680 0 0 0.2 0.2 {}
 T {so MX and MXP are off (< 0.1 uA into in)} 610 5694 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 2860 0 0 {name=MOPV1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 2830 0 1 {name=l10077 sig_type=std_logic lab=nb_pa}
-C {lab_pin.sym} 2580 2860 0 0 {name=l10078 sig_type=std_logic lab=ent}
+C {lab_pin.sym} 2580 2860 0 0 {name=l10078 sig_type=std_logic lab=enq}
 C {lab_pin.sym} 2620 2890 0 1 {name=l10079 sig_type=std_logic lab=npv}
 C {lab_pin.sym} 2620 2860 0 1 {name=l10080 sig_type=std_logic lab=gnd}
 T {nb_pa held at ground from EN rising until vcca is up} 2690 2820 0 0 0.2 0.2 {}
@@ -464,6 +464,7 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=iref}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=en}
+C {opin.sym} -400 480 0 0 {name=p13 lab=enq}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=in}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vcca}
 C {opin.sym} -400 240 0 0 {name=p7 lab=vb3}
@@ -480,3 +481,114 @@ T {second Vbe of vb4, as QV1} 1630 4460 0 0 0.2 0.2 {}
 T {with MIVP: the inverter's pull-down} 4230 5500 0 0 0.2 0.2 {}
 T {second inverter with MD2N} 2670 3420 0 0 0.2 0.2 {}
 T {with MI2P} 1630 300 0 0 0.2 0.2 {}
+T {Supply-good: sg high once vcc > 2 Vbe + RGD x 5 uA (PTAT), about 2.6 V with little spread over corners and temperature; rising threshold about 60 mV above falling} -100 6400 0 0 0.3 0.3 {}
+T {(the hysteresis source MGP2 acts while sg is low). sg needs the reference: the detector's current flows only through MGL, fed by nref. Qualified enable enq = en AND sg (NAND MI1P/MI1Q/MI1N/MI1M, then MI2)} -100 6430 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6770 0 0 {name=MGR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6740 0 1 {name=l40001 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -20 6770 0 0 {name=l40002 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 20 6800 0 1 {name=l40003 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 6770 0 1 {name=l40004 sig_type=std_logic lab=gnd}
+T {5 uA PTAT: half of MR0's unit (w=10u l=1u at 10 uA)} 90 6730 0 0 0.2 0.2 {}
+T {into the PMOS diode MGP0; always on with iref} 90 6744 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 6770 0 0 {name=MGP0 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 6740 0 1 {name=l40005 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 500 6770 0 0 {name=l40006 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 540 6800 0 1 {name=l40007 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 540 6770 0 1 {name=l40008 sig_type=std_logic lab=vcc}
+T {PMOS diode of the comparator's PTAT pull-up} 610 6730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 6770 0 0 {name=MGP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 6740 0 1 {name=l40009 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1020 6770 0 0 {name=l40010 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1060 6800 0 1 {name=l40011 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 1060 6770 0 1 {name=l40012 sig_type=std_logic lab=vcc}
+T {5 uA PTAT pull-up on gx: the detector must} 1130 6730 0 0 0.2 0.2 {}
+T {sink more than this for sg to rise} 1130 6744 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 6770 0 0 {name=MGP2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 6740 0 1 {name=l40013 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1540 6770 0 0 {name=l40014 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1580 6800 0 1 {name=l40015 sig_type=std_logic lab=gh}
+C {lab_pin.sym} 1580 6770 0 1 {name=l40016 sig_type=std_logic lab=vcc}
+T {(1/4)/(10/2) of MGP1: 0.25 uA, 5 % more pull-up} 1650 6730 0 0 0.2 0.2 {}
+T {while sg is low: rising threshold ~60 mV higher} 1650 6744 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 6770 0 0 {name=MGSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 6740 0 1 {name=l40017 sig_type=std_logic lab=gh}
+C {lab_pin.sym} 2060 6770 0 0 {name=l40018 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 2100 6800 0 1 {name=l40019 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 2100 6770 0 1 {name=l40020 sig_type=std_logic lab=vcc}
+T {hysteresis switch: on while sg is low} 2170 6730 0 0 0.2 0.2 {}
+C {capa.sym} 2600 6770 0 0 {name=Cw_gx m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2600 6740 0 1 {name=l40021 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 2600 6800 0 1 {name=l40022 sig_type=std_logic lab=gnd}
+T {estimated wire load} 2690 6730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 7030 0 0 {name=RGD w=1e-06 l=780e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 7000 0 1 {name=l40023 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 0 7060 0 1 {name=l40024 sig_type=std_logic lab=gd}
+T {detector resistor: 5 uA x RGD (PTAT)} 90 6990 0 0 0.2 0.2 {}
+T {+ 2 Vbe cancels the Vbe slope (rppd)} 90 7004 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 7030 0 0 {name=QG1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 7000 0 1 {name=l40025 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 500 7030 0 0 {name=l40026 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 540 7060 0 1 {name=l40027 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 540 7030 0 1 {name=l40028 sig_type=std_logic lab=gnd}
+T {first Vbe of the threshold (Nx=1 at 5 uA)} 610 6990 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 7030 0 0 {name=QG2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 7000 0 1 {name=l40029 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1020 7030 0 0 {name=l40030 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1060 7060 0 1 {name=l40031 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 1060 7030 0 1 {name=l40032 sig_type=std_logic lab=gnd}
+T {second Vbe; diode of the QGM mirror} 1130 6990 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 7030 0 0 {name=QGM model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1580 7000 0 1 {name=l40033 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 1540 7030 0 0 {name=l40034 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1580 7060 0 1 {name=l40035 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 1580 7030 0 1 {name=l40036 sig_type=std_logic lab=gnd}
+T {copies the detector current x1 into gx;} 1650 6990 0 0 0.2 0.2 {}
+T {VCE held near 0.7 V by MGK} 1650 7004 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 7030 0 0 {name=MGK l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 7000 0 1 {name=l40037 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 2060 7030 0 0 {name=l40038 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 2100 7060 0 1 {name=l40039 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 2100 7030 0 1 {name=l40040 sig_type=std_logic lab=gnd}
+T {cascode: gate at 2 Vbe keeps QGM's VCE} 2170 6990 0 0 0.2 0.2 {}
+T {under a Vbe while gx swings to vcc} 2170 7004 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 7030 0 0 {name=MGL l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 7000 0 1 {name=l40041 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 2580 7030 0 0 {name=l40042 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2620 7060 0 1 {name=l40043 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 7030 0 1 {name=l40044 sig_type=std_logic lab=gnd}
+T {40 uA PTAT ceiling of both branches: no} 2690 6990 0 0 0.2 0.2 {}
+T {reference, no detector current, sg low} 2690 7004 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 7290 0 0 {name=MGI1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7260 0 1 {name=l40045 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 7290 0 0 {name=l40046 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 20 7320 0 1 {name=l40047 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 20 7290 0 1 {name=l40048 sig_type=std_logic lab=vcc}
+T {sg = not gx} 90 7250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 7290 0 0 {name=MGI1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7260 0 1 {name=l40049 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 500 7290 0 0 {name=l40050 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 540 7320 0 1 {name=l40051 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 7290 0 1 {name=l40052 sig_type=std_logic lab=gnd}
+T {with MGI1P} 610 7250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 7290 0 0 {name=MI1Q l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 7260 0 1 {name=l40053 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1020 7290 0 0 {name=l40054 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 1060 7320 0 1 {name=l40055 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 7290 0 1 {name=l40056 sig_type=std_logic lab=vcc}
+T {NAND: sg low holds enb high (disabled)} 1130 7250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 7290 0 0 {name=MI1M l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 7260 0 1 {name=l40057 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1540 7290 0 0 {name=l40058 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 1580 7320 0 1 {name=l40059 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1580 7290 0 1 {name=l40060 sig_type=std_logic lab=gnd}
+T {NAND series device with MI1N (both 4u:} 1650 7250 0 0 0.2 0.2 {}
+T {trip near vcc/2 as the inverter's)} 1650 7264 0 0 0.2 0.2 {}
+C {capa.sym} 2080 7290 0 0 {name=Cw_sg m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2080 7260 0 1 {name=l40061 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 2080 7320 0 1 {name=l40062 sig_type=std_logic lab=gnd}
+T {estimated wire load} 2170 7250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 7290 0 0 {name=CGX model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 7260 0 1 {name=l41001 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2600 7320 0 1 {name=l41002 sig_type=std_logic lab=gx}
+T {0.15 pF to vcc: gx follows vcc (sg low) while} 2690 7250 0 0 0.2 0.2 {}
+T {vcc is under the reference's start (about 1 V)} 2690 7264 0 0 0.2 0.2 {}

@@ -47,5 +47,8 @@ T {nb_ota} -75 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=vped dir=out}
 L 4 -100 100 -80 100 {}
 T {vped} -75 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=enq dir=out}
+L 4 -100 120 -80 120 {}
+T {enq} -75 114 0 0 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
 T {@name} -30 -160 0 0 0.2 0.2 {}

@@ -5,7 +5,8 @@
 .subckt gerca vcc gnd in outp outn en iref
 
 * bias, enable and the in holder
-xbias   vcc    gnd    iref   en     in     vcca   vb3    vb4    nb_in  nb_pa  nb_ota vped  bias
+* enq: en qualified by the supply-good in bias (vcc and the reference up)
+xbias   vcc    gnd    iref   en     in     vcca   vb3    vb4    nb_in  nb_pa  nb_ota vped   enq    bias
 
 * main and dummy MRGC
 xcore   vcca   gnd    in     outm   outd   vb3    vb4    nb_in  vctl   vped   core
@@ -14,5 +15,6 @@ xcore   vcca   gnd    in     outm   outd   vb3    vb4    nb_in  vctl   vped   co
 xpa     vcca   gnd    outm   outd   outp   outn   nb_pa  postamp
 
 * ambient-light cancellation
-xalc    vcc    gnd    outp   outn   vctl   en     nb_ota vped   alc
+* the ALC's preset is keyed on the qualified enable
+xalc    vcc    gnd    outp   outn   vctl   enq    nb_ota vped   alc
 .ends gerca

@@ -8,7 +8,7 @@ Vvcc vcc 0 {vdd}
 Bref vcc iref i=10u*(temper+273.15)/300.15
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped bias
+Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq bias
 
 * vcca load
 Rl vcca 0 470

@@ -10,7 +10,7 @@ Vmref irefm iref 0
 Vmcc vcc vccb 0
 Ven ens 0 PWL(0 0 2u 0 2.01u {vdd} 32.01u {vdd} 32.02u 0)
 Ren ens en 1k
-Xb vccb 0 iref en inb vccab vb3 vb4 nb_in nb_pa nb_ota vped bias
+Xb vccb 0 iref en inb vccab vb3 vb4 nb_in nb_pa nb_ota vped enq bias
 
 * vcca load: core and postamp (about 7 mA) and their decoupling
 Vmca vccab vcca 0

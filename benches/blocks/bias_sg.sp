@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* bias_sg.sp: supply-good thresholds, vcc ramped 0 -> 3.6 -> 0 V over 200 us each way
+* ---------------------------------------------------------------------------
+.option method=gear reltol=1e-4
+
+* vcc as a slow triangle; EN tied to vcc through 1 kohm; iref follows vcc
+Vvcc vcc 0 PWL(0 0 200u 3.6 400u 0)
+Bref vcc iref i=10u*(temper+273.15)/300.15*max(0, min(1, v(vcc)-1))
+Ren vcc en 1k
+Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq bias
+Rl vcca 0 470
+Cl vcca 0 100p
+Ivb3 vb3 0 15u
+Ivb4 vb4 0 15u
+Rin in 0 10k
+
+.control
+set num_threads=1
+save v(vcc) v(xb.sg) v(enq) v(xb.gx)
+tran 20n 400u 0 100n
+meas tran t_rise when v(xb.sg)=1.2 rise=1 td=40u
+meas tran t_fall when v(xb.sg)=1.2 fall=1 td=210u
+let vth_rise_v = 3.6*t_rise/200u
+let vth_fall_v = 3.6*(400u-t_fall)/200u
+print vth_rise_v vth_fall_v
+wrdata sg.txt v(vcc) v(xb.sg) v(enq) v(xb.gx)
+.endc
+.end
