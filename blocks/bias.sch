@@ -481,36 +481,36 @@ T {second Vbe of vb4, as QV1} 1630 4460 0 0 0.2 0.2 {}
 T {with MIVP: the inverter's pull-down} 4230 5500 0 0 0.2 0.2 {}
 T {second inverter with MD2N} 2670 3420 0 0 0.2 0.2 {}
 T {with MI2P} 1630 300 0 0 0.2 0.2 {}
-T {Supply-good: sg high once vcc > 2 Vbe + RGD x 5 uA (PTAT), about 2.6 V with little spread over corners and temperature. The detector current, mirrored x2 by PMOS, pulls gx up against a 10 uA PTAT sink;} -100 6400 0 0 0.3 0.3 {}
-T {gx high = supply good. Both sides need the reference (MGL, MGR on nref). The polarity makes a starved node read as good in DC (a sink whose gate falls weakens, a PMOS whose gate falls strengthens),} -100 6430 0 0 0.3 0.3 {}
+T {Supply-good: sg high once vcc > 2 Vbe + RGD x 20 uA (PTAT), about 2.6 V with little spread over corners and temperature. The detector current, mirrored x2 by PMOS, pulls gx up against a 40 uA PTAT sink;} -100 6400 0 0 0.3 0.3 {}
+T {gx high = supply good. Both sides need the reference (MGL, MGR on nref). The polarity and the x4 sink make a starved node read as good in DC (a sink whose gate falls weakens, a PMOS whose gate falls strengthens),} -100 6430 0 0 0.3 0.3 {}
 T {so the channel's enabled operating point is found without the enable flipping late in the solver's stepping. Hysteresis MGH/MGSW. Qualified enable enq = en AND sg (NAND MI1P/MI1Q/MI1N/MI1M, then MI2)} -100 6460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6770 0 0 {name=MGR l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6770 0 0 {name=MGR l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6740 0 1 {name=l50001 sig_type=std_logic lab=gx}
 C {lab_pin.sym} -20 6770 0 0 {name=l50002 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 6800 0 1 {name=l50003 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 6770 0 1 {name=l50004 sig_type=std_logic lab=gnd}
-T {10 uA PTAT sink on gx: MR0's unit (w=10u l=1u);} 90 6730 0 0 0.2 0.2 {}
-T {the mirrored detector must pass it for sg to rise} 90 6744 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 6770 0 0 {name=MGP0 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {40 uA PTAT sink on gx: 4 of MR0's unit (w=10u l=1u);} 90 6730 0 0 0.2 0.2 {}
+T {x4 of the reference, so a starved reference weakens it most} 90 6744 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 6770 0 0 {name=MGP0 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 6740 0 1 {name=l50005 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 500 6770 0 0 {name=l50006 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 540 6800 0 1 {name=l50007 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 540 6770 0 1 {name=l50008 sig_type=std_logic lab=vcc}
-T {PMOS diode: takes the detector current} 610 6730 0 0 0.2 0.2 {}
-T {from QGM through the cascode MGK} 610 6744 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 6770 0 0 {name=MGP1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS diode: takes the detector current (20 uA at} 610 6730 0 0 0.2 0.2 {}
+T {the threshold) from QGM through the cascode MGK} 610 6744 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 6770 0 0 {name=MGP1 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 6740 0 1 {name=l50009 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1020 6770 0 0 {name=l50010 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 1060 6800 0 1 {name=l50011 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 1060 6770 0 1 {name=l50012 sig_type=std_logic lab=vcc}
-T {x2 of MGP0 into gx: passes MGR's 10 uA} 1130 6730 0 0 0.2 0.2 {}
-T {when the detector passes 5 uA (the threshold)} 1130 6744 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 6770 0 0 {name=MGH l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x2 of MGP0 into gx: passes MGR's 40 uA} 1130 6730 0 0 0.2 0.2 {}
+T {when the detector passes 20 uA (the threshold)} 1130 6744 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 6770 0 0 {name=MGH l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 6740 0 1 {name=l50013 sig_type=std_logic lab=gh}
 C {lab_pin.sym} 1540 6770 0 0 {name=l50014 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1580 6800 0 1 {name=l50015 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1580 6770 0 1 {name=l50016 sig_type=std_logic lab=gnd}
-T {(1/2)/(10/1) of MGR: 0.5 uA, 5 % more sink} 1650 6730 0 0 0.2 0.2 {}
+T {(2/1)/(10/1) of the unit: 2 uA, 5 % more sink} 1650 6730 0 0 0.2 0.2 {}
 T {while sg is low: rising threshold ~60 mV higher} 1650 6744 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 6770 0 0 {name=MGSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 6740 0 1 {name=l50017 sig_type=std_logic lab=gx}
@@ -522,43 +522,43 @@ C {capa.sym} 2600 6770 0 0 {name=Cw_gx m=1 value=20f footprint=1206 device="esti
 C {lab_pin.sym} 2600 6740 0 1 {name=l50021 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 2600 6800 0 1 {name=l50022 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 6730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 7030 0 0 {name=RGD w=1e-06 l=780e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 7030 0 0 {name=RGD w=1e-06 l=195e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 7000 0 1 {name=l50023 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 0 7060 0 1 {name=l50024 sig_type=std_logic lab=gd}
-T {detector resistor: 5 uA x RGD (PTAT)} 90 6990 0 0 0.2 0.2 {}
-T {+ 2 Vbe cancels the Vbe slope (rppd)} 90 7004 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 7030 0 0 {name=QG1 model=npn13G2 spiceprefix=X Nx=1}
+T {detector resistor: 20 uA x RGD (PTAT)} 90 6990 0 0 0.2 0.2 {}
+T {+ 2 Vbe cancels the Vbe slope (rppd, 50.7 k)} 90 7004 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 7030 0 0 {name=QG1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 540 7000 0 1 {name=l50025 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 500 7030 0 0 {name=l50026 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 540 7060 0 1 {name=l50027 sig_type=std_logic lab=ge}
 C {lab_pin.sym} 540 7030 0 1 {name=l50028 sig_type=std_logic lab=gnd}
-T {first Vbe of the threshold (Nx=1 at 5 uA)} 610 6990 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1040 7030 0 0 {name=QG2 model=npn13G2 spiceprefix=X Nx=1}
+T {first Vbe of the threshold (Nx=4 at 20 uA)} 610 6990 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 7030 0 0 {name=QG2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1060 7000 0 1 {name=l50029 sig_type=std_logic lab=ge}
 C {lab_pin.sym} 1020 7030 0 0 {name=l50030 sig_type=std_logic lab=ge}
 C {lab_pin.sym} 1060 7060 0 1 {name=l50031 sig_type=std_logic lab=gl}
 C {lab_pin.sym} 1060 7030 0 1 {name=l50032 sig_type=std_logic lab=gnd}
 T {second Vbe; diode of the QGM mirror} 1130 6990 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1560 7030 0 0 {name=QGM model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1560 7030 0 0 {name=QGM model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1580 7000 0 1 {name=l50033 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 1540 7030 0 0 {name=l50034 sig_type=std_logic lab=ge}
 C {lab_pin.sym} 1580 7060 0 1 {name=l50035 sig_type=std_logic lab=gl}
 C {lab_pin.sym} 1580 7030 0 1 {name=l50036 sig_type=std_logic lab=gnd}
 T {copies the detector current x1 into MGP0;} 1650 6990 0 0 0.2 0.2 {}
 T {VCE held near 0.7 V by MGK} 1650 7004 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 7030 0 0 {name=MGK l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 7030 0 0 {name=MGK l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 7000 0 1 {name=l50037 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 2060 7030 0 0 {name=l50038 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 2100 7060 0 1 {name=l50039 sig_type=std_logic lab=gk}
 C {lab_pin.sym} 2100 7030 0 1 {name=l50040 sig_type=std_logic lab=gnd}
 T {cascode: gate at 2 Vbe keeps QGM's VCE} 2170 6990 0 0 0.2 0.2 {}
 T {under a Vbe with gq a Vsg under vcc} 2170 7004 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 7030 0 0 {name=MGL l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 7030 0 0 {name=MGL l=1u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 7000 0 1 {name=l50041 sig_type=std_logic lab=gl}
 C {lab_pin.sym} 2580 7030 0 0 {name=l50042 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2620 7060 0 1 {name=l50043 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2620 7030 0 1 {name=l50044 sig_type=std_logic lab=gnd}
-T {40 uA PTAT ceiling of both branches: no} 2690 6990 0 0 0.2 0.2 {}
+T {80 uA PTAT ceiling of both branches: no} 2690 6990 0 0 0.2 0.2 {}
 T {reference, no detector current, sg low} 2690 7004 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 7290 0 0 {name=MGI1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 7260 0 1 {name=l50045 sig_type=std_logic lab=vcc}
