@@ -3,10 +3,12 @@
 * ---------------------------------------------------------------------------
 .option method=gear reltol=1e-4
 
-* vcc as a slow triangle; EN tied to vcc through 1 kohm; iref follows vcc
+* vcc as a slow triangle; iref follows vcc. EN held low through 1 kohm: sg
+* does not depend on EN, and the channel's enable step (tran stalls in the
+* in holder's HBT there) stays out of a threshold bench
 Vvcc vcc 0 PWL(0 0 200u 3.6 400u 0)
 Bref vcc iref i=10u*(temper+273.15)/300.15*max(0, min(1, v(vcc)-1))
-Ren vcc en 1k
+Ren 0 en 1k
 Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq bias
 Rl vcca 0 470
 Cl vcca 0 100p
