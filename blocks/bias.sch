@@ -483,7 +483,7 @@ T {second inverter with MD2N} 2670 3420 0 0 0.2 0.2 {}
 T {with MI2P} 1630 300 0 0 0.2 0.2 {}
 T {Supply-good: sg high once vcc > 2 Vbe + RGD x 20 uA (PTAT), about 2.6 V with little spread over corners and temperature. The detector current, mirrored x2 by PMOS, pulls gx up against a 40 uA PTAT sink;} -100 6400 0 0 0.3 0.3 {}
 T {gx high = supply good. Both sides need the reference (MGL, MGR on nref). The polarity and the x4 sink make a starved node read as good in DC (a sink whose gate falls weakens, a PMOS whose gate falls strengthens),} -100 6430 0 0 0.3 0.3 {}
-T {so the channel's enabled operating point is found without the enable flipping late in the solver's stepping. Hysteresis MGH/MGSW. Qualified enable enq = en AND sg (NAND MI1P/MI1Q/MI1N/MI1M, then MI2)} -100 6460 0 0 0.3 0.3 {}
+T {so the channel's enabled operating point is found without the enable flipping late in the solver's stepping. No hysteresis (a regenerative edge stalled the power-up transients on an HBT timestep); the threshold sits about 0.5 V under the 3.0 V minimum supply. Qualified enable enq = en AND sg (NAND MI1P/MI1Q/MI1N/MI1M, then MI2)} -100 6460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 6770 0 0 {name=MGR l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6740 0 1 {name=l50001 sig_type=std_logic lab=gx}
 C {lab_pin.sym} -20 6770 0 0 {name=l50002 sig_type=std_logic lab=nref}
@@ -505,108 +505,95 @@ C {lab_pin.sym} 1060 6800 0 1 {name=l50011 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 1060 6770 0 1 {name=l50012 sig_type=std_logic lab=vcc}
 T {x2 of MGP0 into gx: passes MGR's 40 uA} 1130 6730 0 0 0.2 0.2 {}
 T {when the detector passes 20 uA (the threshold)} 1130 6744 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 6770 0 0 {name=MGH l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 6740 0 1 {name=l50013 sig_type=std_logic lab=gh}
-C {lab_pin.sym} 1540 6770 0 0 {name=l50014 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1580 6800 0 1 {name=l50015 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1580 6770 0 1 {name=l50016 sig_type=std_logic lab=gnd}
-T {(2/1)/(10/1) of the unit: 2 uA, 5 % more sink} 1650 6730 0 0 0.2 0.2 {}
-T {while sg is low: rising threshold ~60 mV higher} 1650 6744 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 6770 0 0 {name=MGSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 6740 0 1 {name=l50017 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 2060 6770 0 0 {name=l50018 sig_type=std_logic lab=gxb}
-C {lab_pin.sym} 2100 6800 0 1 {name=l50019 sig_type=std_logic lab=gh}
-C {lab_pin.sym} 2100 6770 0 1 {name=l50020 sig_type=std_logic lab=gnd}
-T {hysteresis switch: on while gxb is high (sg low)} 2170 6730 0 0 0.2 0.2 {}
 C {capa.sym} 2600 6770 0 0 {name=Cw_gx m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2600 6740 0 1 {name=l50021 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 2600 6800 0 1 {name=l50022 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2600 6740 0 1 {name=l50013 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 2600 6800 0 1 {name=l50014 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 6730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 7030 0 0 {name=RGD w=1e-06 l=195e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 7000 0 1 {name=l50023 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 0 7060 0 1 {name=l50024 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 0 7000 0 1 {name=l50015 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 0 7060 0 1 {name=l50016 sig_type=std_logic lab=gd}
 T {detector resistor: 20 uA x RGD (PTAT)} 90 6990 0 0 0.2 0.2 {}
 T {+ 2 Vbe cancels the Vbe slope (rppd, 50.7 k)} 90 7004 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 7030 0 0 {name=QG1 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 540 7000 0 1 {name=l50025 sig_type=std_logic lab=gd}
-C {lab_pin.sym} 500 7030 0 0 {name=l50026 sig_type=std_logic lab=gd}
-C {lab_pin.sym} 540 7060 0 1 {name=l50027 sig_type=std_logic lab=ge}
-C {lab_pin.sym} 540 7030 0 1 {name=l50028 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 7000 0 1 {name=l50017 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 500 7030 0 0 {name=l50018 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 540 7060 0 1 {name=l50019 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 540 7030 0 1 {name=l50020 sig_type=std_logic lab=gnd}
 T {first Vbe of the threshold (Nx=4 at 20 uA)} 610 6990 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 7030 0 0 {name=QG2 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1060 7000 0 1 {name=l50029 sig_type=std_logic lab=ge}
-C {lab_pin.sym} 1020 7030 0 0 {name=l50030 sig_type=std_logic lab=ge}
-C {lab_pin.sym} 1060 7060 0 1 {name=l50031 sig_type=std_logic lab=gl}
-C {lab_pin.sym} 1060 7030 0 1 {name=l50032 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1060 7000 0 1 {name=l50021 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1020 7030 0 0 {name=l50022 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1060 7060 0 1 {name=l50023 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 1060 7030 0 1 {name=l50024 sig_type=std_logic lab=gnd}
 T {second Vbe; diode of the QGM mirror} 1130 6990 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1560 7030 0 0 {name=QGM model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1580 7000 0 1 {name=l50033 sig_type=std_logic lab=gk}
-C {lab_pin.sym} 1540 7030 0 0 {name=l50034 sig_type=std_logic lab=ge}
-C {lab_pin.sym} 1580 7060 0 1 {name=l50035 sig_type=std_logic lab=gl}
-C {lab_pin.sym} 1580 7030 0 1 {name=l50036 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1580 7000 0 1 {name=l50025 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 1540 7030 0 0 {name=l50026 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1580 7060 0 1 {name=l50027 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 1580 7030 0 1 {name=l50028 sig_type=std_logic lab=gnd}
 T {copies the detector current x1 into MGP0;} 1650 6990 0 0 0.2 0.2 {}
 T {VCE held near 0.7 V by MGK} 1650 7004 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 7030 0 0 {name=MGK l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 7000 0 1 {name=l50037 sig_type=std_logic lab=gq}
-C {lab_pin.sym} 2060 7030 0 0 {name=l50038 sig_type=std_logic lab=gd}
-C {lab_pin.sym} 2100 7060 0 1 {name=l50039 sig_type=std_logic lab=gk}
-C {lab_pin.sym} 2100 7030 0 1 {name=l50040 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2100 7000 0 1 {name=l50029 sig_type=std_logic lab=gq}
+C {lab_pin.sym} 2060 7030 0 0 {name=l50030 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 2100 7060 0 1 {name=l50031 sig_type=std_logic lab=gk}
+C {lab_pin.sym} 2100 7030 0 1 {name=l50032 sig_type=std_logic lab=gnd}
 T {cascode: gate at 2 Vbe keeps QGM's VCE} 2170 6990 0 0 0.2 0.2 {}
 T {under a Vbe with gq a Vsg under vcc} 2170 7004 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 7030 0 0 {name=MGL l=1u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 7000 0 1 {name=l50041 sig_type=std_logic lab=gl}
-C {lab_pin.sym} 2580 7030 0 0 {name=l50042 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2620 7060 0 1 {name=l50043 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2620 7030 0 1 {name=l50044 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 7000 0 1 {name=l50033 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 2580 7030 0 0 {name=l50034 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2620 7060 0 1 {name=l50035 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 7030 0 1 {name=l50036 sig_type=std_logic lab=gnd}
 T {80 uA PTAT ceiling of both branches: no} 2690 6990 0 0 0.2 0.2 {}
 T {reference, no detector current, sg low} 2690 7004 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 7290 0 0 {name=MGI1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 7260 0 1 {name=l50045 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 7290 0 0 {name=l50046 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 20 7320 0 1 {name=l50047 sig_type=std_logic lab=gxb}
-C {lab_pin.sym} 20 7290 0 1 {name=l50048 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 7260 0 1 {name=l50037 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 7290 0 0 {name=l50038 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 20 7320 0 1 {name=l50039 sig_type=std_logic lab=gxb}
+C {lab_pin.sym} 20 7290 0 1 {name=l50040 sig_type=std_logic lab=vcc}
 T {gxb = not gx} 90 7250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 7290 0 0 {name=MGI1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7260 0 1 {name=l50049 sig_type=std_logic lab=gxb}
-C {lab_pin.sym} 500 7290 0 0 {name=l50050 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 540 7320 0 1 {name=l50051 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 540 7290 0 1 {name=l50052 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 7260 0 1 {name=l50041 sig_type=std_logic lab=gxb}
+C {lab_pin.sym} 500 7290 0 0 {name=l50042 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 540 7320 0 1 {name=l50043 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 7290 0 1 {name=l50044 sig_type=std_logic lab=gnd}
 T {with MGI1P} 610 7250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 7290 0 0 {name=MGI2P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 7260 0 1 {name=l50053 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1020 7290 0 0 {name=l50054 sig_type=std_logic lab=gxb}
-C {lab_pin.sym} 1060 7320 0 1 {name=l50055 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 1060 7290 0 1 {name=l50056 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1060 7260 0 1 {name=l50045 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1020 7290 0 0 {name=l50046 sig_type=std_logic lab=gxb}
+C {lab_pin.sym} 1060 7320 0 1 {name=l50047 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 1060 7290 0 1 {name=l50048 sig_type=std_logic lab=vcc}
 T {sg = not gxb = gx restored} 1130 7250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 7290 0 0 {name=MGI2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 7260 0 1 {name=l50057 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 1540 7290 0 0 {name=l50058 sig_type=std_logic lab=gxb}
-C {lab_pin.sym} 1580 7320 0 1 {name=l50059 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1580 7290 0 1 {name=l50060 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1580 7260 0 1 {name=l50049 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 1540 7290 0 0 {name=l50050 sig_type=std_logic lab=gxb}
+C {lab_pin.sym} 1580 7320 0 1 {name=l50051 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1580 7290 0 1 {name=l50052 sig_type=std_logic lab=gnd}
 T {with MGI2P} 1650 7250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 7290 0 0 {name=CGX model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 7260 0 1 {name=l50061 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 2600 7320 0 1 {name=l50062 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2600 7260 0 1 {name=l50053 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 2600 7320 0 1 {name=l50054 sig_type=std_logic lab=gnd}
 T {0.15 pF to ground: holds gx (sg) low while} 2690 7250 0 0 0.2 0.2 {}
 T {vcc is under the reference's start (about 1 V)} 2690 7264 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 7550 0 0 {name=MI1Q l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 7520 0 1 {name=l50063 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 7550 0 0 {name=l50064 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 20 7580 0 1 {name=l50065 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 7550 0 1 {name=l50066 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 7520 0 1 {name=l50055 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 7550 0 0 {name=l50056 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 20 7580 0 1 {name=l50057 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 7550 0 1 {name=l50058 sig_type=std_logic lab=vcc}
 T {NAND: sg low holds enb high (disabled)} 90 7510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 7550 0 0 {name=MI1M l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7520 0 1 {name=l50067 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 500 7550 0 0 {name=l50068 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 540 7580 0 1 {name=l50069 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 540 7550 0 1 {name=l50070 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 7520 0 1 {name=l50059 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 500 7550 0 0 {name=l50060 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 540 7580 0 1 {name=l50061 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 7550 0 1 {name=l50062 sig_type=std_logic lab=gnd}
 T {NAND series device with MI1N (both 4u:} 610 7510 0 0 0.2 0.2 {}
 T {trip near vcc/2 as the inverter's)} 610 7524 0 0 0.2 0.2 {}
 C {capa.sym} 1040 7550 0 0 {name=Cw_sg m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1040 7520 0 1 {name=l50071 sig_type=std_logic lab=sg}
-C {lab_pin.sym} 1040 7580 0 1 {name=l50072 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 7520 0 1 {name=l50063 sig_type=std_logic lab=sg}
+C {lab_pin.sym} 1040 7580 0 1 {name=l50064 sig_type=std_logic lab=gnd}
 T {estimated wire load} 1130 7510 0 0 0.2 0.2 {}
 C {capa.sym} 1560 7550 0 0 {name=Cw_gq m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1560 7520 0 1 {name=l50073 sig_type=std_logic lab=gq}
-C {lab_pin.sym} 1560 7580 0 1 {name=l50074 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1560 7520 0 1 {name=l50065 sig_type=std_logic lab=gq}
+C {lab_pin.sym} 1560 7580 0 1 {name=l50066 sig_type=std_logic lab=gnd}
 T {estimated wire load} 1650 7510 0 0 0.2 0.2 {}
