@@ -41,7 +41,9 @@ DECK = """* powerup {case}: vcc from 0, EN {enwhat}
 .control
 set num_threads=1
 save {saves}
-tran 5n {tstop} 0 20n
+* step at most 5 ns: at 20 ns an HBT's timestep collapsed as the lines
+* turned on (1 us ramp, ss_cold and ff at -40 C)
+tran 5n {tstop} 0 5n
 let vdiff = v(outp)-v(outn)
 wrdata {case}.txt vdiff {vectors}
 .endc
