@@ -277,3 +277,55 @@ named, unless a line says otherwise.
     signoff/pending. What would close it lies outside the guard: a fast sink
     at c1m inside the core, or less DC VCE on Q3 at the cold, high-supply
     corner.
+41. **B1 fed from a cascoded PMOS source left psrr at +9.4 dB** (first
+    attempt at finding G2: Mf1 32u/1u x 25 at 1 mA PTAT, cascode 16u/0.45u
+    x 2, r2 returned to a two-Vbe replica of B1; schematic core, tt; worst
+    near 11 MHz, -4.5 dB at 30 MHz, +30.7 dB before). Cause: the feed's own
+    capacitance into B1 (30-53 fF with the cascode near triode at ss_cold)
+    and its gate lines, which must follow vcc to 0.1 % (8 mS a source), and
+    the ripple of nb_in, vb3 and vb4. Not landed.
+42. **Second attempt: the feed in a cell of its own, the drawn core with
+    ports b1m, b1d and vr2** (LVS matched, signoff/core.toml passed; Rin
+    0.707 ohm at ss, 85 C, 3.0 V, was 1.043): an RC filter on nb_in, line
+    capacitors to vcc, a cascoded replica source and 10 pF on vb3 gave
+    -9.5 dB at tt, -5.2 dB at ss_cold, -13.1 dB at ff_hot, worst at 30 MHz
+    (extracted core). Its enable needed switches on the feed lines (else
+    the feed stayed on by leakage: Q1m 1.71 V at disable) and a start-up
+    bypass of the nb_in filter (else Q1d 1.97 V at enable). It broke
+    overload_vce at tt (Q3d 1.556 V at enable with 1 mA of ambient) and the
+    model bench (its B1 equation takes r2 to vcca). Not landed.
+43. **Third attempt: a wider feed cascode (48u) reached -10.4 dB at tt**
+    but left bench vce (ff_hot, 85 C, 200 uA) and bench rin without an
+    operating point; source degeneration of the feed (100 and 200 ohm) and
+    five to ten times stiffer lines made psrr worse. Not landed: row psrr
+    stays in signoff/pending.
+44. **With the supply-good in the enable path the enabled operating point
+    did not converge** (every bench that starts from op, tt: gmin stepping,
+    source stepping and the transient op all failed). Cause: the detector
+    compared its current with a PMOS pull-up whose gate fell while ngspice
+    stepped gmin, so the supply read bad between about 3e-7 and 1e-5 S and
+    the channel had to jump from disabled to enabled late in the stepping.
+    Fix: the detector's polarity turned over (mirrored up by PMOS against a
+    40 uA PTAT sink) and its currents four times larger: ac at the three
+    corners gives its old figures.
+45. **The supply-good's hysteresis stalled the power-up transients** (bench
+    powerup, an HBT timestep collapsed near 1.3 us on the 1 us ramp). Cause:
+    its regenerative edge. Fix: a single threshold, 2.41-2.45 V over the
+    corners (the targets ask falling under 2.9 V and rising at or under
+    2.85 V, so no hysteresis is needed for them); the fixture's
+    supply-following sources made smooth, and powerup's step held at 5 ns.
+46. **sg glitched high below vcc = 1 V** (block bench bias_sg). Cause:
+    nothing held the detector's node before the reference started. Fix:
+    0.15 pF on it.
+47. **The fault "ALC preset on the raw EN pin" was no longer caught**
+    (powerup_vce 1.378 V at tt): the supply-good holds vcca at 0 and the
+    lines off until the supply is good, so a raw-EN preset does no harm
+    there. The planted fault became the supply-good left unwired (enable
+    from the raw pin), which brings G1 back (2.007 V at tt).
+48. **supply_slew_vce 2.01 V at tt** (XQ3d at the 10 ns step from 3.0 to
+    3.6 V; 2.08 V at tt, -40 C, 3.6 V). Cause: B1m follows vcca through r2
+    while the 4 nF holds `in`, Q1m's current surges, Q3m saturates and its
+    base current drags the shared vb3 down about 0.7 V within 20 ns. A ten
+    times stiffer vb3 divider gave 2.000 V. Not fixed: it needs B1 off vcca
+    (41-43) and then a buffered vb3, or vb3 per side; rows supply_slew_vce
+    and supply_slew_vce_ff_m40c_3v6 in signoff/pending.
