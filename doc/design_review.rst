@@ -285,3 +285,103 @@ worst figures follow.
      - 1.503 V, over
      - ss, 85 C, 3.6 V, the post-amplifier's XQA1 when the light is
        switched off (F4)
+
+6. Review of the drawn channel: supply and overload
+---------------------------------------------------
+
+The review of the drawn channel (extracted core) found G1-G6, and the review
+of the plan beyond the specification H4 and H5. Figures are from
+``signoff sim`` on the channel with the core extracted from its drawing
+(bias, post-amplifier, ALC and guard as schematics) unless a line names the
+schematic; the rows are in signoff/gerca.toml and run in CI at tt, ss_cold
+and ff_hot, and where they read a VCE also at ff, -40 C, 3.6 V. Failures met
+on the way are doc/failures.md 30-48.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - G1
+     - vcc ramping 0 to 3.6 V in 1 us with EN tied to vcc: XQ3d 2.24 V;
+       the ALC preset was charged from EN alone
+     - high
+     - a supply-good in the bias cell (2 Vbe plus a PTAT drop, threshold
+       2.41-2.45 V over the corners) qualifies EN into ``enq``; header,
+       line enables, ``in`` holder, light path and the ALC preset follow
+       ``enq``
+     - rows powerup_vce (1 us and 100 us ramps with EN tied to vcc, EN
+       rising 1 us before vcc settles, 0 and 200 uA): 1.18-1.35 V at the
+       corners, 1.34 V at ff, -40 C, 3.6 V; powerup_settle 0.03-2.4 mV;
+       fault supply_good_unwired (2.01 V at tt)
+   * - G2
+     - +29.5 to +31.9 dB of output per volt of vcc at 30 MHz; a -100 mV
+       step mid-burst costs 24 bits
+     - medium
+     - ALC referred to ground (PMOS input pair, NMOS mirror and output
+       stage): its path falls from about -0.4 dB to -37.7 dB at 1 MHz and
+       from -3.1 to -26.7 dB at 30 MHz (tt, scratch runs with r2's rail
+       held quiet). The B1 path is not fixed: three attempts with B1 fed
+       from a cascoded PMOS source (failures 41-43) reached -9.5 dB at tt
+       but lost other rows and were not landed
+     - rows psrr and supply_step, unmet, in signoff/pending
+   * - G3
+     - 400 uA peak to peak over 100 uA: XQ3m 1.439 V at ff, -40 C, 3.6 V;
+       1 mA of ambient not nulled, XQ1m 1.643 V at enable
+     - medium
+     - a guard cell sinks the excess light at ``in`` once outm rises
+       0.15-0.18 V past outd, up to 5 mA; the ground-referred ALC nulls
+       1 mA to within 15-122 mV
+     - row overload_vce (enable with 1 mA, 10 ns steps and 4 us pulses to
+       4 mA): 1.35-1.38 V at the corners; at ff, -40 C, 3.6 V 1.564 V for
+       about 20 ns at the 10 ns edge, unmet (failure 40, signoff/pending)
+   * - G4
+     - vce_min_enabled_v named an off clamp diode; loop_rgc injected both
+       loops at once; the fixture's ideal tail pulled the outputs below
+       ground with vcc near 0
+     - low
+     - least VCE over conducting HBTs (Vbe at least 0.5 V); one loop
+       injected at a time; the fixture's tail, reference and next-stage
+       rail follow vcc
+     - bench vce names XQR 0.666 V (tt), XQEN 0.581 V (ff_hot); loop_rgc
+       main 83.1 degrees at 5.98 GHz and dummy 75.0 degrees at 1.36 GHz at
+       ff_hot; powerup and supply_slew run with the following sources
+   * - G5
+     - the datasheet called every main device common-centroid with its
+       dummy; measurements and the README's tables came from uncommitted or
+       older states
+     - low
+     - datasheet section 8 and the README say what is drawn (Q2
+       common-centroid, Q1, Q3, Q4 mirror pairs 36-64 um apart); the
+       README's tables are from the CI run of the final commit
+     - the documents; the redrawing of Q1, Q3, Q4 as ABBA halves goes with
+       the drawing of the remaining blocks
+   * - G6
+     - the model's ALC high-pass was fixed at 60 kHz
+     - low
+     - bench model measures the ALC loop at the same corner (100 uA, the
+       burst's ambient) and fills the high-pass corner with its unity
+       frequency; it scores the model's eye beside the bandwidth
+     - bench model at tt: high-pass 93.4 kHz, model eye 64.9 % against
+       the transistors' 64.1 %; bw_error_pct 1.18 %
+   * - H4
+     - a quiet rail for r2 that costs 0.1 V breaks rin_hot_low_supply
+     - medium
+     - the plan's way (B1 from a cascoded PMOS source, r2 to a replica of
+       B1) tried three times (failures 41-43): Rin 0.707 ohm at ss, 85 C,
+       3.0 V, but psrr -5.2 to -13.1 dB and overload_vce lost at tt
+     - not landed; row psrr in signoff/pending; rin_hot_low_supply 1.043
+       ohm as before
+   * - H5
+     - EN tied to vcc: a 10 ns step from 3.0 to 3.6 V puts 2.10 V on Q3d;
+       the shared vb3 is dragged down
+     - high
+     - supply-good thresholds from Vbe and the PTAT reference (a -100 mV
+       step at 3.0 V does not trip it, a 100 us ramp releases it at
+       2.41-2.45 V); vb3 not yet buffered or split
+     - row supply_slew_vce: 2.01 V at tt, 2.08 V at tt, -40 C, 3.6 V,
+       unmet (failure 48, signoff/pending)
