@@ -115,8 +115,9 @@ Bench ac, extracted core (`make ds-figures`, doc/measurements.md,
 
 The eye of the 1,600-bit burst closes by the ALC high-pass's baseline
 wander after the runs of 15 ones and 14 zeros. The real-number model's
-eye, from 4,000 bits of the same sequence with the equations filled at tt,
-is wider, since its ALC high-pass is a fixed first-order section at 60 kHz.
+eye, from 4,000 bits of the same sequence with the equations filled at tt
+and its ALC high-pass set to the ALC loop's unity frequency at the same
+corner and 100 uA (bench model), is scored the same way.
 
 ![Eye at tt, transistors](img/eye.png)
 
@@ -125,11 +126,15 @@ Bench ook at tt, extracted core (`make ds-figures`, 2026-12-23): 64.1 %,
 
 ![Eye at tt, model](img/model_eye.png)
 
-The model (model/gerca.sv in Verilator) with the parameters that bench
-model extracted at tt (fn 56.5 MHz, Q 0.747, 2.88 kohm, post-amplifier pole
-2.29 GHz): `build/model/obj/tb_gerca +record=build/model/record_tt.txt` with
-those plusargs, scored by model/record_eye.py, 2026-12-23: 70.8 %, 0 bits
-wrong, bandwidth 59.5 MHz.
+The picture is the model (model/gerca.sv in Verilator) with the
+parameters that bench model extracted at tt before its ALC section was
+filled (fn 56.5 MHz, Q 0.747, 2.88 kohm, post-amplifier pole 2.29 GHz, the
+old fixed 60 kHz high-pass): 70.8 %, 0 bits wrong, bandwidth 59.5 MHz
+(2026-12-23). Bench model now fills the high-pass from the ALC loop at the
+same corner: at tt (`signoff sim signoff/gerca.toml model --corner tt`,
+2026-12-23, before the ALC was referred to ground) 93.4 kHz, model eye
+64.9 % against the transistors' 64.1 %, bw_error_pct 1.18 %. The picture
+has not been drawn again from that run.
 
 Each bit's sample at the eye centre over the burst shows the wander.
 
@@ -155,23 +160,34 @@ Bench rin on the extracted core (`make ds-figures`, 2026-12-23).
 | ss_cold | 0.740 | 0.903 | 1.043 |
 | ff_hot | 0.487 | 0.593 | 0.682 |
 
-## 6. Supply rejection and overload recovery
+## 6. Supply rejection, supply steps and overload
 
-Supply ripple reaches the differential output amplified. The table gives the
-differential output per volt of vcc, so a positive figure means the ripple
-grows. Bench psrr, extracted core (`make ds-figures`, 2026-12-23).
+Supply ripple still reaches the differential output amplified. The row
+psrr (differential output per volt of vcc, worst from 100 kHz to 30 MHz,
+at most -10 dB) is not met; its figures at each corner are in the README's
+table and in signoff/pending. The ALC's control line no longer carries vcc:
+its OTA is referred to ground, and its share fell from about -0.4 dB to
+-37.7 dB at 1 MHz and from -3.1 dB to -26.7 dB at 30 MHz (tt, runs with
+r2's rail held quiet outside the benches). What remains is the input: Q2's
+current is set by r2 from vcca, so B1 and with it `in` follow vcc, and the
+4 nF turns that into a current that grows with frequency. Feeding B1 from a
+cascoded PMOS source with r2 returned to a replica of B1 reached -9.5 dB at
+tt, -5.2 dB at ss_cold and -13.1 dB at ff_hot on the extracted core, but it
+lost the overload row at tt and is not in this design (doc/failures.md
+41-43).
 
-| corner | 1 MHz | 30 MHz | unit |
-|---|---|---|---|
-| tt | +3.7 | +30.7 | dB |
-| ss_cold | +4.4 | +31.9 | dB |
-| ff_hot | +2.8 | +29.5 | dB |
+A 100 mV step of vcc with 1 ns edges inside a 50 Mb/s burst (bench
+supply_step, EN tied to vcc, eight edges at eight phases of the bit) puts
+a differential spike of 0.75 to 0.95 V on the output for about 25 ns and
+costs one or two bits at most edges: the row supply_step is not met.
 
-Two paths carry it. The ALC's control line follows vcc at 0.78 to 0.92 V
-per volt and drives the sink on the main input only. The input pin moves
-about 17 mV per volt of vcc, since Q2's current is set by r2 from vcca,
-and the 4 nF turns that into a current that grows with frequency. The
-specification sets no limit on supply rejection, and no fix has been made.
+Light beyond the operating range is taken by the guard, which sinks the
+excess at `in` once outm rises 0.15 to 0.18 V past outd (up to 5 mA). With
+1 mA of ambient through enable, 10 ns steps and 4 us pulses to 4 mA, no
+HBT passes 1.38 V at the three corners (bench overload); at ff, -40 C,
+3.6 V Q3m reaches 1.56 V for about 20 ns at the 10 ns edge to 4 mA, before
+the guard acts (row overload_vce_ff_m40c_3v6, not met). 1 mA of ambient is
+nulled to within 15 to 122 mV.
 
 After 4 us of 400 uA peak-to-peak overload over 100 uA of ambient (0 and
 400 uA at 25 MHz), the output returns within 20 mV of its settled value in
@@ -184,21 +200,35 @@ recover, extracted core (`make ds-figures`, 2026-12-23).
 | ss_cold | 5.94 us | 799 mV |
 | ff_hot | 4.51 us | 844 mV |
 
-## 7. Enable
+## 7. Enable and power-up
 
-When EN rises, the mirror lines come on in about 70 ns and vcca reaches
-90 % 1.3 to 2.4 us after EN (block bench bias_en, schematics). While EN is
-low a holder keeps `in` at one Vbe, and with ambient light a diode-connected
+EN is a CMOS input at vcc. It may be tied to vcc, may rise before vcc has
+settled, and may stay high through a brown-out: the bias cell qualifies it
+with a supply-good (vcc above 2 Vbe plus a PTAT drop, 2.41 to 2.45 V over
+the corners, one threshold with no hysteresis), and the header, the line
+enables, the `in` holder, the light path and the ALC's preset all follow
+the qualified enable. Runs of bench powerup: vcc ramped from 0 to its value
+in 1 us and in 100 us with EN tied to vcc, and in 10 us with EN rising 1 us
+before vcc settles, with 0 and 200 uA of ambient; the largest HBT VCE is
+1.18 to 1.35 V at the three corners and 1.34 V at ff, -40 C, 3.6 V, and the
+output is within 2.5 mV of its settled value 20 us after vcc passes 90 %.
+Supply steps across 3.0 to 3.6 V with 10 ns edges, with EN tied to vcc, are
+not yet safe: Q3d reaches 2.0 V (bench supply_slew; doc/failures.md 48).
+
+Once enabled, the mirror lines come on in about 70 ns and vcca reaches
+90 % 1.3 to 2.4 us later (block bench bias_en, schematics). While disabled
+a holder keeps `in` at one Vbe, and with ambient light a diode-connected
 HBT takes the light through a switch that opens once vcca is up. A floor
 clamp then holds `in` until Q1 conducts. The post-amplifier's lines stay at
 ground until vcca is up, and the ALC holds its control line at the
-pedestal level for about 3.3 us, then integrates. The differential output is
-within 0.06 mV of its settled value 20 us after EN at every corner.
+pedestal level for about 3.3 us, then integrates.
 
 ![Enable at tt with 200 uA of ambient](img/enable.png)
 
 Bench settle at tt with 200 uA of ambient, on the schematic core before it
-was drawn (`signoff sim signoff/gerca.toml settle --corner tt`, 2026-12-23).
+was drawn and before the supply-good and the ground-referred ALC
+(`signoff sim signoff/gerca.toml settle --corner tt`, 2026-12-23); not yet
+drawn again from the extracted core.
 
 When EN falls, the header turns off and vcca is below 1 V 10 ns later, vb3
 is lifted toward vcca, and the lines follow 0.8 us later (block bench
