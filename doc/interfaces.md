@@ -18,7 +18,12 @@ npn13G2 Vbe at 80 uA/Nx: about 0.85 V cold, 0.78 V typical, 0.72 V hot.
   edges.
 - iref: 10 uA x T/300.15 K, sourced by the bench from vcc into the pin.
 
-EN rising: mirror lines start; vcca ramps up in about 1 us; vb3 and vb4
+enq: the enable that every block follows, EN qualified in the bias cell by
+a supply-good (vcc above 2 Vbe plus a PTAT drop, 2.41-2.45 V over the
+corners); EN rising, falling, or held high through a vcc ramp or brown-out,
+all act through enq. The ALC's `en` pin takes enq.
+
+EN rising (enq rising): mirror lines start; vcca ramps up in about 1 us; vb3 and vb4
 follow vcca (they never lead it); the `in` holder in bias (port `in`), which
 sources 15-27 uA into `in` while EN is low, becomes a floor clamp that sources
 only while `in` is below a Vbe-tracking floor until vcca is high enough for
@@ -52,8 +57,9 @@ All lines are pulled to ground while EN is low.
 |---|---|
 | core | vcca gnd in outm outd vb3 vb4 nb_in vctl vped |
 | postamp | vcca gnd inp inn outp outn nb_pa |
-| alc | vcc gnd senp senn vctl en nb_ota vped |
-| bias | vcc gnd iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped |
+| alc | vcc gnd senp senn vctl en nb_ota vped (en is wired to bias's enq) |
+| bias | vcc gnd iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq |
+| guard | vcca gnd in outm outd nb_in |
 
 ## Signal levels and polarities
 
@@ -81,3 +87,10 @@ All lines are pulled to ground while EN is low.
   Zt x (gm_ota/Cm) x gm_sink / s with Zt about 2.5 kohm: gm_ota/Cm about
   4e5 1/s puts the unity frequency near 80 kHz (45-135 kHz over corners and
   ambient), phase margin >= 80 deg, the OTA's own poles >= 10x that.
+
+## Overload guard
+
+guard (blocks/guard.sch) compares outm with outd through a degenerated
+NMOS pair on nb_in and, once outm is 0.15-0.18 V above outd, sinks the
+excess light at `in` through a 50:1 npn13G2 mirror, up to 5 mA. Below its
+threshold it sinks under 5 nA. Its gate loads on outm and outd are equal.
