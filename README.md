@@ -9,8 +9,9 @@ in "A High Bandwidth Modified Regulated Cascode TIA for High Capacitance
 Photodiodes in VLC" (Kassem and Darwazeh, ISCAS 2019), section II.B. A matched
 dummy MRGC sets the reference side, a differential HBT post-amplifier with
 emitter-follower outputs drives the next stage, an ambient-light cancellation
-(ALC) loop sinks the average photocurrent, and a bias cell mirrors a PTAT
-reference and sequences enable.
+(ALC) loop sinks the average photocurrent, a bias cell mirrors a PTAT
+reference and sequences enable behind a supply-good, and a guard sinks light
+beyond the operating range.
 
 ```
  bench photodiode                                   vcc 3.0-3.6 V
@@ -41,11 +42,11 @@ crossings, held in CI.
 **Which figures are from the extracted core.** Every row of the channel is
 simulated with the core (main and dummy MRGC and their sinks) extracted from
 its drawn layout (build/core.gds from layout/core.py, extracted by Magic,
-capacitance only), and with the post-amplifier, the ALC and the bias cell as
-schematics; signoff's notes say so ("bias, postamp, alc: simulated from the
-SPICE netlist, with no layout extracted"), and each run's netlists/core.spice
+capacitance only), and with the post-amplifier, the ALC, the bias cell and
+the guard as schematics; signoff's notes say so ("simulated from the SPICE
+netlist, with no layout extracted"), and each run's netlists/core.spice
 opens with "core, extracted by Magic". signoff's status column says "on the
-schematic" for every row of the channel, because three of its four cells are
+schematic" for every row of the channel, because four of its five cells are
 schematics. The model row compares the real-number model, filled from the
 extracted core's operating point, with the channel's ac at the same corner.
 The core's own rows (input resistance) are on its extraction; its check
@@ -134,11 +135,11 @@ signoff/pending, which CI prints.
 
 | path | what |
 |---|---|
-| blocks/ | the four leaf cells as xschem schematics and symbols: core (main and dummy MRGC), postamp, alc, bias |
+| blocks/ | the five leaf cells as xschem schematics and symbols: core (main and dummy MRGC), postamp, alc, bias (with the supply-good that qualifies EN), guard (overload protection on outm) |
 | model/ | the real-number model: mrgc.py (the MRGC's equations, derived again with the photodiode's parasitics), extract.py (gm, r-pi, c-pi, c-mu and RE from the core's operating point), check.py (make model-check), gerca.sv (the channel's equations, bilinear transform with prewarping), gerca_params.sv (its plusargs and defaults), tb_gerca.sv (Verilator bench: 4,000-bit PRBS15 record, tone-sweep bandwidth), record_eye.py (the record's eye, as the ook bench scores it) |
 | layout/core.py | the drawn core: one KLayout script placing the kit's SG13_dev cells (Q2 common-centroid; Q1, Q3, Q4 mirror pairs about the column's middle; r1, r2 and the sinks interdigitated); `make` writes build/core.gds (never committed) |
 | channel/gerca.spice | the channel, hand-written SPICE: ports vcc gnd in outp outn en iref |
-| benches/ | one ngspice deck or command per bench (ac, loop_rgc, loop_alc, settle, vce, offset, noise, power, ook and model_agreement for the rows; psrr, recover and noise_density for the datasheet; rin for the core alone), the bench fixture, and their measurements (gerca_bench.py) |
+| benches/ | one ngspice deck or command per bench (ac, loop_rgc, loop_alc, settle, vce, offset, noise, power, ook and model_agreement for the locked rows; psrr, supply_step, powerup, supply_slew and overload for the project's own rows; recover and noise_density for the datasheet; rin for the core alone), the bench fixture, and their measurements (gerca_bench.py) |
 | benches/blocks/ | block benches, run by hand with tools/runblock at a corner or crossing |
 | signoff/ | gerca.limits.toml (the locked limits, unchanged), gerca.toml (cells, benches, rows at the worst crossings, faults), core.toml (the drawn core and its input resistance), pending |
 | tests/ | pytest of the measurements; cases/ (inputs written here), faults/ (planted bugs, as patches) |
