@@ -6,18 +6,8 @@
 * supply: vcc feeds the IP alone, so power reads this source
 Vcc     vcc    0      {vdd}
 
-* Sources of the chip around the IP follow vcc as a chip's would: each
-* has full value from vcc = 2 V up (every settled bench is at 3.0-3.6 V),
-* none below 1 V, a smooth start between (ramp and supply benches).
-* smooth step, min and max (no corner in the slope: a corner in a source
-* stalled the power-up transients); exact at 0 and 1, within 0.1 mV settled
-.func sstep(x) {x <= 0 ? 0 : (x >= 1 ? 1 : x*x*(3 - 2*x))}
-.func smin(a, b) {0.5*(a + b - sqrt((a - b)*(a - b) + 4e-4))}
-.func smax(a, b) {0.5*(a + b + sqrt((a - b)*(a - b) + 4e-4))}
-.func fsup(v) {sstep(v - 1)}
-
 * reference: 10 uA x T/300.15 K into iref
-Biref   vcc    iref   I = 10u*(temper+273.15)/300.15*fsup(v(vcc))
+Biref   vcc    iref   I = 10u*(temper+273.15)/300.15
 
 * enable through 1 kohm of source resistance
 Ren     enx    en     1k
@@ -31,16 +21,10 @@ Iamb    0      pd     dc {iamb}
 
 * Put the next stage's input on its own rail, so that power leaves it out;
 * its collectors sit 0.2 V above the outputs' common mode.
-* The rail and the tail follow vcc; the tail, as a transistor's, needs
-* 0.3 V across it (ltail sits at 0.7 V or more when settled), so it cannot
-* pull outp and outn below ground while vcc is low.
-Bnext   vnext  0      V = smin(0.5*(v(outp)+v(outn)) + 0.2, smax(v(vcc), 0.2))
+Bnext   vnext  0      V = 0.5*(v(outp)+v(outn)) + 0.2
 XQLp    vnext  outp   ltail  0      npn13G2 Nx=2
 XQLn    vnext  outn   ltail  0      npn13G2 Nx=2
-Bltail  ltail  0      I = 200u*fsup(v(vcc))*sstep(v(ltail)/0.3)
-* the tail's own output resistance: ltail keeps a DC path while the tail
-* is off (0.7 uA settled)
-Rltail  ltail  0      1meg
+Iltail  ltail  0      200u
 Cwp     outp   0      100f
 Cwn     outn   0      100f
 

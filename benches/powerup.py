@@ -127,7 +127,7 @@ def load_channel(iamb):
         cells_text = fh.read()
     with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
         channel = fh.read()
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
+    with open(os.path.join(ROOT, "benches", "fixture_ramp.spice")) as fh:
         fixture = fh.read().replace("{iamb}", repr(iamb))
     cells = gb.read_subckts(cells_text + "\n" + channel)
     dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]

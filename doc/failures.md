@@ -329,3 +329,12 @@ named, unless a line says otherwise.
     times stiffer vb3 divider gave 2.000 V. Not fixed: it needs B1 off vcca
     (41-43) and then a buffered vb3, or vb3 per side; rows supply_slew_vce
     and supply_slew_vce_ff_m40c_3v6 in signoff/pending.
+49. **Bench settle found no disabled operating point at tt with 200 uA**
+    once the supply-good, the guard and the ground-referred ALC were
+    together (ngspice: trouble with the fixture's load XQLp). Cause: the
+    fixture's supply-following tail, off below 0.3 V across it, left the
+    next-stage load's HBTs at zero current while the channel was disabled.
+    Fix: the settled benches keep the fixture with the ideal tail
+    (benches/fixture.spice); the benches that ramp or step vcc (powerup,
+    supply_slew) take benches/fixture_ramp.spice, whose sources follow vcc.
+    Settle at tt: 0.13 mV at 0 uA, 0.0003 mV at 200 uA.
