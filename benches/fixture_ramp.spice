@@ -39,8 +39,12 @@ Iamb    0      pd     dc {iamb}
 * 0.3 V across it (ltail sits at 0.7 V or more when settled), so it cannot
 * pull outp and outn below ground while vcc is low.
 Bnext   vnext  0      V = smin(0.5*(v(outp)+v(outn)) + 0.2, smax(v(vcc), 0.2))
-XQLp    vnext  outp   ltail  0      npn13G2 Nx=2
-XQLn    vnext  outn   ltail  0      npn13G2 Nx=2
+* The next stage's pair runs without self-heating (selft=0): it is the
+* bench's load, not the IP, and its thermal node stalled the supply_slew
+* transient at zero current after the dip to 2.0 V (timestep too small on
+* XQLp at tt).
+XQLp    vnext  outp   ltail  0      npn13G2 Nx=2 selft=0
+XQLn    vnext  outn   ltail  0      npn13G2 Nx=2 selft=0
 Bltail  ltail  0      I = 200u*fsup(v(vcc))*sstep(v(ltail)/0.3)
 * the tail's own output resistance: ltail keeps a DC path while the tail
 * is off (0.7 uA settled)
