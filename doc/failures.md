@@ -338,3 +338,20 @@ named, unless a line says otherwise.
     (benches/fixture.spice); the benches that ramp or step vcc (powerup,
     supply_slew) take benches/fixture_ramp.spice, whose sources follow vcc.
     Settle at tt: 0.13 mV at 0 uA, 0.0003 mV at 200 uA.
+50. **Two locked rows lost their values at tt: offset (sample 16 of 30)
+    and model (the extraction deck)**, each with no operating point; the
+    power-up bench's 1 us ramp at tt with 200 uA stalled at 1.29 us. Cause:
+    ngspice's first plain Newton step from all-zero node voltages drives the
+    HBTs' self-heating to NaN ("temperature limiting function received NaN",
+    printed by every deck of the channel, ac included); gmin stepping and
+    source stepping then began from that state, and in these decks failed.
+    Fix: the simulator option noopiter in signoff/gerca.toml (straight to
+    gmin stepping). At tt: offset -9.49/+10.09 mV over 30 samples (3 sigma
+    10.09 mV), model 2.91 %, power-up 1 us ramp at 200 uA 1.160 V and
+    0.001 mV.
+51. **supply_slew stalled at the dip to 2.0 V on the fixture's load XQLp**
+    (timestep too small at tt, 75.5 us, with zero current in the
+    next-stage pair). Fix: the ramp fixture's next-stage pair runs without
+    self-heating (selft=0); it is the bench's load, not the IP. The run then
+    went on to the power-down ramp (128.8 us), where it stalled again
+    (item 52).
