@@ -1,15 +1,14 @@
 * ---------------------------------------------------------------------------
-* fixture_ramp.spice: the bench fixture for supply ramps and steps
+* fixture_ramp.spice: the chip's sources that follow vcc, for supply ramps
 * ---------------------------------------------------------------------------
-* Used by benches powerup and supply_slew in place of fixture.spice, whose
-* supply, photodiode and load it repeats; here the chip's sources around the
-* IP follow vcc. The settled benches keep fixture.spice: with this tail
-* (off below 0.3 V across it) the disabled operating point at tt with
-* 200 uA found no solution in bench settle.
+* Benches powerup and supply_slew put these two sections in place of
+* fixture.spice's sections of the same names (gerca_bench.fixture_text,
+* kind 'ramp'); the supply, enable, photodiode, wiring and the device under
+* test stay fixture.spice's. The settled benches keep fixture.spice's ideal
+* sources: with this tail (off below 0.3 V across it) the disabled operating
+* point at tt with 200 uA found no solution in bench settle.
 
-* supply: vcc feeds the IP alone, so power reads this source
-Vcc     vcc    0      {vdd}
-
+* --- begin reference
 * Sources of the chip around the IP follow vcc as a chip's would: each
 * has full value from vcc = 2 V up (every settled bench is at 3.0-3.6 V),
 * none below 1 V, a smooth start between (ramp and supply benches).
@@ -22,17 +21,9 @@ Vcc     vcc    0      {vdd}
 
 * reference: 10 uA x T/300.15 K into iref
 Biref   vcc    iref   I = 10u*(temper+273.15)/300.15*fsup(v(vcc))
+* --- end reference
 
-* enable through 1 kohm of source resistance
-Ren     enx    en     1k
-
-* photodiode: 4 nF, 0.25 ohm, 1 nH of lead, 1 pF of pad
-Cpd     pd     0      4n
-Rpd     pd     pdl    0.25
-Lpd     pdl    in     1n
-Cpad    in     0      1p
-Iamb    0      pd     dc {iamb}
-
+* --- begin load
 * Put the next stage's input on its own rail, so that power leaves it out;
 * its collectors sit 0.2 V above the outputs' common mode.
 * The rail and the tail follow vcc; the tail, as a transistor's, needs
@@ -49,8 +40,4 @@ Bltail  ltail  0      I = 200u*fsup(v(vcc))*sstep(v(ltail)/0.3)
 * the tail's own output resistance: ltail keeps a DC path while the tail
 * is off (0.7 uA settled)
 Rltail  ltail  0      1meg
-Cwp     outp   0      100f
-Cwn     outn   0      100f
-
-* device under test
-Xdut    vcc    0      in     outp   outn   en     iref   gerca
+* --- end load

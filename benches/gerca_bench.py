@@ -522,6 +522,187 @@ def env(name):
     return value
 
 
+# ---------------------------------------------------------------------------
+# The channel and its fixture, for the command benches
+# ---------------------------------------------------------------------------
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GROUND = ("0", "gnd")
+
+# fixture.spice's sections that a ramp bench replaces by fixture_ramp.spice's
+SECTION_RE = re.compile(r"^\*\s*---\s*(begin|end)\s+(\S+)\s*$", re.I)
+
+
+def read_text(path):
+    """A file's text; a missing file raises MeasureError."""
+    if not os.path.isfile(path):
+        raise MeasureError("no file %s" % path)
+    with open(path) as fh:
+        return fh.read()
+
+
+def signoff_inputs():
+    """(run folder, simulator header, the cells' netlist text) from
+    signoff's environment."""
+    return env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), read_text(env("SIGNOFF_NETLIST"))
+
+
+def channel_text():
+    """The channel netlist, channel/gerca.spice."""
+    return read_text(os.path.join(ROOT, "channel", "gerca.spice"))
+
+
+def sections(text):
+    """Map each section name of a fixture text (lines between
+    '* --- begin NAME' and '* --- end NAME') to (first line, end line) indices.
+    A section opened twice, left open, nested, or an end without its begin
+    raises MeasureError."""
+    found = {}
+    open_name = None
+    for i, line in enumerate(text.splitlines()):
+        m = SECTION_RE.match(line.strip())
+        if not m:
+            continue
+        what, name = m.group(1).lower(), m.group(2)
+        if what == "begin":
+            if open_name is not None or name in found:
+                raise MeasureError("fixture section %s opens inside another or twice" % name)
+            open_name, found[name] = name, (i, None)
+        else:
+            if open_name != name:
+                raise MeasureError("fixture section %s ends without its begin" % name)
+            found[name] = (found[name][0], i)
+            open_name = None
+    if open_name is not None:
+        raise MeasureError("fixture section %s is never ended" % open_name)
+    return found
+
+
+def swap_sections(base, parts):
+    """`base` with each section replaced by the section of the same name in
+    `parts` (markers included). Both must hold the same sections, each once;
+    the lines outside them come from `base` unchanged."""
+    bsec, psec = sections(base), sections(parts)
+    if not bsec or set(bsec) != set(psec):
+        raise MeasureError("the fixture's sections %s and the replacement's %s differ"
+                           % (sorted(bsec), sorted(psec)))
+    blines, plines = base.splitlines(), parts.splitlines()
+    out, i = [], 0
+    for name, (a, b) in sorted(bsec.items(), key=lambda kv: kv[1][0]):
+        pa, pb = psec[name]
+        out += blines[i:a] + plines[pa:pb + 1]
+        i = b + 1
+    out += blines[i:]
+    return "\n".join(out) + ("\n" if base.endswith("\n") else "")
+
+
+FIXTURES = ("settled", "ramp")
+
+
+def fixture_text(iamb, kind="settled"):
+    """The bench fixture with the ambient `iamb` in place of {iamb} (a
+    number, written as repr(float), or a string, written as it is).
+
+    kind 'settled': benches/fixture.spice, the chip's sources ideal (the
+    decks that include it read the same file). kind 'ramp': its sections
+    (reference, load) replaced by benches/fixture_ramp.spice's, whose
+    sources follow vcc, for the supply ramp and slew benches."""
+    if kind not in FIXTURES:
+        raise MeasureError("unknown fixture %r (one of %s)" % (kind, ", ".join(FIXTURES)))
+    text = read_text(os.path.join(ROOT, "benches", "fixture.spice"))
+    if kind == "ramp":
+        text = swap_sections(text, read_text(os.path.join(ROOT, "benches", "fixture_ramp.spice")))
+    if "{iamb}" not in text:
+        raise MeasureError("the fixture has no {iamb} to set")
+    return text.replace("{iamb}", iamb if isinstance(iamb, str) else repr(float(iamb)))
+
+
+def replace_line(text, rx, new, what):
+    """`text` with the one line that matches `rx` (a compiled regular
+    expression for a whole line, multi-line) replaced by `new`. Raises
+    MeasureError unless exactly one line matches."""
+    found = rx.findall(text)
+    if len(found) != 1:
+        raise MeasureError("the fixture holds %s %d times, not once" % (what, len(found)))
+    return rx.sub(lambda m: new, text)
+
+
+# the fixture's supply, `Vcc vcc 0 {vdd}`, which the supply benches replace
+VCC_LINE = re.compile(r"^[ \t]*Vcc[ \t]+vcc[ \t]+0[ \t]+\{vdd\}[ \t]*$", re.I | re.M)
+
+
+def supply_fixture(text, source):
+    """The fixture with its `Vcc vcc 0 {vdd}` line replaced by `source`.
+    Raises MeasureError unless that line is there exactly once."""
+    return replace_line(text, VCC_LINE, source, "the line 'Vcc vcc 0 {vdd}'")
+
+
+def dut_hbts(cells_text, channel, fixture, base=False, least=10):
+    """Every HBT of the IP, as hbt_nodes gives them, on the nets of the
+    fixture's one Xdut line. Fewer than `least` HBTs, or no single Xdut
+    line, raises MeasureError."""
+    cells = read_subckts(cells_text + "\n" + channel)
+    dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]
+    if len(dut) != 1:
+        raise MeasureError("the fixture has no single Xdut line")
+    hbts = hbt_nodes(cells, "gerca", "xdut", dut[0][1:-1], base=base)
+    if len(hbts) < least:
+        raise MeasureError("found only %d HBTs in the channel" % len(hbts))
+    return hbts
+
+
+def saved_nodes(devices, extra=()):
+    """Sorted nodes of the devices' terminals (every entry after the name)
+    and of `extra`, ground left out."""
+    return sorted(({n for d in devices for n in d[1:]} | set(extra)) - set(GROUND))
+
+
+def save_list(nodes):
+    """The nodes as ngspice vectors: 'v(a) v(b) ...'."""
+    return " ".join("v(%s)" % n for n in nodes)
+
+
+def read_waves(path, names):
+    """A transient's wrdata file of one real vector per name, in order.
+
+    Returns (t, waves): waves maps each name, and ground ('0', 'gnd'), to its
+    samples. Every vector's time column must be the first's; a wrong column
+    count or a garbled file raises MeasureError."""
+    names = list(names)
+    if not names or len(set(names)) != len(names) or set(names) & set(GROUND):
+        raise MeasureError("the vectors to read must be named, once each, and not ground")
+    data = read_wrdata(path, ncols=2 * len(names))
+    t = data[:, 0]
+    if any(not np.array_equal(data[:, 2 * k], t) for k in range(1, len(names))):
+        raise MeasureError("the vectors of %s have different time columns" % path)
+    waves = {n: data[:, 2 * k + 1] for k, n in enumerate(names)}
+    zero = np.zeros_like(t)
+    waves.update({g: zero for g in GROUND})
+    return t, waves
+
+
+def terminal_records(devices, waves):
+    """(names, one array (devices x samples) per terminal) of devices given
+    as (name, node, node, ...), from a map of node to samples."""
+    if not devices or len({len(d) for d in devices}) != 1 or len(devices[0]) < 3:
+        raise MeasureError("the devices must share one form of a name and two or more nodes")
+    missing = sorted({n for d in devices for n in d[1:] if n not in waves})
+    if missing:
+        raise MeasureError("no record of node(s) %s" % ", ".join(missing[:5]))
+    names = [d[0] for d in devices]
+    return (names,) + tuple(np.array([waves[d[i]] for d in devices]) for i in range(1, len(devices[0])))
+
+
+def peak_vce(names, vc, ve, t):
+    """Largest collector-emitter voltage over devices and time:
+    (vmax, device, time of it)."""
+    t = np.asarray(t, float)
+    vmax, dmax, _, _ = vce_extremes(names, vc, ve)
+    if np.shape(vc)[-1] != t.size:
+        raise MeasureError("the records hold %d samples for %d times" % (np.shape(vc)[-1], t.size))
+    k = int(np.argmax((np.atleast_2d(vc) - np.atleast_2d(ve))[names.index(dmax)]))
+    return vmax, dmax, float(t[k])
+
+
 def run_ngspice(deck_text, workdir, name):
     """Write deck NAME.sp in workdir and run ngspice on it, single-threaded.
 

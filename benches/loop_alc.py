@@ -8,8 +8,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 
 def break_vctl(channel_text):
     """Move the core instance's vctl port to node vctl_inj and join it to
@@ -68,11 +66,9 @@ wrdata loop_alc_ac.txt tv2 ti
 def measure(header, cells, iamb, work):
     """The ALC loop's 0 dB crossings [(Hz, margin deg), ...] at ambient iamb
     (A), by Tian's double injection at vctl, in folder work."""
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        intact = fh.read()
+    intact = gb.channel_text()
     channel = break_vctl(intact)
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
-        fixture = fh.read().replace("{iamb}", repr(iamb))
+    fixture = gb.fixture_text(iamb)
 
     # nodesets from the intact channel
     ns = gb.op_nodesets(header, cells, intact, fixture, "Ven enx 0 {vdd}", work)
@@ -86,11 +82,8 @@ def measure(header, cells, iamb, work):
 
 
 def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
+    work, header, cells = gb.signoff_inputs()
     iamb = float(gb.env("SIGNOFF_IAMB"))
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells = fh.read()
     margins = measure(header, cells, iamb, work)
     for fc, pm in margins:
         print("crossing: %.4g Hz, %.1f deg" % (fc, pm))

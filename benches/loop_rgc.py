@@ -10,8 +10,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 
 def break_core(netlist_text):
     """Insert the injection points at B1 of main and dummy in the core cell.
@@ -122,23 +120,15 @@ def worst_of_loops(freq, loops):
     return worst
 
 
-def include_text(path):
-    with open(os.path.join(ROOT, path)) as fh:
-        return fh.read()
-
-
 def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells = fh.read()
+    work, header, cells = gb.signoff_inputs()
 
     # injection points and nodesets
     broken, retm, retd = break_core(cells)
     with open(os.path.join(work, "cells_broken.spice"), "w") as fh:
         fh.write(broken)
-    channel = include_text("channel/gerca.spice")
-    fixture = include_text("benches/fixture.spice").replace("{iamb}", "0")
+    channel = gb.channel_text()
+    fixture = gb.fixture_text("0")
     ns = gb.op_nodesets(header, cells, channel, fixture, "Ven enx 0 {vdd}", work)
 
     # loop gains and margins

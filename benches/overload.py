@@ -9,8 +9,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 # EN rises at 1 us with 1 mA of ambient (past Q1's cut-off at about 0.8 mA);
 # a 4 us pulse to 4 mA at 20 us; the ambient goes off at 30 us (the ALC's
 # sink still at its overload level); a 4 us pulse from dark to 4 mA at 40 us.
@@ -71,46 +69,24 @@ def ring_ratio(t, v, t_edge, window=RING_WINDOW, smooth=RING_SMOOTH):
 
 
 def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells_text = fh.read()
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        channel = fh.read()
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
-        fixture = fh.read().replace("{iamb}", repr(I_AMBIENT))
-
-    cells = gb.read_subckts(cells_text + "\n" + channel)
-    dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]
-    if len(dut) != 1:
-        raise gb.MeasureError("the fixture has no single Xdut line")
-    hbts = gb.hbt_nodes(cells, "gerca", "xdut", dut[0][1:-1])
-    if len(hbts) < 10:
-        raise gb.MeasureError("found only %d HBTs in the channel" % len(hbts))
+    work, header, cells_text = gb.signoff_inputs()
+    channel = gb.channel_text()
+    fixture = gb.fixture_text(I_AMBIENT)
+    hbts = gb.dut_hbts(cells_text, channel, fixture)
     probes = ["xdut.outm", "xdut.outd", "in", "xdut.vctl"]
-    nodes = sorted({n for _, c, e in hbts for n in (c, e) if n not in ("0", "gnd")} | set(probes))
-    saves = " ".join("v(%s)" % n for n in nodes)
+    nodes = gb.saved_nodes(hbts, probes)
+    saves = gb.save_list(nodes)
 
     deck = DECK.format(header=header, cells=cells_text, channel=channel, fixture=fixture,
                        pulse="%g" % (I_PEAK - I_AMBIENT), peak="%g" % I_PEAK, off="%g" % -I_AMBIENT,
                        saves=saves, vectors=saves)
     gb.run_ngspice(deck, work, "overload")
-    data = gb.read_wrdata(os.path.join(work, "overload.txt"), ncols=2 * len(nodes))
-    t = data[:, 0]
+    t, col = gb.read_waves(os.path.join(work, "overload.txt"), nodes)
     if t[-1] < 51e-6:
         raise gb.MeasureError("the transient stopped at %g s" % t[-1])
-    col = {n: data[:, 2 * k + 1] for k, n in enumerate(nodes)}
-    zero = np.zeros_like(t)
 
-    def wave(n):
-        return zero if n in ("0", "gnd") else col[n]
-
-    names = [d[0] for d in hbts]
-    vc = np.array([wave(c) for _, c, _ in hbts])
-    ve = np.array([wave(e) for _, _, e in hbts])
-    vmax, dmax, _, _ = gb.vce_extremes(names, vc, ve)
-    k = int(np.argmax((vc - ve)[names.index(dmax)]))
-    print("vce_max at %s, t = %.3f us" % (dmax, t[k] * 1e6))
+    vmax, dmax, tmax = gb.peak_vce(*gb.terminal_records(hbts, col), t)
+    print("vce_max at %s, t = %.3f us" % (dmax, tmax * 1e6))
     gb.report("vce_max_v", vmax)
 
     # outm over outd, settled with 1 mA of ambient, and the ringing of outm

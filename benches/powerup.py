@@ -15,14 +15,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 T0 = 0.5e-6          # vcc starts rising
 T_CHECK = 20e-6      # after vcc passes 90 %
 T_FINAL = (35e-6, 40e-6)
 EN_LEAD = 1e-6       # EN rises this long before vcc settles
 EDGE = 10e-9         # EN's edge
-VCC_LINE = "Vcc     vcc    0      {vdd}"
 
 # name: (ramp time, EN tied to vcc)
 CASES = {
@@ -89,54 +86,29 @@ def worst(results):
 
 def run_case(case, vdd, header, cells_text, channel, fixture, hbts, work):
     vcc, ven, t90, tstop = stimulus(case, vdd)
-    if fixture.count(VCC_LINE) != 1:
-        raise gb.MeasureError("the fixture has no single supply line %r" % VCC_LINE)
-    fix = fixture.replace(VCC_LINE, vcc)
-    nodes = sorted({n for _, c, e in hbts for n in (c, e) if n not in ("0", "gnd")})
-    saves = " ".join("v(%s)" % n for n in nodes)
+    fix = gb.supply_fixture(fixture, vcc)
+    nodes = gb.saved_nodes(hbts)
+    saves = gb.save_list(nodes)
     deck = DECK.format(case=case, enwhat="tied to vcc" if CASES[case][1] else "rising 1 us before vcc settles",
                        header=header, cells=cells_text, channel=channel, fixture=fix, ven=ven,
                        saves="v(outp) v(outn) " + saves, tstop="%g" % tstop, vectors=saves)
     gb.run_ngspice(deck, work, case)
-    data = gb.read_wrdata(os.path.join(work, case + ".txt"), ncols=2 * (len(nodes) + 1))
-    t = data[:, 0]
+    t, waves = gb.read_waves(os.path.join(work, case + ".txt"), ["vdiff"] + nodes)
     if t[-1] < tstop * 0.999:
         raise gb.MeasureError("case %s stopped at %g s of %g s" % (case, t[-1], tstop))
-    vdiff = data[:, 1]
-    col = {n: data[:, 2 * k + 3] for k, n in enumerate(nodes)}
-    zero = np.zeros_like(t)
-
-    def wave(n):
-        return zero if n in ("0", "gnd") else col[n]
-
-    names = [d[0] for d in hbts]
-    vc = np.array([wave(c) for _, c, _ in hbts])
-    ve = np.array([wave(e) for _, _, e in hbts])
-    vmax, dmax, _, _ = gb.vce_extremes(names, vc, ve)
-    k = int(np.argmax((vc - ve)[names.index(dmax)]))
-    err = settle_error(t, vdiff, t90)
-    print("%s: vce_max %.4f V at %s, t = %.3f us; error %.4f mV" % (case, vmax, dmax, t[k] * 1e6, err * 1e3))
+    vmax, dmax, tmax = gb.peak_vce(*gb.terminal_records(hbts, waves), t)
+    err = settle_error(t, waves["vdiff"], t90)
+    print("%s: vce_max %.4f V at %s, t = %.3f us; error %.4f mV" % (case, vmax, dmax, tmax * 1e6, err * 1e3))
     return vmax, dmax, err
 
 
 def load_channel(iamb):
-    """(header, cells text, channel text, fixture text, every HBT of the IP
-    as (path, collector, emitter)), from signoff's environment."""
-    header = gb.env("SIGNOFF_HEADER")
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells_text = fh.read()
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        channel = fh.read()
-    with open(os.path.join(ROOT, "benches", "fixture_ramp.spice")) as fh:
-        fixture = fh.read().replace("{iamb}", repr(iamb))
-    cells = gb.read_subckts(cells_text + "\n" + channel)
-    dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]
-    if len(dut) != 1:
-        raise gb.MeasureError("the fixture has no single Xdut line")
-    hbts = gb.hbt_nodes(cells, "gerca", "xdut", dut[0][1:-1])
-    if len(hbts) < 10:
-        raise gb.MeasureError("found only %d HBTs in the channel" % len(hbts))
-    return header, cells_text, channel, fixture, hbts
+    """(header, cells text, channel text, ramp fixture text, every HBT of
+    the IP as (path, collector, emitter)), from signoff's environment."""
+    _, header, cells_text = gb.signoff_inputs()
+    channel = gb.channel_text()
+    fixture = gb.fixture_text(iamb, "ramp")
+    return header, cells_text, channel, fixture, gb.dut_hbts(cells_text, channel, fixture)
 
 
 def main():

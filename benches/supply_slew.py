@@ -11,8 +11,6 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 import powerup  # noqa: E402
@@ -80,31 +78,19 @@ def main():
     iamb = float(gb.env("SIGNOFF_IAMB"))
     vdd = float(gb.env("SIGNOFF_VDD"))
     header, cells_text, channel, fixture, hbts = powerup.load_channel(iamb)
-    if fixture.count(powerup.VCC_LINE) != 1:
-        raise gb.MeasureError("the fixture has no single supply line %r" % powerup.VCC_LINE)
     pts = vcc_points(vdd)
-    fix = fixture.replace(powerup.VCC_LINE, pwl(pts))
-    nodes = sorted({n for _, c, e in hbts for n in (c, e) if n not in ("0", "gnd")})
-    saves = " ".join("v(%s)" % n for n in nodes)
+    fix = gb.supply_fixture(fixture, pwl(pts))
+    nodes = gb.saved_nodes(hbts)
+    saves = gb.save_list(nodes)
     tstop = pts[-1][0]
     gb.run_ngspice(DECK.format(header=header, cells=cells_text, channel=channel, fixture=fix,
                                saves=saves, tstop="%g" % tstop, vectors=saves), work, "supply_slew")
-    data = gb.read_wrdata(os.path.join(work, "supply_slew.txt"), ncols=2 * len(nodes))
-    t = data[:, 0]
+    t, waves = gb.read_waves(os.path.join(work, "supply_slew.txt"), nodes)
     if t[-1] < tstop * 0.999:
         raise gb.MeasureError("the run stopped at %g s of %g s" % (t[-1], tstop))
-    col = {n: data[:, 2 * k + 1] for k, n in enumerate(nodes)}
-    zero = np.zeros_like(t)
-
-    def wave(n):
-        return zero if n in ("0", "gnd") else col[n]
-
-    names = [d[0] for d in hbts]
-    vc = np.array([wave(c) for _, c, _ in hbts])
-    ve = np.array([wave(e) for _, _, e in hbts])
-    vmax, dmax, _, _ = gb.vce_extremes(names, vc, ve)
-    k = int(np.argmax((vc - ve)[names.index(dmax)]))
-    print("vce_max at %s, t = %.3f us" % (dmax, t[k] * 1e6))
+    names, vc, ve = gb.terminal_records(hbts, waves)
+    vmax, dmax, tmax = gb.peak_vce(names, vc, ve, t)
+    print("vce_max at %s, t = %.3f us" % (dmax, tmax * 1e6))
     # the largest VCE in each event's window, to name what sets the figure
     edges = [T_START] + [p[0] for p in pts if p[0] > T_START][::2] + [t[-1]]
     vce = (vc - ve).max(axis=0)

@@ -10,7 +10,6 @@
 # enabled at its operating point with the ALC settled at the burst's mean,
 # and the supply steps reach the bias's enable too.
 import os
-import re
 import sys
 
 import numpy as np
@@ -18,8 +17,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 import make_ook_stimulus as stim  # noqa: E402
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # 1,200 bits hold the burst's run of 15 ones (bits 500-514) and of 14 zeros
 # (bits 515-528) and the zero-heavy stretch after them. 24 us of burst keeps
@@ -38,9 +35,6 @@ STEP_V = 0.1          # V
 T_EDGE = 1e-9         # 0-100 % edge of the supply step
 WINDOW = 1e-6         # excursion window before and after each step
 T_STOP = T_BURST + (N_BITS + 3) * stim.T_BIT
-
-# the fixture's supply, which this bench replaces by the stepped source
-VCC_LINE = re.compile(r"^[ \t]*Vcc[ \t]+vcc[ \t]+0[ \t]+\{vdd\}[ \t]*$", re.I | re.M)
 
 DECK = """* supply_step: ook burst with vcc stepped 100 mV down and back up inside it
 .include {header}
@@ -110,15 +104,6 @@ def undisturbed(n_bits, edges, span=WINDOW, t_bit=stim.T_BIT, max_delay_bits=2):
     return mask
 
 
-def step_fixture(text, source):
-    """The fixture with its `Vcc vcc 0 {vdd}` line replaced by `source`.
-    Raises MeasureError unless that line is there exactly once."""
-    found = VCC_LINE.findall(text)
-    if len(found) != 1:
-        raise gb.MeasureError("the fixture holds the line 'Vcc vcc 0 {vdd}' %d times, not once" % len(found))
-    return VCC_LINE.sub(lambda m: source, text)
-
-
 def excursion(t, v, t_step, window=WINDOW):
     """Largest excursion of v beyond the band it spanned in the `window`
     before t_step, within `window` after t_step (0 when it stays inside).
@@ -173,16 +158,11 @@ def check_supply(t, vcc, times, dv=STEP_V):
 
 
 def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells_text = fh.read()
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        channel = fh.read()
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
-        fixture = fh.read()
+    work, header, cells_text = gb.signoff_inputs()
+    channel = gb.channel_text()
     times = step_times()
-    fixture = step_fixture(fixture, vcc_source(times)).replace("{iamb}", "0")
+    # the fixture's supply, `Vcc vcc 0 {vdd}`, replaced by the stepped source
+    fixture = gb.supply_fixture(gb.fixture_text("0"), vcc_source(times))
     b = bits()
     pwl = "\n".join("+ %.5e %.4e" % p for p in stim.pwl_points(b, T_BURST))
     deck = DECK.format(header=header, cells=cells_text, channel=channel, fixture=fixture,

@@ -4,12 +4,8 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Save every HBT's collector and emitter through one transient: EN rises at
 # 1 us, a 50 MHz burst at 16-18 us, the ambient steps to 200 uA - iamb at
@@ -50,49 +46,29 @@ def ambient_step(iamb):
 
 
 def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
+    work, header, cells_text = gb.signoff_inputs()
     iamb = float(gb.env("SIGNOFF_IAMB"))
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells_text = fh.read()
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        channel = fh.read()
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
-        fixture = fh.read().replace("{iamb}", repr(iamb))
+    channel = gb.channel_text()
+    fixture = gb.fixture_text(iamb)
 
     # every HBT of the IP, and the load pair
-    cells = gb.read_subckts(cells_text + "\n" + channel)
-    dut = [l.split() for l in fixture.splitlines() if l.lower().startswith("xdut ")]
-    if len(dut) != 1:
-        raise gb.MeasureError("the fixture has no single Xdut line")
-    hbtb = gb.hbt_nodes(cells, "gerca", "xdut", dut[0][1:-1], base=True)
-    if len(hbtb) < 10:
-        raise gb.MeasureError("found only %d HBTs in the channel" % len(hbtb))
+    hbtb = gb.dut_hbts(cells_text, channel, fixture, base=True)
     hbts = [(n, c, e) for n, c, _, e in hbtb]
     load = [("XQLp", "vnext", "ltail"), ("XQLn", "vnext", "ltail")]
     devices = hbtb + [(n, c, "outp" if n == "XQLp" else "outn", e) for n, c, e in load]
-    nodes = sorted({n for _, c, b, e in devices for n in (c, b, e) if n not in ("0", "gnd")})
-    saves = " ".join("v(%s)" % n for n in nodes)
+    nodes = gb.saved_nodes(devices)
+    saves = gb.save_list(nodes)
 
     # transient
     deck = DECK.format(header=header, cells=cells_text, channel=channel, fixture=fixture,
                        step="%g" % ambient_step(iamb), saves=saves, vectors=saves)
     gb.run_ngspice(deck, work, "vce")
-    data = gb.read_wrdata(os.path.join(work, "vce.txt"), ncols=2 * len(nodes))
-    t = data[:, 0]
-    col = {n: data[:, 2 * k + 1] for k, n in enumerate(nodes)}
-    zero = np.zeros_like(t)
-
-    def wave(n):
-        return zero if n in ("0", "gnd") else col[n]
+    t, waves = gb.read_waves(os.path.join(work, "vce.txt"), nodes)
 
     # largest VCE anywhere
-    names = [d[0] for d in hbts]
-    vc = np.array([wave(c) for _, c, _ in hbts])
-    ve = np.array([wave(e) for _, _, e in hbts])
-    vmax, dmax, _, _ = gb.vce_extremes(names, vc, ve)
-    k = int(np.argmax((vc - ve)[names.index(dmax)]))
-    print("vce_max at %s, t = %.3f us" % (dmax, t[k] * 1e6))
+    names, vc, vb, ve = gb.terminal_records(hbtb, waves)
+    vmax, dmax, tmax = gb.peak_vce(names, vc, ve, t)
+    print("vce_max at %s, t = %.3f us" % (dmax, tmax * 1e6))
     gb.report("vce_max_v", vmax)
 
     # smallest VCE of the HBTs that conduct while enabled and settled, for
@@ -100,15 +76,13 @@ def main():
     win = (t >= T_SETTLED[0]) & (t <= T_SETTLED[1])
     if win.sum() < 10:
         raise gb.MeasureError("the settled window holds too few points")
-    vb = np.array([wave(b) for _, _, b, _ in hbtb])
     vmin, dmin = gb.vce_min_conducting(names, vc[:, win], vb[:, win], ve[:, win])
     print("vce_min_enabled at %s" % dmin)
     gb.report("vce_min_enabled_v", vmin)
 
     # next-stage replica, apart from the IP's
-    lvc = np.array([wave(c) for _, c, _ in load])
-    lve = np.array([wave(e) for _, _, e in load])
-    lmax, _, _, _ = gb.vce_extremes([d[0] for d in load], lvc[:, win], lve[:, win])
+    lnames, lvc, lve = gb.terminal_records(load, waves)
+    lmax, _, _, _ = gb.vce_extremes(lnames, lvc[:, win], lve[:, win])
     gb.report("vce_load_v", lmax)
 
 

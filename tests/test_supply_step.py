@@ -23,9 +23,9 @@ def read(path):
 # --- deck --------------------------------------------------------------------
 def test_fixture_rewrite_replaces_the_one_supply():
     text = read(os.path.join(ROOT, "benches", "fixture.spice"))
-    out = ss.step_fixture(text, "Vcc vcc 0 PWL(0 {vdd})")
+    out = gb.supply_fixture(text, "Vcc vcc 0 PWL(0 {vdd})")
     assert "Vcc vcc 0 PWL(0 {vdd})" in out
-    assert ss.VCC_LINE.search(out) is None
+    assert gb.VCC_LINE.search(out) is None
     # nothing else changes
     assert len(out.splitlines()) == len(text.splitlines())
     assert sum(a != b for a, b in zip(out.splitlines(), text.splitlines())) == 1
@@ -34,7 +34,7 @@ def test_fixture_rewrite_replaces_the_one_supply():
 @pytest.mark.parametrize("case", ["step_fixture_doubled.spice", "step_fixture_missing.spice"])
 def test_fixture_rewrite_needs_the_line_once(case):
     with pytest.raises(gb.MeasureError):
-        ss.step_fixture(read(os.path.join(CASES, case)), "Vcc vcc 0 0")
+        gb.supply_fixture(read(os.path.join(CASES, case)), "Vcc vcc 0 0")
 
 
 def test_edges_inside_the_burst_with_their_windows():
