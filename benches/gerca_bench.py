@@ -777,6 +777,33 @@ def op_nodesets(header, cells, channel, fixture, stimulus, workdir):
     return nodesets(log)
 
 
+def tian_control(sweep, points, wrfile):
+    """The .control lines of Tian's double injection at one or more points,
+    one injection per ac analysis, each point's voltage then its current.
+
+    sweep: the ac sweep ('dec 40 100 200meg'); points: (suffix, return
+    node, injected node, injection source) for each point, whose sources
+    carry ac {vac<suffix>} and {iac<suffix>}; wrfile: the wrdata file, which
+    gets tv<suffix> and ti<suffix> of every point in order (the ratios of
+    tian_loop_gain). Starts with the operating point, ends with wrdata."""
+    if not points or len({p[0] for p in points}) != len(points):
+        raise MeasureError("the injection points need distinct suffixes")
+    lines = ["op"]
+    steps = []
+    for suffix, ret, inj, source in points:
+        steps.append(("vac" + suffix, "tv" + suffix, "-v(%s)/v(%s)" % (ret, inj)))
+        steps.append(("iac" + suffix, "ti" + suffix, "(1+i(%s))/(-1*i(%s))" % (source, source)))
+    for n, (param, vector, expr) in enumerate(steps):
+        if n:
+            lines.append("alterparam %s=0" % steps[n - 1][0])
+        lines += ["alterparam %s=1" % param, "reset", "ac " + sweep, "let %s = %s" % (vector, expr)]
+    # an analysis's vectors are read back through its plot, acN, after the next
+    kept = ["%s2" % vector for _, vector, _ in steps[:-1]]
+    lines += ["let %s = ac%d.%s" % (k, n + 1, vector) for n, (k, (_, vector, _)) in enumerate(zip(kept, steps))]
+    lines.append("wrdata %s %s" % (wrfile, " ".join(kept + [steps[-1][1]])))
+    return "\n".join(lines) + "\n"
+
+
 def report(name, value):
     """Print a figure the way signoff reads it."""
     if value is None or not math.isfinite(value):

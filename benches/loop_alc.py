@@ -46,19 +46,8 @@ Ven enx 0 {{vdd}}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-op
-alterparam vac=1
-reset
-ac dec 40 100 200meg
-let tv = -v(xdut.vctl)/v(xdut.vctl_inj)
-alterparam vac=0
-alterparam iac=1
-reset
-ac dec 40 100 200meg
-let ti = (1+i(v.xdut.vinj))/(-1*i(v.xdut.vinj))
-let tv2 = ac1.tv
-wrdata loop_alc_ac.txt tv2 ti
-.endc
+""" + gb.tian_control("dec 40 100 200meg", [("", "xdut.vctl", "xdut.vctl_inj", "v.xdut.vinj")],
+                      "loop_alc_ac.txt") + """.endc
 .end
 """
 

@@ -60,31 +60,10 @@ Ven enx 0 {{vdd}}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-op
-alterparam vacm=1
-reset
-ac dec 40 100k 20G
-let tvm = -v(xdut.xcore.{retm})/v(xdut.xcore.b1m_inj)
-alterparam vacm=0
-alterparam iacm=1
-reset
-ac dec 40 100k 20G
-let tim = (1+i(v.xdut.xcore.vinjm))/(-1*i(v.xdut.xcore.vinjm))
-alterparam iacm=0
-alterparam vacd=1
-reset
-ac dec 40 100k 20G
-let tvd = -v(xdut.xcore.{retd})/v(xdut.xcore.b1d_inj)
-alterparam vacd=0
-alterparam iacd=1
-reset
-ac dec 40 100k 20G
-let tid = (1+i(v.xdut.xcore.vinjd))/(-1*i(v.xdut.xcore.vinjd))
-let tvm2 = ac1.tvm
-let tim2 = ac2.tim
-let tvd2 = ac3.tvd
-wrdata loop_rgc_ac.txt tvm2 tim2 tvd2 tid
-.endc
+""" + gb.tian_control("dec 40 100k 20G",
+                      [("m", "xdut.xcore.{retm}", "xdut.xcore.b1m_inj", "v.xdut.xcore.vinjm"),
+                       ("d", "xdut.xcore.{retd}", "xdut.xcore.b1d_inj", "v.xdut.xcore.vinjd")],
+                      "loop_rgc_ac.txt") + """.endc
 .end
 """
 

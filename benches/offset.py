@@ -9,7 +9,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Read the sink's current through a 0 V source in the drain of every core MOS
 # whose gate is vctl: device terminals and port nets survive extraction,
 # instance names do not.
@@ -106,16 +105,12 @@ def parse_log(text):
 
 
 def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells = probe_sink(fh.read())
+    work, header, cells = gb.signoff_inputs()
+    cells = probe_sink(cells)
 
     # channel and fixture
-    with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
-        channel = fh.read()
-    with open(os.path.join(ROOT, "benches", "fixture.spice")) as fh:
-        fixture = fh.read().replace("{iamb}", "0")
+    channel = gb.channel_text()
+    fixture = gb.fixture_text("0")
 
     # run and figures
     log = gb.run_ngspice(DECK.format(header=header, cells=cells, channel=channel,
