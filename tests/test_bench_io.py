@@ -13,11 +13,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import gerca_bench as gb  # noqa: E402
 
 
-def read(path):
-    with open(path) as fh:
-        return fh.read()
-
-
 def circuit_lines(text):
     """Element and control lines of a netlist: comments and blanks left out."""
     return [l for l in text.splitlines() if l.strip() and not l.lstrip().startswith("*")]
@@ -82,7 +77,7 @@ def test_swap_sections_needs_sections_in_the_base():
 # The two fixtures
 # ---------------------------------------------------------------------------
 def test_settled_fixture_is_the_file_with_its_ideal_sources():
-    text = read(os.path.join(ROOT, "benches", "fixture.spice"))
+    text = gb.read_text(os.path.join(ROOT, "benches", "fixture.spice"))
     assert gb.fixture_text(2e-4) == text.replace("{iamb}", "0.0002")
     assert gb.fixture_text("0") == text.replace("{iamb}", "0")
     lines = circuit_lines(gb.fixture_text(0.0))
@@ -114,6 +109,11 @@ def test_ramp_fixture_changes_only_the_chip_sources():
     assert sum(l.startswith(".func") for l in ramp) == 4
 
 
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(gb.MeasureError):
+        gb.read_text(str(tmp_path / "fixture.spice"))
+
+
 def test_unknown_fixture_fails():
     with pytest.raises(gb.MeasureError):
         gb.fixture_text(0.0, "ramped")
@@ -132,7 +132,7 @@ def test_supply_fixture_in_the_ramp_fixture():
 @pytest.mark.parametrize("case", ["step_fixture_doubled.spice", "step_fixture_missing.spice"])
 def test_supply_fixture_needs_the_line_once(case):
     with pytest.raises(gb.MeasureError):
-        gb.supply_fixture(read(os.path.join(CASES, case)), "Vcc vcc 0 0")
+        gb.supply_fixture(gb.read_text(os.path.join(CASES, case)), "Vcc vcc 0 0")
 
 
 # ---------------------------------------------------------------------------
