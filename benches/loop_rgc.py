@@ -10,8 +10,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 
 def break_core(netlist_text):
     """Insert the injection points at B1 of main and dummy in the core cell.
@@ -62,31 +60,10 @@ Ven enx 0 {{vdd}}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-op
-alterparam vacm=1
-reset
-ac dec 40 100k 20G
-let tvm = -v(xdut.xcore.{retm})/v(xdut.xcore.b1m_inj)
-alterparam vacm=0
-alterparam iacm=1
-reset
-ac dec 40 100k 20G
-let tim = (1+i(v.xdut.xcore.vinjm))/(-1*i(v.xdut.xcore.vinjm))
-alterparam iacm=0
-alterparam vacd=1
-reset
-ac dec 40 100k 20G
-let tvd = -v(xdut.xcore.{retd})/v(xdut.xcore.b1d_inj)
-alterparam vacd=0
-alterparam iacd=1
-reset
-ac dec 40 100k 20G
-let tid = (1+i(v.xdut.xcore.vinjd))/(-1*i(v.xdut.xcore.vinjd))
-let tvm2 = ac1.tvm
-let tim2 = ac2.tim
-let tvd2 = ac3.tvd
-wrdata loop_rgc_ac.txt tvm2 tim2 tvd2 tid
-.endc
+""" + gb.tian_control("dec 40 100k 20G",
+                      [("m", "xdut.xcore.{retm}", "xdut.xcore.b1m_inj", "v.xdut.xcore.vinjm"),
+                       ("d", "xdut.xcore.{retd}", "xdut.xcore.b1d_inj", "v.xdut.xcore.vinjd")],
+                      "loop_rgc_ac.txt") + """.endc
 .end
 """
 
@@ -122,23 +99,15 @@ def worst_of_loops(freq, loops):
     return worst
 
 
-def include_text(path):
-    with open(os.path.join(ROOT, path)) as fh:
-        return fh.read()
-
-
 def main():
-    work = gb.env("SIGNOFF_DIR")
-    header = gb.env("SIGNOFF_HEADER")
-    with open(gb.env("SIGNOFF_NETLIST")) as fh:
-        cells = fh.read()
+    work, header, cells = gb.signoff_inputs()
 
     # injection points and nodesets
     broken, retm, retd = break_core(cells)
     with open(os.path.join(work, "cells_broken.spice"), "w") as fh:
         fh.write(broken)
-    channel = include_text("channel/gerca.spice")
-    fixture = include_text("benches/fixture.spice").replace("{iamb}", "0")
+    channel = gb.channel_text()
+    fixture = gb.fixture_text("0")
     ns = gb.op_nodesets(header, cells, channel, fixture, "Ven enx 0 {vdd}", work)
 
     # loop gains and margins
