@@ -729,6 +729,34 @@ def run_ngspice(deck_text, workdir, name):
     return log
 
 
+STALL = "timestep too small"
+
+
+def run_tran(deck_text, workdir, name, steps):
+    """Run a transient deck whose `tran` line carries {step} for its step
+    limit, with each limit of `steps` in turn while ngspice stops on a
+    collapsed timestep; any other failure, or a stall at the last limit,
+    raises MeasureError. The VBIC HBTs with self-heating stall at zero
+    current (kit notes), at some step limits and not at others; a stalled
+    attempt's log is kept as NAME.stall_STEP.log. Returns (log, limit).
+    """
+    if "{step}" not in deck_text:
+        raise MeasureError("deck %s has no {step} in its tran line" % name)
+    if not steps:
+        raise MeasureError("no step limit given for deck %s" % name)
+    for k, step in enumerate(steps):
+        try:
+            return run_ngspice(deck_text.replace("{step}", step), workdir, name), step
+        except MeasureError:
+            log_path = os.path.join(workdir, name + ".log")
+            log = open(log_path).read() if os.path.isfile(log_path) else ""
+            if STALL not in log.lower() or k == len(steps) - 1:
+                raise
+            os.replace(log_path, os.path.join(workdir, "%s.stall_%s.log" % (name, step)))
+            print("%s: timestep stall with steps of at most %s; run again at %s" % (name, step, steps[k + 1]))
+    raise MeasureError("unreachable")
+
+
 OP_DECK = """* operating point, for the nodesets of a deck with injection sources
 .include {header}
 {cells}

@@ -20,6 +20,7 @@ T_CHECK = 20e-6      # after vcc passes 90 %
 T_FINAL = (35e-6, 40e-6)
 EN_LEAD = 1e-6       # EN rises this long before vcc settles
 EDGE = 10e-9         # EN's edge
+STEPS = ("5n", "2n", "1n")   # step limits, the next one after a stall
 
 # name: (ramp time, EN tied to vcc)
 CASES = {
@@ -34,13 +35,17 @@ DECK = """* powerup {case}: vcc from 0, EN {enwhat}
 {channel}
 {fixture}
 {ven}
-.option method=gear reltol=1e-4
+* trtol=1 (ngspice's default 7): smaller steps where the truncation error
+* grows; without it an HBT with self-heating stalled at zero current as the
+* supply-good released the channel (bias XQR at 1.29 us, 1 us ramp, tt)
+.option method=gear trtol=1 reltol=1e-4
 .control
 set num_threads=1
 save {saves}
-* step at most 5 ns: at 20 ns an HBT's timestep collapsed as the lines
-* turned on (1 us ramp, ss_cold and ff at -40 C)
-tran 5n {tstop} 0 5n
+* step at most 5 ns (at 20 ns an HBT's timestep collapsed as the lines
+* turned on, 1 us ramp, ss_cold and ff at -40 C); after such a stall the
+* run is made again at 2 ns, then 1 ns
+tran {{step}} {tstop} 0 {{step}}
 let vdiff = v(outp)-v(outn)
 wrdata {case}.txt vdiff {vectors}
 .endc
@@ -92,7 +97,7 @@ def run_case(case, vdd, header, cells_text, channel, fixture, hbts, work):
     deck = DECK.format(case=case, enwhat="tied to vcc" if CASES[case][1] else "rising 1 us before vcc settles",
                        header=header, cells=cells_text, channel=channel, fixture=fix, ven=ven,
                        saves="v(outp) v(outn) " + saves, tstop="%g" % tstop, vectors=saves)
-    gb.run_ngspice(deck, work, case)
+    gb.run_tran(deck, work, case, STEPS)
     t, waves = gb.read_waves(os.path.join(work, case + ".txt"), ["vdiff"] + nodes)
     if t[-1] < tstop * 0.999:
         raise gb.MeasureError("case %s stopped at %g s of %g s" % (case, t[-1], tstop))

@@ -8,6 +8,8 @@
 # 0.2 us and 3 us and to 2.0 V for 0.2 us and 3 us (10 ns edges, each
 # followed by a recovery, 25 us after the dips that trip the supply-good),
 # and a ramp down to 0 in 1 us. Figure: the largest VCE of any HBT of the IP.
+# Steps of at most 20 ns, with trtol=1; after a collapsed timestep the run is
+# made again at 5 ns (gb.run_tran).
 import os
 import sys
 
@@ -18,6 +20,7 @@ import powerup  # noqa: E402
 T_START = 30e-6
 STEP_EDGE = 10e-9
 FINE_EDGE = 1e-9
+STEPS = ("20n", "5n")   # step limits, the next one after a stall
 
 DECK = """* supply_slew: steps, dips and power-down with EN tied to vcc
 .include {header}
@@ -25,11 +28,15 @@ DECK = """* supply_slew: steps, dips and power-down with EN tied to vcc
 {channel}
 {fixture}
 Ven     enx    vcc    0
-.option method=gear reltol=1e-4
+* trtol=1 (ngspice's default 7): smaller steps where the truncation error
+* grows; without it HBTs with self-heating stalled at zero current (bias XQR
+* at power-up, the guard's sinks at the dip to 2.0 V and in the power-down,
+* the fixture's load pair), at tt and at tt, -40 C, 3.6 V
+.option method=gear trtol=1 reltol=1e-4
 .control
 set num_threads=1
 save {saves}
-tran 5n {tstop} 0 20n
+tran {{step}} {tstop} 0 {{step}}
 wrdata supply_slew.txt {vectors}
 .endc
 .end
@@ -83,8 +90,8 @@ def main():
     nodes = gb.saved_nodes(hbts)
     saves = gb.save_list(nodes)
     tstop = pts[-1][0]
-    gb.run_ngspice(DECK.format(header=header, cells=cells_text, channel=channel, fixture=fix,
-                               saves=saves, tstop="%g" % tstop, vectors=saves), work, "supply_slew")
+    gb.run_tran(DECK.format(header=header, cells=cells_text, channel=channel, fixture=fix,
+                            saves=saves, tstop="%g" % tstop, vectors=saves), work, "supply_slew", STEPS)
     t, waves = gb.read_waves(os.path.join(work, "supply_slew.txt"), nodes)
     if t[-1] < tstop * 0.999:
         raise gb.MeasureError("the run stopped at %g s of %g s" % (t[-1], tstop))

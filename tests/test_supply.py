@@ -87,3 +87,54 @@ def test_supply_waveform_covers_the_events():
 def test_supply_waveform_rejects_a_bad_vdd():
     with pytest.raises(gb.MeasureError):
         supply_slew.vcc_points(1.2)
+
+
+class FakeNgspice:
+    """Stands in for gb.run_ngspice: the step limits in `stall` stall, one
+    in `broken` fails otherwise; writes the log as ngspice would."""
+
+    def __init__(self, stall=(), broken=()):
+        self.stall, self.broken, self.calls = set(stall), set(broken), []
+
+    def __call__(self, deck, workdir, name):
+        step = deck.split()[1]
+        self.calls.append(step)
+        log = os.path.join(workdir, name + ".log")
+        if step in self.stall:
+            open(log, "w").write("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+            raise gb.MeasureError("ngspice failed")
+        if step in self.broken:
+            open(log, "w").write("Error: unknown subckt\n")
+            raise gb.MeasureError("ngspice failed")
+        open(log, "w").write("ok\n")
+        return "ok"
+
+
+def test_run_tran_reruns_after_a_stall(tmp_path, monkeypatch):
+    fake = FakeNgspice(stall={"5n"})
+    monkeypatch.setattr(gb, "run_ngspice", fake)
+    log, step = gb.run_tran("tran {step} 1u 0 {step}", str(tmp_path), "d", ("5n", "2n", "1n"))
+    assert (log, step) == ("ok", "2n") and fake.calls == ["5n", "2n"]
+    assert (tmp_path / "d.stall_5n.log").exists()
+
+
+def test_run_tran_fails_when_the_last_limit_stalls(tmp_path, monkeypatch):
+    fake = FakeNgspice(stall={"5n", "2n"})
+    monkeypatch.setattr(gb, "run_ngspice", fake)
+    with pytest.raises(gb.MeasureError):
+        gb.run_tran("tran {step} 1u 0 {step}", str(tmp_path), "d", ("5n", "2n"))
+    assert fake.calls == ["5n", "2n"]
+
+
+def test_run_tran_does_not_rerun_other_failures(tmp_path, monkeypatch):
+    fake = FakeNgspice(broken={"5n"})
+    monkeypatch.setattr(gb, "run_ngspice", fake)
+    with pytest.raises(gb.MeasureError):
+        gb.run_tran("tran {step} 1u 0 {step}", str(tmp_path), "d", ("5n", "2n"))
+    assert fake.calls == ["5n"]
+
+
+@pytest.mark.parametrize("deck, steps", [("tran 5n 1u 0 5n", ("5n",)), ("tran {step} 1u", ())])
+def test_run_tran_fails_on_a_bad_deck_or_no_limit(tmp_path, deck, steps):
+    with pytest.raises(gb.MeasureError):
+        gb.run_tran(deck, str(tmp_path), "d", steps)

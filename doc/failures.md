@@ -355,3 +355,17 @@ named, unless a line says otherwise.
     self-heating (selft=0); it is the bench's load, not the IP. The run then
     went on to the power-down ramp (128.8 us), where it stalled again
     (item 52).
+52. **The ramp transients stalled on HBTs with self-heating at zero
+    current** ("timestep too small"): bias XQR as the supply-good released
+    the channel on the 1 us power-up ramp (tt, 200 uA, 1.29 us), the
+    guard's sinks at the dip to 2.0 V and in the power-down ramp (tt, -40 C,
+    3.6 V), the fixture's load pair in the power-down (tt). Which step
+    limit stalled changed with any small change of the deck (20, 10 and
+    5 ns each stalled in one case and passed in another); with the HBTs'
+    self-heating off (a scratch run, not a design) nothing stalled; ngspice's
+    gmin, a looser reltol, more Newton iterations and trapezoidal
+    integration did not help. Fix: the power-up and supply_slew decks run
+    with trtol=1 (smaller steps where the truncation error grows; about 3 %
+    more time points), and a run that still stalls is made again at a finer
+    step limit (gb.run_tran: 5, 2, 1 ns for power-up; 20, 5 ns for
+    supply_slew); a stall at the last limit fails the bench.
