@@ -245,15 +245,15 @@ C {capa.sym} 2600 3900 0 0 {name=Cw_hg m=1 value=100f footprint=1206 device="est
 C {lab_pin.sym} 2600 3870 0 1 {name=l145 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 2600 3930 0 1 {name=l146 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 3860 0 0 0.2 0.2 {}
-T {vb4 = 2 Vbe, vr3 = vb4 + 0.67 (vcca - vb4) less the replica draw: one 80 uA branch hung on vcca; at EN falling vr3 is lifted toward vcca; vb3 is vr3 buffered (below)} -100 4050 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 4420 0 0 {name=RVA w=1e-06 l=2.695e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {vb4 = 2 Vbe, vb3 = vb4 + 0.653 (vcca - vb4): one 80 uA branch hung on vcca; at EN falling vb3 is lifted toward vcca} -100 4050 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 4420 0 0 {name=RVA w=1e-06 l=2.834e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4390 0 1 {name=l147 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 0 4450 0 1 {name=l148 sig_type=std_logic lab=vr3}
-T {7.0 k: 0.33 of the 21.3 k above vb4 (0.6 before: Q3m overload, failures 40, 50)} 90 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 4420 0 0 {name=RVB w=1e-06 l=5.473e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4390 0 1 {name=l149 sig_type=std_logic lab=vr3}
+C {lab_pin.sym} 0 4450 0 1 {name=l148 sig_type=std_logic lab=vb3}
+T {7.4 k: 0.347 of the 21.25 k above vb4 (0.4 before: c1m about 0.1 V higher at -40 C, 3.6 V, so Q3m stays under 1.5 V when Q1 cuts off under overload)} 90 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4420 0 0 {name=RVB w=1e-06 l=5.334e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4390 0 1 {name=l149 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 520 4450 0 1 {name=l150 sig_type=std_logic lab=vb4}
-T {14.3 k: 0.67 of it; the replicas draw 15-24 uA PTAT from vr3 (about 0.1 V less when hot), so c1m sits higher when cold at high vcca, where Q3m is closest to 1.5 V when Q1 cuts off} 610 4380 0 0 0.2 0.2 {}
+T {13.9 k: 0.653 of it, so vb3 - vb4 = 0.653 (vcca - vb4)} 610 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 4420 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 4390 0 1 {name=l151 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1020 4420 0 0 {name=l152 sig_type=std_logic lab=vb4}
@@ -265,8 +265,8 @@ C {lab_pin.sym} 1580 4390 0 1 {name=l155 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 1540 4420 0 0 {name=l156 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 1580 4450 0 1 {name=l157 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1580 4420 0 1 {name=l158 sig_type=std_logic lab=gnd}
-C {capa.sym} 2080 4420 0 0 {name=Cw_vr3 m=1 value=50f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2080 4390 0 1 {name=l159 sig_type=std_logic lab=vr3}
+C {capa.sym} 2080 4420 0 0 {name=Cw_vb3 m=1 value=50f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2080 4390 0 1 {name=l159 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 2080 4450 0 1 {name=l160 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2170 4380 0 0 0.2 0.2 {}
 C {capa.sym} 2600 4420 0 0 {name=Cw_vb4 m=1 value=50f footprint=1206 device="estimated wire load"}
@@ -282,8 +282,8 @@ T {EN low: RV3U across RVA while vcca falls;} 3210 4380 0 0 0.2 0.2 {}
 T {EN high: off (Vsg <= 0); w=2u: its on resistance is small beside RV3U's 39 k} 3210 4394 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3640 4420 0 0 {name=RV3U w=1e-06 l=150e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 4390 0 1 {name=l30005 sig_type=std_logic lab=v3u}
-C {lab_pin.sym} 3640 4450 0 1 {name=l30006 sig_type=std_logic lab=vr3}
-T {39 k: lifts vr3 (so vb3) up to 85 mV (ratio 0.6 -> 0.65), so c1m} 3730 4380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3640 4450 0 1 {name=l30006 sig_type=std_logic lab=vb3}
+T {39 k: lifts vb3 up to 85 mV (ratio 0.6 -> 0.65), so c1m} 3730 4380 0 0 0.2 0.2 {}
 T {is left nearer mid-way between in and vcca when Q1 cuts off} 3730 4394 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 3900 0 0 {name=CHM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3120 3870 0 1 {name=l20001 sig_type=std_logic lab=hg}
@@ -597,61 +597,3 @@ C {capa.sym} 1560 7550 0 0 {name=Cw_gq m=1 value=20f footprint=1206 device="esti
 C {lab_pin.sym} 1560 7520 0 1 {name=l50065 sig_type=std_logic lab=gq}
 C {lab_pin.sym} 1560 7580 0 1 {name=l50066 sig_type=std_logic lab=gnd}
 T {estimated wire load} 1650 7510 0 0 0.2 0.2 {}
-T {vb3 buffer: a flipped follower (MB1, MB2) copies vr3 onto vb3 with MB1R as its level-shift replica, so that the saturating Q3m of a supply} -100 7630 0 0 0.3 0.3 {}
-T {step cannot drag the dummy Q3d base down (failure 48, finding H5): MB2 sources the mA that Q3m then draws, MB1 and RSN/CSN sink} -100 7660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 7800 0 0 {name=MB1R l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 7770 0 1 {name=l_MB1R_t sig_type=std_logic lab=vr3}
-C {lab_pin.sym} -20 7800 0 0 {name=l_MB1R_g sig_type=std_logic lab=vg3}
-C {lab_pin.sym} 20 7830 0 1 {name=l_MB1R_b sig_type=std_logic lab=vg3}
-C {lab_pin.sym} 20 7800 0 1 {name=l_MB1R_k sig_type=std_logic lab=vr3}
-T {replica of one MB1 unit at the same 20 uA: vg3 = vr3 - Vsg, so vb3 = vr3} 90 7760 0 0 0.2 0.2 {}
-T {body on its source, as MB1, so the two Vsg match} 90 7774 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 7800 0 0 {name=MB1RS l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7770 0 1 {name=l_MB1RS_t sig_type=std_logic lab=vg3}
-C {lab_pin.sym} 500 7800 0 0 {name=l_MB1RS_g sig_type=std_logic lab=nb_in}
-C {lab_pin.sym} 540 7830 0 1 {name=l_MB1RS_b sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 540 7800 0 1 {name=l_MB1RS_k sig_type=std_logic lab=gnd}
-T {one nb_in unit: 20 uA x T/300.15 K} 610 7760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 7800 0 0 {name=MB1 l=0.45u w=2u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 7770 0 1 {name=l_MB1_t sig_type=std_logic lab=vb3}
-C {lab_pin.sym} 1020 7800 0 0 {name=l_MB1_g sig_type=std_logic lab=vg3}
-C {lab_pin.sym} 1060 7830 0 1 {name=l_MB1_b sig_type=std_logic lab=bx}
-C {lab_pin.sym} 1060 7800 0 1 {name=l_MB1_k sig_type=std_logic lab=vb3}
-T {40 units at MB1S 800 uA: the loop pulls bx down at 0.8 mA} 1130 7760 0 0 0.2 0.2 {}
-T {into MB2 gate, fast enough to follow a 10 ns supply step} 1130 7774 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 7800 0 0 {name=MB1S l=2u w=20u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 7770 0 1 {name=l_MB1S_t sig_type=std_logic lab=bx}
-C {lab_pin.sym} 1540 7800 0 0 {name=l_MB1S_g sig_type=std_logic lab=nb_in}
-C {lab_pin.sym} 1580 7830 0 1 {name=l_MB1S_b sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1580 7800 0 1 {name=l_MB1S_k sig_type=std_logic lab=gnd}
-T {40 nb_in units: 800 uA at 27 C} 1650 7760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 7800 0 0 {name=MB2 l=0.45u w=20u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 7770 0 1 {name=l_MB2_t sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 2060 7800 0 0 {name=l_MB2_g sig_type=std_logic lab=bx}
-C {lab_pin.sym} 2100 7830 0 1 {name=l_MB2_b sig_type=std_logic lab=vb3}
-C {lab_pin.sym} 2100 7800 0 1 {name=l_MB2_k sig_type=std_logic lab=vcca}
-T {80u: sources 4-5 mA with bx near ground (Q3m in saturation draws that from vb3);} 2170 7760 0 0 0.2 0.2 {}
-T {at 0.8 mA its Vsg of about 1.1 V leaves MB1 0.3 V of Vsd at 3.6 V; from vcca, so vb3 never leads vcca} 2170 7774 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 7800 0 0 {name=MBU l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 7770 0 1 {name=l_MBU_t sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 2580 7800 0 0 {name=l_MBU_g sig_type=std_logic lab=enq}
-C {lab_pin.sym} 2620 7830 0 1 {name=l_MBU_b sig_type=std_logic lab=bx}
-C {lab_pin.sym} 2620 7800 0 1 {name=l_MBU_k sig_type=std_logic lab=vcc}
-T {EN low: bx to vcca, MB2 off} 2690 7760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3120 7800 0 0 {name=RB3 w=1e-06 l=150e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3120 7770 0 1 {name=l_RB3_t sig_type=std_logic lab=vb3}
-C {lab_pin.sym} 3120 7830 0 1 {name=l_RB3_b sig_type=std_logic lab=vr3}
-T {39 k: vb3 follows vr3 while the lines are off; 1 uA when on} 3210 7760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3640 7800 0 0 {name=RSN w=4e-06 l=1.5e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3640 7770 0 1 {name=l_RSN_t sig_type=std_logic lab=vb3}
-C {lab_pin.sym} 3640 7830 0 1 {name=l_RSN_b sig_type=std_logic lab=vsn}
-T {about 100 ohm with CSN: damps the follower; without it vb3 overshot vr3 by 0.25 V} 3730 7760 0 0 0.2 0.2 {}
-T {as Q3m left saturation, and Q1d reached 1.54 V (ff, -40 C, 2.8 -> 3.6 V)} 3730 7774 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4160 7800 0 0 {name=CSN model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4160 7770 0 1 {name=l_CSN_t sig_type=std_logic lab=vsn}
-C {lab_pin.sym} 4160 7830 0 1 {name=l_CSN_b sig_type=std_logic lab=gnd}
-T {20 pF} 4250 7760 0 0 0.2 0.2 {}
-C {capa.sym} 4680 7800 0 0 {name=Cw_vg3 m=1 value=50f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 4680 7770 0 1 {name=l_Cw_vg3_t sig_type=std_logic lab=vg3}
-C {lab_pin.sym} 4680 7830 0 1 {name=l_Cw_vg3_b sig_type=std_logic lab=gnd}
-T {estimated wire load} 4770 7760 0 0 0.2 0.2 {}

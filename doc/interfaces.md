@@ -47,14 +47,12 @@ in the other cells are arrays of the same unit.
 
 All lines are pulled to ground while EN is low.
 
-- vb4 = 2 Vbe (two diode-connected npn13G2 in series), from one divider hung
-  on vcca (about 80 uA) whose tap vr3 = vb4 + 0.67 x (vcca - vb4), less
-  15-24 uA PTAT of replica current times its 5 kohm (so c1m sits higher
-  when cold at high vcca). vb3 is vr3 copied by a flipped voltage follower
-  (800 uA PTAT, PMOS pass device from vcca): it sources the 4-5 mA that a
-  saturated Q3m draws from its base during a 10 ns supply step, so the
-  dummy's Q3d keeps its base; vb3 never leads vcca, and with EN low the
-  follower is off and vb3 follows vr3 through 39 kohm. Both fall with vcca.
+- vb4 = 2 Vbe (two diode-connected npn13G2 in series), vb3 = vb4 + 0.653 x
+  (vcca - vb4), from one branch hung on vcca (about 80 uA), each loaded by at
+  most 15 uA of base current. Both fall with vcca. The ratio (0.6 before)
+  puts c1m = vb3 - Vbe about 0.1 V higher at -40 C and 3.6 V, where Q3m's
+  VCE is vcca - c1m for the nanoseconds that Q1 is cut off by a step of
+  overload light; at 85 C and 3.0 V it lowers Q3's DC VCE by about 0.08 V.
 
 ## Cells and ports (port order is the symbol's)
 
