@@ -245,15 +245,15 @@ C {capa.sym} 2600 3900 0 0 {name=Cw_hg m=1 value=100f footprint=1206 device="est
 C {lab_pin.sym} 2600 3870 0 1 {name=l145 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 2600 3930 0 1 {name=l146 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 3860 0 0 0.2 0.2 {}
-T {vb4 = 2 Vbe, vb3 = vb4 + 0.653 (vcca - vb4): one 80 uA branch hung on vcca; at EN falling vb3 is lifted toward vcca} -100 4050 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 4420 0 0 {name=RVA w=1e-06 l=2.834e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {vb4 = 2 Vbe, vb3 = vb4 + 0.645 (vcca - vb4): one 80 uA branch hung on vcca; at EN falling vb3 is lifted toward vcca} -100 4050 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 4420 0 0 {name=RVA w=1e-06 l=2.900e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4390 0 1 {name=l147 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 0 4450 0 1 {name=l148 sig_type=std_logic lab=vb3}
-T {7.4 k: 0.347 of the 21.25 k above vb4 (0.4 before: c1m about 0.1 V higher at -40 C, 3.6 V, so Q3m stays under 1.5 V when Q1 cuts off under overload)} 90 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 4420 0 0 {name=RVB w=1e-06 l=5.334e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {7.6 k: 0.355 of the 21.25 k above vb4 (0.4 before: c1m about 0.09 V higher at -40 C, 3.6 V, so Q3m stays under 1.5 V when Q1 cuts off under overload; higher ratios push Q1m past 1.49 V there at 85 C)} 90 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4420 0 0 {name=RVB w=1e-06 l=5.268e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 4390 0 1 {name=l149 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 520 4450 0 1 {name=l150 sig_type=std_logic lab=vb4}
-T {13.9 k: 0.653 of it, so vb3 - vb4 = 0.653 (vcca - vb4)} 610 4380 0 0 0.2 0.2 {}
+T {13.7 k: 0.645 of it, so vb3 - vb4 = 0.645 (vcca - vb4)} 610 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 4420 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 4390 0 1 {name=l151 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1020 4420 0 0 {name=l152 sig_type=std_logic lab=vb4}

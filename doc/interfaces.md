@@ -47,12 +47,14 @@ in the other cells are arrays of the same unit.
 
 All lines are pulled to ground while EN is low.
 
-- vb4 = 2 Vbe (two diode-connected npn13G2 in series), vb3 = vb4 + 0.653 x
+- vb4 = 2 Vbe (two diode-connected npn13G2 in series), vb3 = vb4 + 0.645 x
   (vcca - vb4), from one branch hung on vcca (about 80 uA), each loaded by at
   most 15 uA of base current. Both fall with vcca. The ratio (0.6 before)
-  puts c1m = vb3 - Vbe about 0.1 V higher at -40 C and 3.6 V, where Q3m's
+  puts c1m = vb3 - Vbe about 0.09 V higher at -40 C and 3.6 V, where Q3m's
   VCE is vcca - c1m for the nanoseconds that Q1 is cut off by a step of
-  overload light; at 85 C and 3.0 V it lowers Q3's DC VCE by about 0.08 V.
+  overload light. At 85 C and 3.0 V it lowers Q3's DC VCE by about 0.07 V;
+  at 85 C and 3.6 V it raises Q1's by about 0.1 V, and Q1m's peak under
+  overload there bounds the ratio from above.
 
 ## Cells and ports (port order is the symbol's)
 
