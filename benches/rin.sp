@@ -15,8 +15,8 @@ Bnbin   vsup   nb_in  I = 80u*(temper+273.15)/300.15
 XMNIN   nb_in  nb_in  0     0  sg13_hv_nmos w=20u l=2u ng=1 m=4
 
 * vb3, vb4: the bias cell's divider on two stacked Vbe (XRVA, XRVB, XQV1, XQV2)
-XRVA    vcca   vb3    0     rppd w=1e-6 l=32.62e-6 m=1 b=0
-XRVB    vb3    vb4    0     rppd w=1e-6 l=49.06e-6 m=1 b=0
+XRVA    vcca   vb3    0     rppd w=1e-6 l=29.00e-6 m=1 b=0
+XRVB    vb3    vb4    0     rppd w=1e-6 l=52.68e-6 m=1 b=0
 XQV1    vb4    vb4    vbm   0  npn13G2 Nx=1
 XQV2    vbm    vbm    0     0  npn13G2 Nx=1
 

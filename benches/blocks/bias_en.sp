@@ -83,7 +83,7 @@ echo "vhdr_drop_mv = $&vhdr_drop_mv"
 echo "i_vcca_ma = $&i_vcca_ma"
 meas tran vb3_v find v(vb3) at=30u
 meas tran vb4_v find v(vb4) at=30u
-let vb3_target_v = vb4_v + 0.6*(vcca_s - vb4_v)
+let vb3_target_v = vb4_v + 0.645*(vcca_s - vb4_v)
 echo "vb3_v = $&vb3_v"
 echo "vb4_v = $&vb4_v"
 echo "vb3_target_v = $&vb3_target_v"
