@@ -369,3 +369,27 @@ named, unless a line says otherwise.
     more time points), and a run that still stalls is made again at a finer
     step limit (gb.run_tran: 5, 2, 1 ns for power-up; 20, 5 ns for
     supply_slew); a stall at the last limit fails the bench.
+53. **A buffered vb3 overshot by 0.25 V as Q3m left saturation**
+    (scratch supply-step deck, ff, -40 C, 2.8/3.0 -> 3.6 V in 10 ns; a PMOS
+    flipped voltage follower on the divider's tap, 4 x 20u/0.45u at
+    800 uA): XQ3d fell from 2.05 to 1.25 V, but Q1d reached 1.54 V and Q1m
+    1.49 V, because c1d and c1m follow vb3 while in and ind are held. A
+    Miller capacitor on the follower slowed it (XQ3d 1.89 V); 100 ohm and
+    20 pF from vb3 to ground gave Q1d 1.47 V, XQ3d 1.23 V. The first sizes
+    (8 x 20u at 200 uA) left its replica in triode at 3.6 V.
+54. **With the buffered vb3 the enabled operating point did not converge**
+    (ac at ss, 85 C, 3.0 V and loop_rgc at tt: gmin stepping, source
+    stepping and the transient op all failed; supply_slew up to the
+    power-down stall had shown 1.441 V at tt and 1.455 V at ff, -40 C,
+    3.6 V). 300 ohm of source degeneration made one deck converge, another
+    size failed again, and the degeneration's current limit brought XQ3d
+    back to 1.75 V. Not landed (second attempt at finding H5; the ten times
+    stiffer divider of item 48 is the first).
+55. **Q3m's VCE under overload at ff, -40 C, 3.6 V** (item 40): the vb3
+    divider's ratio raised from 0.6 to 0.645 of vcca over vb4 (same 80 uA,
+    same squares), so that c1m sits about 0.09 V higher: 1.480 V (was
+    1.564 V). A ratio of 0.653 gave 1.466 V there but Q1m 1.494 V at ff_hot
+    (85 C, 3.6 V) under the same step, since a ratio lifts c1m most when
+    hot at high supply; 0.645 balances the two (1.480 V cold, 1.477 V hot),
+    about 20 mV from the limit each. More room would need c1m raised when
+    cold only. Bench vce at ff_hot rose from 1.328 V to 1.405 V (Q1m).
