@@ -295,7 +295,7 @@ of the plan beyond the specification H4 and H5. Figures are from
 (bias, post-amplifier, ALC and guard as schematics) unless a line names the
 schematic; the rows are in signoff/gerca.toml and run in CI at tt, ss_cold
 and ff_hot, and where they read a VCE also at ff, -40 C, 3.6 V. Failures met
-on the way are doc/failures.md 30-48.
+on the way are doc/failures.md 30-55.
 
 .. list-table::
    :header-rows: 1
@@ -315,9 +315,11 @@ on the way are doc/failures.md 30-48.
        line enables, ``in`` holder, light path and the ALC preset follow
        ``enq``
      - rows powerup_vce (1 us and 100 us ramps with EN tied to vcc, EN
-       rising 1 us before vcc settles, 0 and 200 uA): 1.18-1.35 V at the
-       corners, 1.34 V at ff, -40 C, 3.6 V; powerup_settle 0.03-2.4 mV;
-       fault supply_good_unwired (2.01 V at tt)
+       rising 1 us before vcc settles, 0 and 200 uA): see the README's
+       table for every corner (at tt 1.361 V with no light, 1.188 V with
+       200 uA; 1.317 V at tt, -40 C, 3.6 V); powerup_settle under 1 mV;
+       fault supply_good_unwired caught (1.936 V at tt with no light,
+       2.017-2.031 V at -40 C, 3.6 V)
    * - G2
      - +29.5 to +31.9 dB of output per volt of vcc at 30 MHz; a -100 mV
        step mid-burst costs 24 bits
@@ -337,8 +339,10 @@ on the way are doc/failures.md 30-48.
        0.15-0.18 V past outd, up to 5 mA; the ground-referred ALC nulls
        1 mA to within 15-122 mV
      - row overload_vce (enable with 1 mA, 10 ns steps and 4 us pulses to
-       4 mA): 1.35-1.38 V at the corners; at ff, -40 C, 3.6 V 1.564 V for
-       about 20 ns at the 10 ns edge, unmet (failure 40, signoff/pending)
+       4 mA): 1.35-1.48 V at the corners (Q1m 1.477 V at ff_hot); row
+       overload_vce_ff_m40c_3v6 1.480 V (Q3m), met once the vb3 divider's
+       ratio went from 0.6 to 0.645 (failures 40 and 55; 1.564 V before),
+       about 20 mV from the limit at both ends
    * - G4
      - vce_min_enabled_v named an off clamp diode; loop_rgc injected both
        loops at once; the fixture's ideal tail pulled the outputs below
@@ -346,7 +350,11 @@ on the way are doc/failures.md 30-48.
      - low
      - least VCE over conducting HBTs (Vbe at least 0.5 V); one loop
        injected at a time; the fixture's tail, reference and next-stage
-       rail follow vcc
+       rail follow vcc in the ramp benches; the ramp decks run with
+       trtol=1 and are made again at a finer step limit after a collapsed
+       timestep (failure 52); every operating point starts with gmin
+       stepping (noopiter, failure 50), which gave offset and the model
+       bench their values back at tt
      - bench vce names XQR 0.666 V (tt), XQEN 0.581 V (ff_hot); loop_rgc
        main 83.1 degrees at 5.98 GHz and dummy 75.0 degrees at 1.36 GHz at
        ff_hot; powerup and supply_slew run with the following sources
@@ -366,8 +374,9 @@ on the way are doc/failures.md 30-48.
      - bench model measures the ALC loop at the same corner (100 uA, the
        burst's ambient) and fills the high-pass corner with its unity
        frequency; it scores the model's eye beside the bandwidth
-     - bench model at tt: high-pass 93.4 kHz, model eye 64.9 % against
-       the transistors' 64.1 %; bw_error_pct 1.18 %
+     - bench model at tt (ground-referred ALC): high-pass 97.4 kHz, model
+       eye 64.4 % against the transistors' 63.3 % in CI; bw_error_pct
+       2.91 %
    * - H4
      - a quiet rail for r2 that costs 0.1 V breaks rin_hot_low_supply
      - medium

@@ -266,3 +266,14 @@ def test_rin_temp_plot_needs_the_runs_and_every_temperature():
             plots.plot_rin_temp()
     finally:
         plots.RUNS_DIR = None
+
+
+def test_read_log_takes_the_figures_of_a_missed_row():
+    figs, _ = dsfigures.read_log(os.path.join(CASES, "logs", "psrr_missed.log"), "psrr")
+    assert dsfigures.figure(figs, "ss_cold", "psrr_30mhz_db") == 32.5
+    assert dsfigures.figure(figs, "ff_hot", "psrr_1mhz_db") == 0.7
+
+
+def test_read_log_fails_on_a_row_not_measured():
+    with pytest.raises(dsfigures.FigureError):
+        dsfigures.read_log(os.path.join(CASES, "logs", "psrr_not_measured.log"), "psrr")

@@ -96,7 +96,11 @@ def read_log(path, bench):
     if not m:
         raise FigureError("%s has no exit status: the run did not finish" % path)
     if int(m.group(1)) != 0:
-        raise FigureError("%s: signoff sim exited %s" % (path, m.group(1)))
+        # signoff sim exits 1 when a row is missed; the figures then still
+        # stand. Anything else (a row not measured, no row line) fails.
+        rows = re.findall(r"^row (\S+), ([a-z ]+)", text, re.M)
+        if not rows or any(not st.startswith("missed") and not st.startswith("met") for _, st in rows):
+            raise FigureError("%s: signoff sim exited %s" % (path, m.group(1)))
     figures = {}
     for where, figs, err in crossings.parse_bench_lines(text, bench):
         if figs is None:
