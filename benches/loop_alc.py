@@ -9,19 +9,39 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gerca_bench as gb  # noqa: E402
 
 
-def break_vctl(channel_text):
+def core_ports(cells_text):
+    """The port names of subcircuit core in cells_text (its .subckt line and
+    any + continuation lines), lower case."""
+    lines = cells_text.splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "core":
+            ports = words[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p.lower() for p in ports if "=" not in p]
+    raise gb.MeasureError("no .subckt core in the cells' netlist")
+
+
+def break_vctl(channel_text, cells_text):
     """Move the core instance's vctl port to node vctl_inj and join it to
-    vctl through the injection sources. The core's ports are taken from the
-    instance line (xcore ... core); vctl must be its ninth node."""
+    vctl through the injection sources. The core's ports are read from its
+    .subckt line in cells_text; the instance line (xcore ... core) must have
+    as many nodes, with vctl at the core's vctl port."""
+    ports = core_ports(cells_text)
+    k = ports.index("vctl")
     out = []
     found = 0
     for line in channel_text.splitlines():
         m = re.match(r"^(\s*xcore)\s+(.*)\s+(core)\s*$", line, re.I)
         if m:
             nodes = m.group(2).split()
-            if len(nodes) != 10 or nodes[8] != "vctl":
-                raise gb.MeasureError("core instance does not have vctl as its ninth of ten ports: %r" % line)
-            nodes[8] = "vctl_inj"
+            if len(nodes) != len(ports) or nodes[k] != "vctl":
+                raise gb.MeasureError("core instance does not match the core's %d ports with vctl at port %d: %r"
+                                      % (len(ports), k + 1, line))
+            nodes[k] = "vctl_inj"
             line = "%s %s %s" % (m.group(1), " ".join(nodes), m.group(3))
             found += 1
         elif re.match(r"^\s*\.ends", line, re.I) and found == 1:
@@ -56,7 +76,7 @@ def measure(header, cells, iamb, work):
     """The ALC loop's 0 dB crossings [(Hz, margin deg), ...] at ambient iamb
     (A), by Tian's double injection at vctl, in folder work."""
     intact = gb.channel_text()
-    channel = break_vctl(intact)
+    channel = break_vctl(intact, cells)
     fixture = gb.fixture_text(iamb)
 
     # nodesets from the intact channel

@@ -14,11 +14,14 @@ Rhdr    vsup   vcca   4
 Bnbin   vsup   nb_in  I = 80u*(temper+273.15)/300.15
 XMNIN   nb_in  nb_in  0     0  sg13_hv_nmos w=20u l=2u ng=1 m=4
 
-* vb3, vb4: the bias cell's divider on two stacked Vbe (XRVA, XRVB, XQV1, XQV2)
-XRVA    vcca   vb3    0     rppd w=1e-6 l=29.00e-6 m=1 b=0
-XRVB    vb3    vb4    0     rppd w=1e-6 l=52.68e-6 m=1 b=0
-XQV1    vb4    vb4    vbm   0  npn13G2 Nx=1
-XQV2    vbm    vbm    0     0  npn13G2 Nx=1
+* vb3m, vb3d, vb4: the bias cell's two dividers, one per side, on two
+* stacked Vbe (XRVA, XRVB, XRVAD, XRVBD, XQV1, XQV2)
+XRVA    vcca   vb3m   0     rppd w=1e-6 l=29.00e-6 m=1 b=0
+XRVB    vb3m   vb4    0     rppd w=1e-6 l=52.68e-6 m=1 b=0
+XRVAD   vcca   vb3d   0     rppd w=1e-6 l=29.00e-6 m=1 b=0
+XRVBD   vb3d   vb4    0     rppd w=1e-6 l=52.68e-6 m=1 b=0
+XQV1    vb4    vb4    vbm   0  npn13G2 Nx=2
+XQV2    vbm    vbm    0     0  npn13G2 Nx=2
 
 * vped: 40 uA PTAT into the degenerated pedestal diode (XMNPE, XRPE)
 Bvped   vsup   vped   I = 40u*(temper+273.15)/300.15
@@ -54,7 +57,7 @@ Itail   tail   0      1.12m
 * ---------------------------------------------------------------------------
 * Core
 * ---------------------------------------------------------------------------
-Xdut    vcca   0      in    outm outd vb3 vb4 nb_in vctl vped core
+Xdut    vcca   0      in    outm outd vb3m vb3d vb4 nb_in vctl vped core
 
 .control
 set num_threads=1

@@ -245,51 +245,68 @@ C {capa.sym} 2600 3900 0 0 {name=Cw_hg m=1 value=100f footprint=1206 device="est
 C {lab_pin.sym} 2600 3870 0 1 {name=l145 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 2600 3930 0 1 {name=l146 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 3860 0 0 0.2 0.2 {}
-T {vb4 = 2 Vbe, vb3 = vb4 + 0.645 (vcca - vb4): one 80 uA branch hung on vcca; at EN falling vb3 is lifted toward vcca} -100 4050 0 0 0.3 0.3 {}
+T {vb4 = 2 Vbe, vb3m = vb3d = vb4 + 0.645 (vcca - vb4): two equal 80 uA dividers hung on vcca, one per side, so that Q3m's base current when it saturates cannot drag the dummy's vb3d; at EN falling both are lifted toward vcca} -100 4050 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 4420 0 0 {name=RVA w=1e-06 l=2.900e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4390 0 1 {name=l147 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 0 4450 0 1 {name=l148 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 0 4450 0 1 {name=l148 sig_type=std_logic lab=vb3m}
 T {7.6 k: 0.355 of the 21.25 k above vb4 (0.4 before: c1m about 0.09 V higher at -40 C, 3.6 V, so Q3m stays under 1.5 V when Q1 cuts off under overload; higher ratios push Q1m past 1.49 V there at 85 C)} 90 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 4420 0 0 {name=RVB w=1e-06 l=5.268e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4390 0 1 {name=l149 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 520 4390 0 1 {name=l149 sig_type=std_logic lab=vb3m}
 C {lab_pin.sym} 520 4450 0 1 {name=l150 sig_type=std_logic lab=vb4}
-T {13.7 k: 0.645 of it, so vb3 - vb4 = 0.645 (vcca - vb4)} 610 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1040 4420 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
+T {13.7 k: 0.645 of it, so vb3m - vb4 = 0.645 (vcca - vb4)} 610 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 4420 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1060 4390 0 1 {name=l151 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1020 4420 0 0 {name=l152 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1060 4450 0 1 {name=l153 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 1060 4420 0 1 {name=l154 sig_type=std_logic lab=gnd}
-T {Nx=1 at 80 uA: the core's density} 1130 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1560 4420 0 0 {name=QV2 model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=2 at 160 uA (both dividers): the core's density} 1130 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 4420 0 0 {name=QV2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1580 4390 0 1 {name=l155 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 1540 4420 0 0 {name=l156 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 1580 4450 0 1 {name=l157 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1580 4420 0 1 {name=l158 sig_type=std_logic lab=gnd}
 C {capa.sym} 2080 4420 0 0 {name=Cw_vb3 m=1 value=50f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2080 4390 0 1 {name=l159 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 2080 4390 0 1 {name=l159 sig_type=std_logic lab=vb3m}
 C {lab_pin.sym} 2080 4450 0 1 {name=l160 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2170 4380 0 0 0.2 0.2 {}
 C {capa.sym} 2600 4420 0 0 {name=Cw_vb4 m=1 value=50f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2600 4390 0 1 {name=l161 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 2600 4450 0 1 {name=l162 sig_type=std_logic lab=gnd}
 T {estimated wire load} 2690 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3120 4420 0 0 {name=MV3U l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 4420 0 0 {name=MV3U l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 4390 0 1 {name=l30001 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 3100 4420 0 0 {name=l30002 sig_type=std_logic lab=enq}
 C {lab_pin.sym} 3140 4450 0 1 {name=l30003 sig_type=std_logic lab=v3u}
 C {lab_pin.sym} 3140 4420 0 1 {name=l30004 sig_type=std_logic lab=vcc}
 T {EN low: RV3U across RVA while vcca falls;} 3210 4380 0 0 0.2 0.2 {}
-T {EN high: off (Vsg <= 0); w=2u: its on resistance is small beside RV3U's 39 k} 3210 4394 0 0 0.2 0.2 {}
+T {EN high: off (Vsg <= 0); w=4u: its on resistance is small beside RV3U || RV3UD (19.5 k)} 3210 4394 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3640 4420 0 0 {name=RV3U w=1e-06 l=150e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 4390 0 1 {name=l30005 sig_type=std_logic lab=v3u}
-C {lab_pin.sym} 3640 4450 0 1 {name=l30006 sig_type=std_logic lab=vb3}
-T {39 k: lifts vb3 up to 85 mV (ratio 0.6 -> 0.65), so c1m} 3730 4380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3640 4450 0 1 {name=l30006 sig_type=std_logic lab=vb3m}
+T {39 k: lifts vb3m up to 85 mV (ratio 0.6 -> 0.65), so c1m} 3730 4380 0 0 0.2 0.2 {}
 T {is left nearer mid-way between in and vcca when Q1 cuts off} 3730 4394 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 3900 0 0 {name=CHM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3120 3870 0 1 {name=l20001 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 3120 3930 0 1 {name=l20002 sig_type=std_logic lab=vcca}
 T {Miller capacitor hg to vcca: MHD's 2 uA sets the ramp,} 3210 3860 0 0 0.2 0.2 {}
 T {dvcca/dt = 2 uA / C, whatever the load on vcca} 3210 3874 0 0 0.2 0.2 {}
+T {dummy side: RVAD/RVBD, a replica of RVA/RVB (vb3d = vb3m)} -100 4458 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4510 0 0 {name=RVAD w=1e-06 l=2.900e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4480 0 1 {name=l40001 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 0 4540 0 1 {name=l40002 sig_type=std_logic lab=vb3d}
+T {7.6 k, as RVA} 90 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4510 0 0 {name=RVBD w=1e-06 l=5.268e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4480 0 1 {name=l40003 sig_type=std_logic lab=vb3d}
+C {lab_pin.sym} 520 4540 0 1 {name=l40004 sig_type=std_logic lab=vb4}
+T {13.7 k, as RVB} 610 4470 0 0 0.2 0.2 {}
+C {capa.sym} 2080 4510 0 0 {name=Cw_vb3d m=1 value=50f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2080 4480 0 1 {name=l40005 sig_type=std_logic lab=vb3d}
+C {lab_pin.sym} 2080 4540 0 1 {name=l40006 sig_type=std_logic lab=gnd}
+T {estimated wire load} 2170 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3640 4510 0 0 {name=RV3UD w=1e-06 l=150e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 4480 0 1 {name=l40007 sig_type=std_logic lab=v3u}
+C {lab_pin.sym} 3640 4540 0 1 {name=l40008 sig_type=std_logic lab=vb3d}
+T {39 k, as RV3U: the same lift on vb3d} 3730 4470 0 0 0.2 0.2 {}
 T {in holder. EN low: 15-27 uA (MHS, RHS). From EN rising until vcca is up: a floor clamp (flipped follower MX, MXP) that sources} -100 4570 0 0 0.3 0.3 {}
 T {into in only while in is below a Vbe-tracking floor, about 25 mV under in's enabled level, so Q2 is never driven into saturation,} -100 4600 0 0 0.3 0.3 {}
 T {even with 200 uA of ambient; limited to about 3 mA by RXS. Hands over to Q1 as vcca rises; off while enabled} -100 4630 0 0 0.3 0.3 {}
@@ -467,7 +484,8 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=en}
 C {opin.sym} -400 480 0 0 {name=p13 lab=enq}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=in}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vcca}
-C {opin.sym} -400 240 0 0 {name=p7 lab=vb3}
+C {opin.sym} -400 240 0 0 {name=p7 lab=vb3m}
+C {opin.sym} -300 240 0 0 {name=p14 lab=vb3d}
 C {opin.sym} -400 280 0 0 {name=p8 lab=vb4}
 C {opin.sym} -400 320 0 0 {name=p9 lab=nb_in}
 C {opin.sym} -400 360 0 0 {name=p10 lab=nb_pa}

@@ -29,9 +29,12 @@ T {in} -75 -46 0 0 0.15 0.15 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=vcca dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {vcca} -75 -26 0 0 0.15 0.15 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=vb3 dir=out}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vb3m dir=out}
 L 4 -100 0 -80 0 {}
-T {vb3} -75 -6 0 0 0.15 0.15 {}
+T {vb3m} -75 -6 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vb3d dir=out}
+L 4 80 0 100 0 {}
+T {vb3d} 75 -6 0 1 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vb4 dir=out}
 L 4 -100 20 -80 20 {}
 T {vb4} -75 14 0 0 0.15 0.15 {}

@@ -10,7 +10,8 @@ C {iopin.sym} -100 -170 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -100 -140 0 0 {name=p3 lab=in}
 C {opin.sym} -100 -110 0 0 {name=p4 lab=outm}
 C {opin.sym} -100 -80 0 0 {name=p5 lab=outd}
-C {ipin.sym} -100 -50 0 0 {name=p6 lab=vb3}
+C {ipin.sym} -100 -50 0 0 {name=p6 lab=vb3m}
+C {ipin.sym} -100 -35 0 0 {name=p11 lab=vb3d}
 C {ipin.sym} -100 -20 0 0 {name=p7 lab=vb4}
 C {ipin.sym} -100 10 0 0 {name=p8 lab=nb_in}
 C {ipin.sym} -100 40 0 0 {name=p9 lab=vctl}
@@ -23,10 +24,10 @@ C {lab_pin.sym} 220 -100 0 1 {name=l4 sig_type=std_logic lab=gnd}
 T {Q1m CB input, Nx=10: RE1 = 2.9 ohm; 0.8 mA PTAT sets gm1 = 31 mS (Rin = (1/gm1+RE1)/(1+A))} 160 -55 0 0 0.13 0.13 {}
 C {sg13g2_pr/npn13G2.sym} 460 -100 0 0 {name=Q3m model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 480 -130 0 1 {name=l5 sig_type=std_logic lab=outm}
-C {lab_pin.sym} 440 -100 0 0 {name=l6 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 440 -100 0 0 {name=l6 sig_type=std_logic lab=vb3m}
 C {lab_pin.sym} 480 -70 0 1 {name=l7 sig_type=std_logic lab=c1m}
 C {lab_pin.sym} 480 -100 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {Q3m CB cascode on Q1: removes the Miller multiplication of Q1 c-mu; Nx=10 as Q1} 420 -55 0 0 0.13 0.13 {}
+T {Q3m CB cascode on Q1: removes the Miller multiplication of Q1 c-mu; Nx=10 as Q1; base on its own line vb3m, so that its base current when saturated cannot move the dummy's} 420 -55 0 0 0.13 0.13 {}
 C {sg13g2_pr/npn13G2.sym} 720 -100 0 0 {name=Q2ma model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 740 -130 0 1 {name=l9 sig_type=std_logic lab=c2m}
 C {lab_pin.sym} 700 -100 0 0 {name=l10 sig_type=std_logic lab=in}
@@ -67,10 +68,10 @@ C {lab_pin.sym} 220 120 0 1 {name=l32 sig_type=std_logic lab=gnd}
 T {Q1d CB input, Nx=10: RE1 = 2.9 ohm; 0.8 mA PTAT sets gm1 = 31 mS (Rin = (1/gm1+RE1)/(1+A))} 160 165 0 0 0.13 0.13 {}
 C {sg13g2_pr/npn13G2.sym} 460 120 0 0 {name=Q3d model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 480 90 0 1 {name=l33 sig_type=std_logic lab=outd}
-C {lab_pin.sym} 440 120 0 0 {name=l34 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 440 120 0 0 {name=l34 sig_type=std_logic lab=vb3d}
 C {lab_pin.sym} 480 150 0 1 {name=l35 sig_type=std_logic lab=c1d}
 C {lab_pin.sym} 480 120 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {Q3d CB cascode on Q1: removes the Miller multiplication of Q1 c-mu; Nx=10 as Q1} 420 165 0 0 0.13 0.13 {}
+T {Q3d CB cascode on Q1: removes the Miller multiplication of Q1 c-mu; Nx=10 as Q1; base on vb3d, a replica of vb3m} 420 165 0 0 0.13 0.13 {}
 C {sg13g2_pr/npn13G2.sym} 720 120 0 0 {name=Q2da model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 740 90 0 1 {name=l37 sig_type=std_logic lab=c2d}
 C {lab_pin.sym} 700 120 0 0 {name=l38 sig_type=std_logic lab=ind}

@@ -21,8 +21,10 @@ B 5 77.5 -32.5 82.5 -27.5 {name=outm dir=out}
 T {outm} 75 -36 0 1 0.2 0.2 {}
 B 5 77.5 -12.5 82.5 -7.5 {name=outd dir=out}
 T {outd} 75 -16 0 1 0.2 0.2 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=vb3 dir=in}
-T {vb3} -75 4 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=vb3m dir=in}
+T {vb3m} -75 -16 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=vb3d dir=in}
+T {vb3d} -75 4 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=vb4 dir=in}
 T {vb4} -75 24 0 0 0.2 0.2 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=nb_in dir=in}

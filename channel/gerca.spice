@@ -6,10 +6,12 @@
 
 * bias, enable and the in holder
 * enq: en qualified by the supply-good in bias (vcc and the reference up)
-xbias   vcc    gnd    iref   en     in     vcca   vb3    vb4    nb_in  nb_pa  nb_ota vped   enq    bias
+* vb3m and vb3d: one divider per side, so that Q3m's base current cannot
+* pull the dummy's cascode base
+xbias   vcc    gnd    iref   en     in     vcca   vb3m   vb3d   vb4    nb_in  nb_pa  nb_ota vped   enq    bias
 
 * main and dummy MRGC
-xcore   vcca   gnd    in     outm   outd   vb3    vb4    nb_in  vctl   vped   core
+xcore   vcca   gnd    in     outm   outd   vb3m   vb3d   vb4    nb_in  vctl   vped   core
 
 * differential post-amplifier: inp main, inn dummy
 xpa     vcca   gnd    outm   outd   outp   outn   nb_pa  postamp

@@ -159,13 +159,18 @@ RES_Y = RAIL_Y0 + 1.4 * len(RAILS) + 1.6   # resistor bottoms
 RES_L = max(R1['l'], R2['l'])             # unit tops aligned under vcca
 TOP_Y = RES_Y + RES_L + 2.4
 
+# vb3d's jog from track 3 to track 5: between Q4m's emitter landing on
+# track 5 and Q3m's base landing on track 3
+VB3D_JOG_Y = oy['Q4m'] + 2.6
+
 # track plan: (track, net, landings, extra ends)
 TRACKS = [
     (0, [('Q1m', 'C'), ('Q3m', 'E')], []),
     (0, [('Q1d', 'C'), ('Q3d', 'E')], []),
     (1, [('Q1m', 'B'), ('Q4m', 'C')], [RAILS['b1m'] + RAIL_H / 2]),
     (2, [('Q3m', 'C')], [RAILS['outm'] + RAIL_H / 2]),
-    (3, [('Q3m', 'B'), ('Q3d', 'B')], [TOP_Y]),
+    (3, [('Q3m', 'B')], [TOP_Y]),                        # vb3m
+    (3, [('Q3d', 'B')], [VB3D_JOG_Y]),                  # vb3d, up to its jog
     (4, [('Q4m', 'B'), ('Q4d', 'B')], [TOP_Y]),
     (5, [('Q4m', 'E'), ('Q2ma', 'C'), ('Q2mb', 'C')], []),
     (6, [('Q4d', 'E'), ('Q2da', 'C'), ('Q2db', 'C')], []),
@@ -179,7 +184,16 @@ for net in ['b1m', 'outm', 'outd', 'b1d']:
     k = {'b1m': 1, 'outm': 2, 'outd': 7, 'b1d': 8}[net]
     y = RAILS[net] + RAIL_H / 2
     vias('V3', TX[k] - 0.1, y - 0.1, TX[k] + 0.1, y + 0.1)
-label('M4', TX[3], TOP_Y - 0.2, 'vb3')
+# vb3d: Q3d's base line leaves track 3 below Q3m's base landing, jogs on
+# Metal5 over track 4 (vb4) to track 5, which is free above Q4m's emitter,
+# and rises beside vb3m to the top edge: one base line per side, so that
+# Q3m's base current cannot move Q3d's base
+box('M5', TX[3] - TW / 2, VB3D_JOG_Y - 0.3, TX[5] + TW / 2, VB3D_JOG_Y + 0.3)
+for x in [TX[3], TX[5]]:
+    vias('V4', x - 0.1, VB3D_JOG_Y - 0.1, x + 0.1, VB3D_JOG_Y + 0.1)
+track(5, [VB3D_JOG_Y, TOP_Y])
+label('M4', TX[3], TOP_Y - 0.2, 'vb3m')
+label('M4', TX[5], TOP_Y - 0.2, 'vb3d')
 label('M4', TX[4], TOP_Y - 0.2, 'vb4')
 
 # emitter straps (M3 over the emitter strip, Via2 along it)

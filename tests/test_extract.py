@@ -185,7 +185,7 @@ def test_header_from_run(tmp_path):
 
 def test_deck_has_every_device_and_meter():
     cells = case("extract_core.spice") + (
-        ".subckt bias vcc gnd iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq\n.ends bias\n")
+        ".subckt bias vcc gnd iref en in vcca vb3m vb3d vb4 nb_in nb_pa nb_ota vped enq\n.ends bias\n")
     roles = extract.find_core_devices(cells)
     with open(os.path.join(ROOT, "channel", "gerca.spice")) as fh:
         channel = fh.read()

@@ -367,12 +367,18 @@ def test_break_core_without_q1_fails():
 
 
 def test_break_vctl():
-    ch = ".subckt gerca vcc gnd\nxcore vcca gnd in outm outd vb3 vb4 nb_in vctl vped core\n.ends gerca\n"
-    out = loop_alc.break_vctl(ch)
-    assert "xcore vcca gnd in outm outd vb3 vb4 nb_in vctl_inj vped core" in out
+    cells = ".subckt core vcca gnd in outm outd vb3m vb3d vb4 nb_in\n+ vctl vped\n.ends core\n"
+    ch = ".subckt gerca vcc gnd\nxcore vcca gnd in outm outd vb3m vb3d vb4 nb_in vctl vped core\n.ends gerca\n"
+    assert loop_alc.core_ports(cells)[9] == "vctl"
+    out = loop_alc.break_vctl(ch, cells)
+    assert "xcore vcca gnd in outm outd vb3m vb3d vb4 nb_in vctl_inj vped core" in out
     assert out.index("Vinj vctl_inj vctl") < out.index(".ends")
     with pytest.raises(gb.MeasureError):
-        loop_alc.break_vctl(ch.replace("vctl vped", "vped vctl"))
+        loop_alc.break_vctl(ch.replace("vctl vped", "vped vctl"), cells)
+    with pytest.raises(gb.MeasureError):
+        loop_alc.break_vctl(ch.replace("vb3d ", ""), cells)
+    with pytest.raises(gb.MeasureError):
+        loop_alc.break_vctl(ch, "")
 
 
 def test_nodesets_keep_circuit_nodes_only():

@@ -8,7 +8,7 @@ Vvcc vcc 0 {vdd}
 Bref vcc iref i=10u*(temper+273.15)/300.15
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq bias
+Xb vcc 0 iref en in vcca vb3m vb3d vb4 nb_in nb_pa nb_ota vped enq bias
 
 * vcca load
 Rl vcca 0 470
@@ -23,7 +23,9 @@ Vdot dot 0 0.8
 XSOT dot nb_ota 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=4
 
 * cascode-base loads
-Ivb3 vb3 0 15u
+* one Q3 base current on each side's line
+Ivb3m vb3m 0 7.5u
+Ivb3d vb3d 0 7.5u
 Ivb4 vb4 0 15u
 
 * in held at a Vbe, carrying the AC test voltage

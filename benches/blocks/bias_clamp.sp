@@ -8,7 +8,7 @@ Vvcc vcc 0 {vdd}
 Bref vcc iref i=10u*(temper+273.15)/300.15
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq bias
+Xb vcc 0 iref en in vcca vb3m vb3d vb4 nb_in nb_pa nb_ota vped enq bias
 
 * vcca held low, as during its ramp
 Vvca vcca 0 1.0

@@ -10,7 +10,7 @@ Vmref irefm iref 0
 Vmcc vcc vccb 0
 Ven ens 0 PWL(0 0 2u 0 2.01u {vdd} 32.01u {vdd} 32.02u 0)
 Ren ens en 1k
-Xb vccb 0 iref en inb vccab vb3 vb4 nb_in nb_pa nb_ota vped enq bias
+Xb vccb 0 iref en inb vccab vb3m vb3d vb4 nb_in nb_pa nb_ota vped enq bias
 
 * vcca load: core and postamp (about 7 mA) and their decoupling
 Vmca vccab vcca 0
@@ -31,7 +31,9 @@ XSPE2 dpe vped spe2 0 sg13_hv_nmos w=20u l=1u ng=1 m=3
 XRPE2 spe2 0 0 rppd w=2e-06 l=5.902e-06 m=1 b=0
 
 * cascode-base loads
-Ivb3 vb3 0 15u
+* one Q3 base current on each side's line
+Ivb3m vb3m 0 7.5u
+Ivb3d vb3d 0 7.5u
 Ivb4 vb4 0 15u
 
 * in: photodiode 4 nF through 0.25 ohm, Q2's junction, Q1's sink (40 units)
@@ -44,7 +46,7 @@ XSQ1 in nb_in 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=40
 
 .control
 set num_threads=1
-save v(vcc) v(vcca) v(in) v(nb_in) v(nb_pa) v(nb_ota) v(vped) v(vb3) v(vb4) v(en) i(vmref) i(vmcc) i(vmca) i(vmin) i(vdin) i(vdpa) i(vdot) i(vdpe)
+save v(vcc) v(vcca) v(in) v(nb_in) v(nb_pa) v(nb_ota) v(vped) v(vb3m) v(vb3d) v(vb4) v(en) i(vmref) i(vmcc) i(vmca) i(vmin) i(vdin) i(vdpa) i(vdot) i(vdpe)
 tran 2n 42u 0 5n
 let iu = 2*i(vmref)
 meas tran iu_t find iu at=30u
@@ -81,13 +83,16 @@ let vhdr_drop_mv = 1000*(vcc_s - vcca_s)
 let i_vcca_ma = 1000*ica_s
 echo "vhdr_drop_mv = $&vhdr_drop_mv"
 echo "i_vcca_ma = $&i_vcca_ma"
-meas tran vb3_v find v(vb3) at=30u
+meas tran vb3_v find v(vb3m) at=30u
+meas tran vb3d_v find v(vb3d) at=30u
 meas tran vb4_v find v(vb4) at=30u
 let vb3_target_v = vb4_v + 0.645*(vcca_s - vb4_v)
+let vb3_md_mv = 1000*(vb3_v - vb3d_v)
 echo "vb3_v = $&vb3_v"
+echo "vb3_md_mv = $&vb3_md_mv"
 echo "vb4_v = $&vb4_v"
 echo "vb3_target_v = $&vb3_target_v"
-let vblead3 = v(vb3) - v(vcca)
+let vblead3 = v(vb3m) - v(vcca)
 let vblead4 = v(vb4) - v(vcca)
 meas tran vl3 max vblead3 from=0 to=42u
 meas tran vl4 max vblead4 from=0 to=42u

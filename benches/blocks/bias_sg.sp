@@ -9,10 +9,12 @@
 Vvcc vcc 0 PWL(0 0 200u 3.6 400u 0)
 Bref vcc iref i=10u*(temper+273.15)/300.15*max(0, min(1, v(vcc)-1))
 Ren 0 en 1k
-Xb vcc 0 iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq bias
+Xb vcc 0 iref en in vcca vb3m vb3d vb4 nb_in nb_pa nb_ota vped enq bias
 Rl vcca 0 470
 Cl vcca 0 100p
-Ivb3 vb3 0 15u
+* one Q3 base current on each side's line
+Ivb3m vb3m 0 7.5u
+Ivb3d vb3d 0 7.5u
 Ivb4 vb4 0 15u
 Rin in 0 10k
 

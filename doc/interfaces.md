@@ -23,8 +23,8 @@ a supply-good (vcc above 2 Vbe plus a PTAT drop, 2.41-2.45 V over the
 corners); EN rising, falling, or held high through a vcc ramp or brown-out,
 all act through enq. The ALC's `en` pin takes enq.
 
-EN rising (enq rising): mirror lines start; vcca ramps up in about 1 us; vb3 and vb4
-follow vcca (they never lead it); the `in` holder in bias (port `in`), which
+EN rising (enq rising): mirror lines start; vcca ramps up in about 1 us; vb3m,
+vb3d and vb4 follow vcca (they never lead it); the `in` holder in bias (port `in`), which
 sources 15-27 uA into `in` while EN is low, becomes a floor clamp that sources
 only while `in` is below a Vbe-tracking floor until vcca is high enough for
 Q1 to conduct, then lets go; nb_pa is held at ground until then, so the
@@ -47,10 +47,13 @@ in the other cells are arrays of the same unit.
 
 All lines are pulled to ground while EN is low.
 
-- vb4 = 2 Vbe (two diode-connected npn13G2 in series), vb3 = vb4 + 0.645 x
-  (vcca - vb4), from one branch hung on vcca (about 80 uA), each loaded by at
-  most 15 uA of base current. Both fall with vcca. The ratio (0.6 before)
-  puts c1m = vb3 - Vbe about 0.09 V higher at -40 C and 3.6 V, where Q3m's
+- vb4 = 2 Vbe (two diode-connected npn13G2 in series), vb3m = vb3d = vb4 +
+  0.645 x (vcca - vb4), from two equal dividers hung on vcca (about 80 uA
+  each), one per side: vb3m feeds Q3m's base, vb3d Q3d's, each loaded by one
+  Q3 base current (at most about 8 uA). When a supply step drives Q3m into
+  saturation its base current pulls vb3m alone; the dummy's cascode base,
+  and so c1d under outd, stays put. All three fall with vcca. The ratio (0.6 before)
+  puts c1m = vb3m - Vbe about 0.09 V higher at -40 C and 3.6 V, where Q3m's
   VCE is vcca - c1m for the nanoseconds that Q1 is cut off by a step of
   overload light. At 85 C and 3.0 V it lowers Q3's DC VCE by about 0.07 V;
   at 85 C and 3.6 V it raises Q1's by about 0.1 V, and Q1m's peak under
@@ -60,10 +63,10 @@ All lines are pulled to ground while EN is low.
 
 | cell | ports |
 |---|---|
-| core | vcca gnd in outm outd vb3 vb4 nb_in vctl vped |
+| core | vcca gnd in outm outd vb3m vb3d vb4 nb_in vctl vped |
 | postamp | vcca gnd inp inn outp outn nb_pa |
 | alc | vcc gnd senp senn vctl en nb_ota vped (en is wired to bias's enq) |
-| bias | vcc gnd iref en in vcca vb3 vb4 nb_in nb_pa nb_ota vped enq |
+| bias | vcc gnd iref en in vcca vb3m vb3d vb4 nb_in nb_pa nb_ota vped enq |
 | guard | vcca gnd in outm outd nb_in |
 
 ## Signal levels and polarities
