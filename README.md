@@ -17,7 +17,7 @@ beyond the operating range.
  bench photodiode                                   vcc 3.0-3.6 V
  Iph || 4 nF -- 0.25 ohm -- 1 nH --+-- in          |
                           1 pF pad |               bias <- iref (PTAT), en
-                                   |                |  header -> vcca; vb3 vb4; nb_*; in holder
+                                   |                |  header -> vcca; vb3m vb3d vb4; nb_*; in holder
             +----------------- core ----------------------------+
             | MRGC main: Q2 (CE) -> Q4 -> r2 -> B1 = Q1 base     |
             |   Q1 (CB, emitter = in) -> Q3 (CB) -> r1 -> outm   |--outm--> postamp --outp/outn--> next stage

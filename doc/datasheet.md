@@ -25,7 +25,7 @@ mirrors a PTAT reference, switches the analog rail and sequences enable.
  photodiode                                          vcc 3.0-3.6 V
  Iph || 4 nF -- 0.25 ohm -- 1 nH --+-- in           |
                           1 pF pad |                bias <- iref, en
-                                   |                 |  vcca, vb3, vb4, sink lines
+                                   |                 |  vcca, vb3m, vb3d, vb4, sink lines
             +---------------- core ------------------+
             | MRGC main:  Q1 (CB, emitter = in) -> Q3 (CB) -> r1 -> outm --> postamp --> outp, outn
             |             Q2 (CE) -> Q4 -> r2 -> B1 = Q1's base
@@ -230,8 +230,8 @@ was drawn and before the supply-good and the ground-referred ALC
 (`signoff sim signoff/gerca.toml settle --corner tt`, 2026-12-23); not yet
 drawn again from the extracted core.
 
-When EN falls, the header turns off and vcca is below 1 V 10 ns later, vb3
-is lifted toward vcca, and the lines follow 0.8 us later (block bench
+When EN falls, the header turns off and vcca is below 1 V 10 ns later, vb3m
+and vb3d are lifted toward vcca, and the lines follow 0.8 us later (block bench
 bias_en at tt, `tools/runblock`, 2026-12-23, after the disable-edge change).
 No HBT sees more than 1.33 V at the three corners.
 
