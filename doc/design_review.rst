@@ -366,8 +366,13 @@ on the way are doc/failures.md 30-55.
      - datasheet section 8 and the README say what is drawn (Q2
        common-centroid, Q1, Q3, Q4 mirror pairs 36-64 um apart); the
        README's tables are from the CI run of the final commit
-     - the documents; the redrawing of Q1, Q3, Q4 as ABBA halves goes with
-       the drawing of the remaining blocks
+     - the documents; doc/measurements.md and doc/crossings.md made
+       again by ``make ds-figures`` and ``make crossings`` from commit
+       31687db with no uncommitted change to the design or benches; the
+       enable and model-eye pictures drawn again from the extracted core's
+       runs at that commit; the README's tables from the signoff runs of
+       the final design. The redrawing of Q1, Q3, Q4 as ABBA halves goes
+       with the drawing of the remaining blocks
    * - G6
      - the model's ALC high-pass was fixed at 60 kHz
      - low
@@ -391,6 +396,11 @@ on the way are doc/failures.md 30-55.
      - high
      - supply-good thresholds from Vbe and the PTAT reference (a -100 mV
        step at 3.0 V does not trip it, a 100 us ramp releases it at
-       2.41-2.45 V); vb3 not yet buffered or split
-     - row supply_slew_vce: 2.01 V at tt, 2.08 V at tt, -40 C, 3.6 V,
-       unmet (failure 48, signoff/pending)
+       2.41-2.45 V); vb3 per side (vb3m, vb3d: two 80 uA dividers, the
+       core's port split, drawn and LVS-matched), after a ten times stiffer
+       divider and a buffered vb3 failed (failures 48, 53, 54, 56)
+     - row supply_slew_vce: Q3d now at most 1.19 V; the row's worst is
+       the post-amplifier's XQA1 (see the README's table; 1.429 V at tt,
+       1.479 V at ff_hot); supply_slew_vce_ff_m40c_3v6 1.583 V (Q1m on the
+       recovery from the 2.8 V dips), unmet after three recorded attempts,
+       in signoff/pending

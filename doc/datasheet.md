@@ -126,15 +126,13 @@ Bench ook at tt, extracted core (`make ds-figures`, 2026-12-23): 64.1 %,
 
 ![Eye at tt, model](img/model_eye.png)
 
-The picture is the model (model/gerca.sv in Verilator) with the
-parameters that bench model extracted at tt before its ALC section was
-filled (fn 56.5 MHz, Q 0.747, 2.88 kohm, post-amplifier pole 2.29 GHz, the
-old fixed 60 kHz high-pass): 70.8 %, 0 bits wrong, bandwidth 59.5 MHz
-(2026-12-23). Bench model now fills the high-pass from the ALC loop at the
-same corner: at tt (`signoff sim signoff/gerca.toml model --corner tt`,
-2026-12-23, before the ALC was referred to ground) 93.4 kHz, model eye
-64.9 % against the transistors' 64.1 %, bw_error_pct 1.18 %. The picture
-has not been drawn again from that run.
+The picture is the model (model/gerca.sv in Verilator) run by bench model
+at tt on commit 31687db (`signoff sim signoff/gerca.toml model --corner tt`,
+2026-12-23), its equations filled from the extracted core's operating point
+and its ALC high-pass from bench loop_alc at the same corner and 100 uA:
+fn 56.5 MHz, Q 0.746, 2.88 kohm, post-amplifier pole 3.08 GHz, high-pass
+97.4 kHz; 64.4 %, 0 bits wrong, bandwidth 59.6 MHz against the
+transistors' 61.4 MHz (2.89 %).
 
 Each bit's sample at the eye centre over the burst shows the wander.
 
@@ -225,10 +223,9 @@ pedestal level for about 3.3 us, then integrates.
 
 ![Enable at tt with 200 uA of ambient](img/enable.png)
 
-Bench settle at tt with 200 uA of ambient, on the schematic core before it
-was drawn and before the supply-good and the ground-referred ALC
-(`signoff sim signoff/gerca.toml settle --corner tt`, 2026-12-23); not yet
-drawn again from the extracted core.
+Bench settle at tt with 200 uA of ambient, extracted core, commit 31687db
+(`signoff sim signoff/gerca.toml settle --corner tt`, then
+`python3 tools/plots.py enable`, 2026-12-23).
 
 When EN falls, the header turns off and vcca is below 1 V 10 ns later, vb3m
 and vb3d are lifted toward vcca, and the lines follow 0.8 us later (block bench

@@ -393,3 +393,23 @@ named, unless a line says otherwise.
     hot at high supply; 0.645 balances the two (1.480 V cold, 1.477 V hot),
     about 20 mV from the limit each. More room would need c1m raised when
     cold only. Bench vce at ff_hot rose from 1.328 V to 1.405 V (Q1m).
+56. **vb3 per side moved supply_slew's worst from Q3d to Q1m at ff,
+    -40 C, 3.6 V** (third attempt at finding H5; bench supply_slew). Two
+    equal 80 uA dividers, vb3m for Q3m and vb3d for Q3d, keep Q3d at
+    0.96-1.19 V (2.01-2.13 V on the shared line), and supply_slew_vce is met
+    at tt (1.429 V, the post-amplifier's XQA1) and ff_hot (1.479 V); but at
+    ff, -40 C, 3.6 V Q1m reaches 1.583 V for about 10 ns on the recovery
+    edges from the 2.8 V dips: outm falls to 0.92 V in the dip with Q3m
+    saturated and c1m at 0.88 V; on the edge c1m overshoots to 2.42 V
+    (2.06 V settled) while the 4 nF holds `in` at 0.84 V. Landed for Q3d;
+    row supply_slew_vce_ff_m40c_3v6 in signoff/pending: c1m must be held on
+    the recovery edge, which a split line does not do. Side effects: Rin at
+    ss, 85 C, 3.0 V 1.0432 to 1.0459 ohm (limit 1.05), overload at ff,
+    -40 C, 3.6 V 1.480 to 1.486 V, 80 uA more from vcca.
+57. **The ac deck found no operating point at ss, 85 C, 3.6 V** (make
+    crossings, before vb3 was split; gmin stepping, source stepping and the
+    transient op failed, with and without noopiter, with gmin 1e-10 or
+    1e-11 and with trtol=1); bench vce at the same crossing converged
+    (1.373 V), and after the split the ac deck converged there too. The
+    channel's operating point stays sensitive to small changes (items 35,
+    44, 50); not fixed at its cause.
