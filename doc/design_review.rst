@@ -182,7 +182,7 @@ Runs of the landed channel outside its benches found seven more cases.
      - medium
      - bench rin on the core alone, at most 1.05 ohm
      - signoff/core.toml rows rin and rin_hot_low_supply, 0.68-0.74 ohm
-       and 1.043 ohm
+       and 1.046 ohm
    * - F7
      - the ac bench prints the output offset in volts
      - low
@@ -365,13 +365,15 @@ on the way are doc/failures.md 30-55.
      - low
      - datasheet section 8 and the README say what is drawn (Q2
        common-centroid, Q1, Q3, Q4 mirror pairs 36-64 um apart); the
-       README's tables are from the CI run of the final commit
+       README's tables are from a signoff run of the final design
      - the documents; doc/measurements.md and doc/crossings.md made
-       again by ``make ds-figures`` and ``make crossings`` from commit
-       31687db with no uncommitted change to the design or benches; the
+       again by ``make ds-figures`` and ``make crossings`` on the design of
+       commit 4f0084c (crossings.md says "with uncommitted changes": the
+       measurements and pictures that ds-figures was writing at the same
+       time; no design or bench file differed); every crossing met; the
        enable and model-eye pictures drawn again from the extracted core's
-       runs at that commit; the README's tables from the signoff runs of
-       the final design. The redrawing of Q1, Q3, Q4 as ABBA halves goes
+       runs at commit 31687db (the same design); the README's tables from
+       the signoff runs of the final design. The redrawing of Q1, Q3, Q4 as ABBA halves goes
        with the drawing of the remaining blocks
    * - G6
      - the model's ALC high-pass was fixed at 60 kHz
@@ -388,8 +390,8 @@ on the way are doc/failures.md 30-55.
      - the plan's way (B1 from a cascoded PMOS source, r2 to a replica of
        B1) tried three times (failures 41-43): Rin 0.707 ohm at ss, 85 C,
        3.0 V, but psrr -5.2 to -13.1 dB and overload_vce lost at tt
-     - not landed; row psrr in signoff/pending; rin_hot_low_supply 1.043
-       ohm as before
+     - not landed; row psrr in signoff/pending; rin_hot_low_supply 1.046
+       ohm (1.043 before vb3 was split, failure 56)
    * - H5
      - EN tied to vcc: a 10 ns step from 3.0 to 3.6 V puts 2.10 V on Q3d;
        the shared vb3 is dragged down

@@ -68,40 +68,42 @@ wcs) and ff_hot (ff, 3.6 V, 85 C, bcs), with the typical figure at tt. The
 channel is simulated in ngspice 45 with the core extracted from its drawn
 layout (capacitance only) and the post-amplifier, ALC and bias cell as
 schematics. Unless the source column says otherwise, a figure is from
-`signoff run` in `.ci/run` on a clean clone of commit ac9ba1d on
-2026-12-23 (the same figures as its run on cc18ab6, before the model).
+`signoff run signoff/gerca.toml` (and signoff/core.toml for the input
+resistance) on the design of commit 638fac6 on 2026-12-23, the design that
+`.ci/run` then checks.
 
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
-| differential transimpedance at 1 MHz | 68.26 | 69.16 | 69.96 | >= 66 | dBohm | bench ac |
-| -3 dB bandwidth with the photodiode | 56.5 | 59.0 | 61.7 | >= 30 (stretch 45) | MHz | bench ac |
-| peaking | 0.020 | 0.084 | 0.158 | <= 1.5 | dB | bench ac |
-| input resistance at 1 MHz | 0.682 | 0.715 | 0.740 | <= 1.05 | ohm | bench rin, core alone |
-| regulating-loop phase margin | 75.9 | 78.0 | 79.4 | >= 50 | deg | bench loop_rgc |
-| ALC phase margin, 0 and 200 uA | 88.9 | 89.8 | 90.2 | >= 60 | deg | bench loop_alc |
-| ALC unity frequency, 0 and 200 uA | 52 | 60 | 119 | 45 to 135 (target) | kHz | bench loop_alc |
-| settling error 20 us after enable, 0 and 200 uA | 0.001 | 0.013 | 0.053 | <= 20 | mV | bench settle |
-| largest HBT collector-emitter voltage, 0 and 200 uA | 1.27 | 1.27 | 1.33 | <= 1.5 | V | bench vce |
-| OOK eye at 50 Mb/s, 1,600 bits of PRBS15 | 63.3 | 64.1 | 64.9 | >= 60 at tt | % | bench ook |
+| differential transimpedance at 1 MHz | 68.53 | 69.41 | 70.24 | >= 66 | dBohm | bench ac |
+| -3 dB bandwidth with the photodiode | 58.6 | 61.4 | 64.0 | >= 30 (stretch 45) | MHz | bench ac |
+| peaking | 0.002 | 0.043 | 0.216 | <= 1.5 | dB | bench ac |
+| input resistance at 1 MHz | 0.683 | 0.717 | 0.741 | <= 1.05 | ohm | bench rin, core alone |
+| regulating-loop phase margin | 75.1 | 77.5 | 79.3 | >= 50 | deg | bench loop_rgc |
+| ALC phase margin, 0 and 200 uA | 85.5 | 86.1 to 87.8 | 87.8 | >= 60 | deg | bench loop_alc |
+| ALC unity frequency, 0 and 200 uA | 55 | 63 to 111 | 122 | 45 to 135 (target) | kHz | bench loop_alc |
+| settling error 20 us after enable, 0 and 200 uA | 0.0003 | 0.13 | 0.84 | <= 20 | mV | bench settle |
+| largest HBT collector-emitter voltage, 0 and 200 uA | 1.21 | 1.21 | 1.42 | <= 1.5 | V | bench vce |
+| OOK eye at 50 Mb/s, 1,600 bits of PRBS15 | | 63.2 | | >= 60 at tt | % | bench ook |
 | bits wrong in the OOK burst | 0 | 0 | 0 | 0 | bits | bench ook |
-| output offset, mean +/- 3 sigma, 30 samples | -3.95 | -3.69 to +4.07 | +4.22 | +/-30 at tt | mV | bench offset; ss_cold and ff_hot from `make mismatch` |
+| output offset, mean +/- 3 sigma, 30 samples | | -12.3 to +14.5 | | +/-30 at tt | mV | bench offset at tt (`make mismatch` at ss_cold and ff_hot not run on this design) |
 | input-referred noise, 100 kHz to 30 MHz | | 1.43 | | <= 6 (stretch 4) | uA rms | bench noise |
-| supply power, enabled, no light | | 21.7 | | <= 60 | mW | bench power |
-| model against transistors, bandwidth | 0.09 | 0.96 | 2.05 | <= 10 | % | bench model |
+| supply power, enabled, no light | | 24.2 | | <= 60 | mW | bench power |
+| model against transistors, bandwidth | 1.37 | 2.89 | 3.61 | <= 10 | % | bench model |
 
 The ranges allow crossings that no corner covers. `make crossings`
-(doc/crossings.md, 2026-12-23, extracted core) ran ac, loop_rgc, vce and
-settle at ss at 85 C, ff at -40 C, each at 3.0 and 3.6 V, and at tt with
-the passives at wcs and at bcs. These are the figures that are worse there
+(doc/crossings.md, 2026-12-23, run on the design of commit 4f0084c,
+extracted core) ran ac, loop_rgc, vce and settle at ss at 85 C, ff at
+-40 C, each at 3.0 and 3.6 V, and at tt with the passives at wcs and at
+bcs; every row was met there. These are the figures that are worse there
 than at any corner.
 
 | parameter | worst | where |
 |---|---|---|
-| -3 dB bandwidth | 41.3 MHz | ss, 85 C, 3.0 V, where the input resistance is 1.043 ohm |
-| transimpedance | 67.96 dBohm | tt, passives bcs |
-| peaking | 0.48 dB | ff, -40 C, 3.6 V |
-| regulating-loop phase margin | 72.1 deg | ff, -40 C, 3.6 V |
-| largest HBT collector-emitter voltage | 1.337 V | ff, -40 C, 3.6 V |
+| -3 dB bandwidth | 45.9 MHz | ss, 85 C, 3.0 V, where the input resistance is 1.046 ohm |
+| transimpedance | 68.26 dBohm | tt, passives bcs |
+| peaking | 0.70 dB | ff, -40 C, 3.6 V |
+| regulating-loop phase margin | 71.2 deg | ff, -40 C, 3.6 V |
+| largest HBT collector-emitter voltage | 1.40 V | tt with the passives at wcs, 85 C, 3.6 V, 0 and 200 uA (1.496 V at ss, 85 C, 3.0 V with 500 uA, an overload case with no row) |
 
 ## 5. Typical curves
 
@@ -110,7 +112,7 @@ high-pass below about 100 kHz and the input pole pair above 50 MHz.
 
 ![Transimpedance at the three corners](img/zt.png)
 
-Bench ac, extracted core (`make ds-figures`, doc/measurements.md,
+Bench ac, extracted core (`make ds-figures`, doc/measurements.md, commit 4f0084c,
 2026-12-23).
 
 The eye of the 1,600-bit burst closes by the ALC high-pass's baseline
@@ -121,7 +123,7 @@ corner and 100 uA (bench model), is scored the same way.
 
 ![Eye at tt, transistors](img/eye.png)
 
-Bench ook at tt, extracted core (`make ds-figures`, 2026-12-23): 64.1 %,
+Bench ook at tt, extracted core (`make ds-figures`, 2026-12-23, commit 4f0084c): 63.2 %,
 0 bits wrong.
 
 ![Eye at tt, model](img/model_eye.png)
@@ -144,19 +146,22 @@ amplifier's input voltage noise appears across the 4 nF.
 ![Input-referred noise density](img/noise.png)
 
 Bench noise_density at tt, extracted core (`make ds-figures`,
-2026-12-23): 37.5 pA/sqrt(Hz) at 1 MHz, 156 at 10 MHz and 453 at 30 MHz.
+2026-12-23, commit 4f0084c): 28.8 pA/sqrt(Hz) at 1 MHz, 154 at 10 MHz and
+453 at 30 MHz.
 
 The input resistance rises with temperature and is highest at ss and 85 C.
 
 ![Input resistance over temperature](img/rin_temp.png)
 
-Bench rin on the extracted core (`make ds-figures`, 2026-12-23).
+Bench rin on the extracted core (`make ds-figures`, 2026-12-23, commit
+4f0084c; the 85 C figure at ss_cold is 1.0459 ohm in signoff/core.toml's
+row).
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 0.588 | 0.715 | 0.823 |
-| ss_cold | 0.740 | 0.903 | 1.043 |
-| ff_hot | 0.487 | 0.593 | 0.682 |
+| tt | 0.590 | 0.717 | 0.825 |
+| ss_cold | 0.741 | 0.905 | 1.046 |
+| ff_hot | 0.489 | 0.595 | 0.683 |
 
 ## 6. Supply rejection, supply steps and overload
 
@@ -182,21 +187,22 @@ costs one or two bits at most edges: the row supply_step is not met.
 Light beyond the operating range is taken by the guard, which sinks the
 excess at `in` once outm rises 0.15 to 0.18 V past outd (up to 5 mA). With
 1 mA of ambient through enable, 10 ns steps and 4 us pulses to 4 mA, no
-HBT passes 1.38 V at the three corners (bench overload); at ff, -40 C,
-3.6 V Q3m reaches 1.56 V for about 20 ns at the 10 ns edge to 4 mA, before
-the guard acts (row overload_vce_ff_m40c_3v6, not met). 1 mA of ambient is
-nulled to within 15 to 122 mV.
+HBT passes 1.482 V at the three corners (bench overload; Q1m at ff_hot) nor
+1.486 V at ff, -40 C, 3.6 V (Q3m at the 10 ns edge to 4 mA, before the
+guard acts): the vb3 line sits at 0.645 of vcca over vb4 so that c1m is
+high enough there (signoff run of 2026-12-23 on the final design). 1 mA of
+ambient is nulled to within 15 to 122 mV.
 
 After 4 us of 400 uA peak-to-peak overload over 100 uA of ambient (0 and
 400 uA at 25 MHz), the output returns within 20 mV of its settled value in
 the time below, set by the ALC winding down from the overload's mean. Bench
-recover, extracted core (`make ds-figures`, 2026-12-23).
+recover, extracted core (`make ds-figures`, 2026-12-23, commit 4f0084c).
 
 | corner | recovery | largest excursion |
 |---|---|---|
-| tt | 5.19 us | 888 mV |
-| ss_cold | 5.94 us | 799 mV |
-| ff_hot | 4.51 us | 844 mV |
+| tt | 4.84 us | 903 mV |
+| ss_cold | 5.44 us | 799 mV |
+| ff_hot | 4.25 us | 867 mV |
 
 ## 7. Enable and power-up
 
@@ -208,10 +214,16 @@ enables, the `in` holder, the light path and the ALC's preset all follow
 the qualified enable. Runs of bench powerup: vcc ramped from 0 to its value
 in 1 us and in 100 us with EN tied to vcc, and in 10 us with EN rising 1 us
 before vcc settles, with 0 and 200 uA of ambient; the largest HBT VCE is
-1.18 to 1.35 V at the three corners and 1.34 V at ff, -40 C, 3.6 V, and the
-output is within 2.5 mV of its settled value 20 us after vcc passes 90 %.
-Supply steps across 3.0 to 3.6 V with 10 ns edges, with EN tied to vcc, are
-not yet safe: Q3d reaches 2.0 V (bench supply_slew; doc/failures.md 48).
+1.19 to 1.37 V at the three corners and 1.25 V at ff, -40 C, 3.6 V, and the
+output is within 0.9 mV of its settled value 20 us after vcc passes 90 %
+(signoff run of 2026-12-23 on the final design). With EN tied to vcc and
+200 uA of ambient, supply steps across 3.0 to 3.6 V with 10 ns edges,
++/-100 mV steps with 1 ns edges, dips to 2.8 V and 2.0 V and a ramp down
+to 0 keep every HBT at or under 1.48 V at the three corners (bench
+supply_slew; the post-amplifier's XQA1), since Q3m and Q3d have their own
+base lines (vb3m, vb3d). At ff, -40 C, 3.6 V Q1m reaches 1.58 V for about
+10 ns on the recovery from a dip to 2.8 V: the row
+supply_slew_vce_ff_m40c_3v6 is not met (doc/failures.md 56).
 
 Once enabled, the mirror lines come on in about 70 ns and vcca reaches
 90 % 1.3 to 2.4 us later (block bench bias_en, schematics). While disabled
@@ -248,7 +260,8 @@ each in the order D A B B A D, with end dummies. The Q1 sinks are 80 units
 of 20u/2u in rows of ABBA, and Malc and Mped interdigitate. It is clean in
 DRC and matched in LVS (`signoff run signoff/core.toml`, 2026-12-23). The
 drawn metal of the input path is 43 mohm typical and 50 mohm at most
-(doc/design_review.rst, section 4).
+(doc/design_review.rst, section 4). Q3m's and Q3d's bases are on separate
+lines, vb3m and vb3d, each with its own pin at the top edge.
 
 ![The drawn core](img/core_layout.png)
 
@@ -259,8 +272,8 @@ extraction.
 
 Linearity and the output's compression are not measured on transistors.
 The noise figure is from .noise on the extracted core, since ngspice's
-devices are silent in transient. The enable picture is from the schematic
-core. With 500 uA of ambient, 2.5 times the range, the largest HBT
-collector-emitter voltage is 1.35 to 1.38 V at the three corners but 1.50 V
-at ss, 85 C, on the post-amplifier's XQA1 when the light is switched off.
+devices are silent in transient. With 500 uA of ambient, 2.5 times the
+range, the largest HBT collector-emitter voltage is 1.50 V (1.4961 V) at ss,
+85 C, 3.0 V (make crossings on the design of 4f0084c; no row, it is beyond
+the operating range).
 GERCA holds no logic, so no logic bench applies.
