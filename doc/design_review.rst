@@ -318,8 +318,10 @@ on the way are doc/failures.md 30-55.
        rising 1 us before vcc settles, 0 and 200 uA): see the README's
        table for every corner (at tt 1.361 V with no light, 1.188 V with
        200 uA; 1.317 V at tt, -40 C, 3.6 V); powerup_settle under 1 mV;
-       fault supply_good_unwired caught (1.936 V at tt with no light,
-       2.017-2.031 V at -40 C, 3.6 V)
+       fault supply_good_unwired (the supply-good left out of the enable):
+       caught by powerup_vce before vb3 was split (1.936 V at tt), not
+       after (1.373 V at most); now judged by supply_slew_vce, which it
+       fails through the dips (1.641 V at ff_hot, failure 58)
    * - G2
      - +29.5 to +31.9 dB of output per volt of vcc at 30 MHz; a -100 mV
        step mid-burst costs 24 bits
@@ -341,8 +343,10 @@ on the way are doc/failures.md 30-55.
      - row overload_vce (enable with 1 mA, 10 ns steps and 4 us pulses to
        4 mA): 1.35-1.48 V at the corners (Q1m 1.477 V at ff_hot); row
        overload_vce_ff_m40c_3v6 1.480 V (Q3m), met once the vb3 divider's
-       ratio went from 0.6 to 0.645 (failures 40 and 55; 1.564 V before),
-       about 20 mV from the limit at both ends
+       ratio went from 0.6 to 0.645 (failures 40 and 55; 1.564 V before;
+       1.486 V with vb3 per side), 14-18 mV from the limit at both ends;
+       fault guard_inputs_swapped (the guard's inputs swapped in the
+       channel) caught by overload_vce (1.753 V at tt)
    * - G4
      - vce_min_enabled_v named an off clamp diode; loop_rgc injected both
        loops at once; the fixture's ideal tail pulled the outputs below

@@ -31,17 +31,19 @@ beyond the operating range.
 ## Results
 
 The tables below are the ones that `signoff run` wrote to
-build/signoff/gerca/spec/table.md and build/signoff/core/spec/table.md in
-`.ci/run` (which runs `make test`) on a clean clone of commit 9982118 on
-2026-12-23 (ngspice 45, IHP SG13G2 0.3.0 models, Verilator 5.046), copied
-unchanged; the commits after it change signoff/pending and documents only.
-signoff/core.toml ends SIGNOFF PASS. signoff/gerca.toml does not pass: the
-rows psrr, supply_step, overload_vce_ff_m40c_3v6 are missed, and
-supply_slew_vce, powerup_vce and powerup_settle at tt with 200 uA, offset
-(one sample of 30) and model_agreement at tt have no value, because the
-merged channel's operating point or transient fails there; each is in
+build/signoff/gerca/spec/table.md and build/signoff/core/spec/table.md for
+commit 638fac6 on 2026-12-23 (ngspice 45, IHP SG13G2 0.3.0 models,
+Verilator 5.046), copied unchanged; the commits after it change
+signoff/pending, the planted faults and documents only, and `.ci/run` on a
+clean clone of the final commit runs the same checks. signoff/core.toml
+ends SIGNOFF PASS. signoff/gerca.toml does not pass: the rows psrr,
+supply_step and supply_slew_vce_ff_m40c_3v6 are missed, each in
 signoff/pending with its reason and best figure, so CI ends SIGNOFF OPEN.
-Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives and HBT
+In that run the planted fault supply_good_unwired was judged by
+powerup_vce, which no longer catches it (with vb3 per side the power-up
+with EN tied to vcc stays under 1.38 V even without the supply-good); it is
+now judged by supply_slew_vce, which it fails (1.641 V at ff_hot), and the
+fault guard_inputs_swapped was added after that run. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives and HBT
 wcs), ff_hot (ff, 3.6 V, 85 C, bcs); rows named with a crossing hold the
 worst crossings in CI.
 
@@ -62,40 +64,40 @@ The channel (signoff/gerca.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 50 Mb/s OOK through the whole channel: vertical eye opening at the eye centre, share of the settled 1-0 swing | at least 60 | 63.272 | % | tt | 63.272 | 63.272 | met on the schematic |
+| 50 Mb/s OOK through the whole channel: vertical eye opening at the eye centre, share of the settled 1-0 swing | at least 60 | 63.243 | % | tt | 63.243 | 63.243 | met on the schematic |
 | 50 Mb/s OOK through the whole channel: bits wrong at the eye centre, threshold zero differential | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| differential midband transimpedance, with the photodiode, on the channel with the extracted core | at least 66 | 68.533 | dBohm | ff_hot | 68.533 | 70.235 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance with the 4 nF photodiode, on the channel with the extracted core | at least 30 | 58.625 | MHz | ss_cold | 58.625 | 63.99 | met on the schematic |
-| stretch: -3 dB bandwidth after extraction | at least 45 | 58.625 | MHz | ss_cold | 58.625 | 63.99 | met on the schematic (stretch) |
-| largest rise of the transimpedance above its midband value, on transistors | at most 1.5 | 0.22169 | dB | ss_cold | 0.0022526 | 0.22169 | met on the schematic |
-| regulating-loop phase margin, worst over every 0 dB crossing of the main (with the photodiode) and the dummy MRGC | at least 50 | 75.031 | deg | ff_hot | 75.031 | 79.191 | met on the schematic |
+| differential midband transimpedance, with the photodiode, on the channel with the extracted core | at least 66 | 68.534 | dBohm | ff_hot | 68.534 | 70.235 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance with the 4 nF photodiode, on the channel with the extracted core | at least 30 | 58.596 | MHz | ss_cold | 58.596 | 64.022 | met on the schematic |
+| stretch: -3 dB bandwidth after extraction | at least 45 | 58.596 | MHz | ss_cold | 58.596 | 64.022 | met on the schematic (stretch) |
+| largest rise of the transimpedance above its midband value, on transistors | at most 1.5 | 0.21571 | dB | ss_cold | 0.0022571 | 0.21571 | met on the schematic |
+| regulating-loop phase margin, worst over every 0 dB crossing of the main (with the photodiode) and the dummy MRGC | at least 50 | 75.131 | deg | ff_hot | 75.131 | 79.276 | met on the schematic |
 | cancellation-loop phase margin, with 0 and 200 uA of ambient photocurrent | at least 60 | 85.471 | deg | ff_hot iamb=0.0002 | 85.471 | 87.768 | met on the schematic |
-| distance of the differential output from its settled value 20 us after enable, with 0 and 200 uA of ambient photocurrent | at most 20 | 0.84362 | mV | ss_cold iamb=0 | 0.00027356 | 0.84362 | met on the schematic |
-| largest collector-emitter voltage of any HBT, in DC and in transient, through enable and signal | at most 1.5 | 1.3277 | V | ff_hot iamb=0.0002 | 1.2074 | 1.3277 | met on the schematic |
-| untrimmed differential output offset, mean +/- 3 sigma, loop settled, no ambient light, fixed-seed mismatch at typical | at least -30, at most 30 |  | mV |  |  |  | not measured |
-| input-referred noise current, 100 kHz to 30 MHz, from .noise | at most 6 | 1.4278 | uA | tt | 1.4278 | 1.4278 | met on the schematic |
-| stretch: input-referred noise current, 100 kHz to 30 MHz | at most 4 | 1.4278 | uA | tt | 1.4278 | 1.4278 | met on the schematic (stretch) |
-| supply power, enabled, no light, averaged over a transient | at most 60 | 23.916 | mW | tt | 23.916 | 23.916 | met on the schematic |
-| bandwidth of the real-number model against the transistors, \|model - transistors\| / transistors | at most 10 |  | % |  |  |  | not measured |
-| -3 dB bandwidth of the differential transimpedance at ss, 85 C, 3.0 V | at least 30 | 45.95 | MHz | ss_cold temp=85 vdd=3.0 | 45.95 | 45.95 | met on the schematic |
-| largest collector-emitter voltage of any HBT at ss, 85 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.3128 | V | ss_cold iamb=0 temp=85 vdd=3.6 | 1.2715 | 1.3128 | met on the schematic |
-| largest collector-emitter voltage of any HBT at ff, -40 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.3315 | V | ff_hot iamb=0.0002 temp=-40 vdd=3.6 | 1.3277 | 1.3315 | met on the schematic |
-| largest collector-emitter voltage of any HBT while vcc ramps from 0 (1 us and 100 us, EN tied to vcc; EN rising 1 us before vcc settles), 0 and 200 uA of ambient | at most 1.5 |  | V |  |  |  | not measured |
-| distance of the differential output from its settled value 20 us after vcc passes 90 %, in the power-up cases, 0 and 200 uA of ambient | at most 20 |  | mV |  |  |  | not measured |
-| largest collector-emitter voltage of any HBT, EN tied to vcc, 200 uA of ambient, through supply steps, dips and power-down | at most 1.5 |  | V |  |  |  | not measured |
-| largest collector-emitter voltage of any HBT through power-up at ff, -40 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.3303 | V | ff_hot iamb=0.0002 temp=-40 vdd=3.6 | 1.2487 | 1.3303 | met on the schematic |
-| largest collector-emitter voltage of any HBT through supply steps, dips and power-down at ff, -40 C, 3.6 V, 200 uA of ambient | at most 1.5 |  | V |  |  |  | not measured |
-| largest collector-emitter voltage of any HBT with 1 mA of ambient through enable and 10 ns light steps and 4 us pulses to 4 mA | at most 1.5 | 1.3843 | V | ff_hot | 1.3498 | 1.3843 | met on the schematic |
-| largest collector-emitter voltage of any HBT under overload at ff, -40 C, 3.6 V | at most 1.5 | 1.5641 | V | ff_hot temp=-40 vdd=3.6 | 1.5641 | 1.5641 | missed on the schematic |
+| distance of the differential output from its settled value 20 us after enable, with 0 and 200 uA of ambient photocurrent | at most 20 | 0.84359 | mV | ss_cold iamb=0 | 0.00027284 | 0.84359 | met on the schematic |
+| largest collector-emitter voltage of any HBT, in DC and in transient, through enable and signal | at most 1.5 | 1.4168 | V | ff_hot iamb=0.0002 | 1.2076 | 1.4168 | met on the schematic |
+| untrimmed differential output offset, mean +/- 3 sigma, loop settled, no ambient light, fixed-seed mismatch at typical | at least -30, at most 30 | 14.535 | mV | tt, 3sigma of 30 samples | -12.286 | 14.535 | met on the schematic |
+| input-referred noise current, 100 kHz to 30 MHz, from .noise | at most 6 | 1.4279 | uA | tt | 1.4279 | 1.4279 | met on the schematic |
+| stretch: input-referred noise current, 100 kHz to 30 MHz | at most 4 | 1.4279 | uA | tt | 1.4279 | 1.4279 | met on the schematic (stretch) |
+| supply power, enabled, no light, averaged over a transient | at most 60 | 24.181 | mW | tt | 24.181 | 24.181 | met on the schematic |
+| bandwidth of the real-number model against the transistors, \|model - transistors\| / transistors | at most 10 | 3.614 | % | ss_cold | 1.3744 | 3.614 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance at ss, 85 C, 3.0 V | at least 30 | 45.896 | MHz | ss_cold temp=85 vdd=3.0 | 45.896 | 45.896 | met on the schematic |
+| largest collector-emitter voltage of any HBT at ss, 85 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.3726 | V | ss_cold iamb=0 temp=85 vdd=3.6 | 1.3726 | 1.3726 | met on the schematic |
+| largest collector-emitter voltage of any HBT at ff, -40 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.2611 | V | ff_hot iamb=0.0002 temp=-40 vdd=3.6 | 1.2611 | 1.2611 | met on the schematic |
+| largest collector-emitter voltage of any HBT while vcc ramps from 0 (1 us and 100 us, EN tied to vcc; EN rising 1 us before vcc settles), 0 and 200 uA of ambient | at most 1.5 | 1.3728 | V | ff_hot iamb=0.0002 | 1.1886 | 1.3728 | met on the schematic |
+| distance of the differential output from its settled value 20 us after vcc passes 90 %, in the power-up cases, 0 and 200 uA of ambient | at most 20 | 0.88691 | mV | ss_cold iamb=0 | 0.0015288 | 0.88691 | met on the schematic |
+| largest collector-emitter voltage of any HBT, EN tied to vcc, 200 uA of ambient, through supply steps, dips and power-down | at most 1.5 | 1.4793 | V | ff_hot iamb=0.0002 | 1.4084 | 1.4793 | met on the schematic |
+| largest collector-emitter voltage of any HBT through power-up at ff, -40 C, 3.6 V, with 0 and 200 uA of ambient | at most 1.5 | 1.2491 | V | ff_hot iamb=0.0002 temp=-40 vdd=3.6 | 1.2476 | 1.2491 | met on the schematic |
+| largest collector-emitter voltage of any HBT through supply steps, dips and power-down at ff, -40 C, 3.6 V, 200 uA of ambient | at most 1.5 | 1.5831 | V | ff_hot iamb=0.0002 temp=-40 vdd=3.6 | 1.5831 | 1.5831 | missed on the schematic |
+| largest collector-emitter voltage of any HBT with 1 mA of ambient through enable and 10 ns light steps and 4 us pulses to 4 mA | at most 1.5 | 1.4819 | V | ff_hot | 1.3498 | 1.4819 | met on the schematic |
+| largest collector-emitter voltage of any HBT under overload at ff, -40 C, 3.6 V | at most 1.5 | 1.4862 | V | ff_hot temp=-40 vdd=3.6 | 1.4862 | 1.4862 | met on the schematic |
 | 50 Mb/s OOK, 1,200 bits of PRBS15: bits wrong with vcc stepped 100 mV down and back up four times (1 ns edges) inside the burst, EN tied to vcc | at most 0 | 7 | bits | tt | 6 | 7 | missed on the schematic |
-| differential output per volt of vcc, worst from 100 kHz to 30 MHz | at most -10 | 32.561 | dB | ss_cold | 29.934 | 32.561 | missed on the schematic |
+| differential output per volt of vcc, worst from 100 kHz to 30 MHz | at most -10 | 32.554 | dB | ss_cold | 29.942 | 32.554 | missed on the schematic |
 
 The core alone (signoff/core.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input resistance of the core at 1 MHz, with the photodiode bench model, bias lines from bench replicas | at most 1.05 | 0.73961 | ohm | ss_cold | 0.68209 | 0.73961 | met |
-| input resistance of the core at 1 MHz, ss at 85 C and 3.0 V | at most 1.05 | 1.0432 | ohm | ss_cold temp=85 vdd=3.0 | 1.0432 | 1.0432 | met |
+| input resistance of the core at 1 MHz, with the photodiode bench model, bias lines from bench replicas | at most 1.05 | 0.7412 | ohm | ss_cold | 0.68296 | 0.7412 | met |
+| input resistance of the core at 1 MHz, ss at 85 C and 3.0 V | at most 1.05 | 1.0459 | ohm | ss_cold temp=85 vdd=3.0 | 1.0459 | 1.0459 | met |
 
 The crossings, the mismatch at the extremes and the datasheet's
 measurements, run outside CI on the extracted core, are in

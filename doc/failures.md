@@ -413,3 +413,13 @@ named, unless a line says otherwise.
     (1.373 V), and after the split the ac deck converged there too. The
     channel's operating point stays sensitive to small changes (items 35,
     44, 50); not fixed at its cause.
+58. **The planted fault supply_good_unwired was no longer caught** (signoff
+    run of 638fac6: powerup_vce at most 1.373 V with the fault). Cause: the
+    fault's harm at power-up came through the shared vb3 (the saturated main
+    column dragging Q3d's base); with vb3 per side that path is gone, so the
+    power-up with EN tied to vcc stays safe even without the supply-good.
+    Its harm in brown-outs remains: with the fault the channel stays on
+    through the dips to 2.0 V, and supply_slew_vce reaches 1.641 V at
+    ff_hot (1.479 V without). Fix: the fault is judged by supply_slew_vce.
+    A second fault, the guard's inputs swapped in the channel, is caught by
+    overload_vce (1.753 V at tt).
