@@ -249,7 +249,7 @@ T {vb4 = 2 Vbe, vb3m = vb3d = vb4 + 0.645 (vcca - vb4): two equal 80 uA dividers
 C {sg13g2_pr/rppd.sym} 0 4420 0 0 {name=RVA w=1e-06 l=2.900e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4390 0 1 {name=l147 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 0 4450 0 1 {name=l148 sig_type=std_logic lab=vb3m}
-T {7.6 k: 0.355 of the 21.25 k above vb4 (0.4 before: c1m about 0.09 V higher at -40 C, 3.6 V, so Q3m stays under 1.5 V when Q1 cuts off under overload; higher ratios push Q1m past 1.49 V there at 85 C)} 90 4380 0 0 0.2 0.2 {}
+T {7.5 k: 0.355 of the 21.2 k above vb4 (0.4 before: c1m about 0.09 V higher at -40 C, 3.6 V, so Q3m stays under 1.5 V when Q1 cuts off under overload; higher ratios push Q1m past 1.49 V there at 85 C)} 90 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 4420 0 0 {name=RVB w=1e-06 l=5.268e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 4390 0 1 {name=l149 sig_type=std_logic lab=vb3m}
 C {lab_pin.sym} 520 4450 0 1 {name=l150 sig_type=std_logic lab=vb4}
@@ -283,7 +283,7 @@ T {EN high: off (Vsg <= 0); w=4u: its on resistance is small beside RV3U || RV3U
 C {sg13g2_pr/rppd.sym} 3640 4420 0 0 {name=RV3U w=1e-06 l=150e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 4390 0 1 {name=l30005 sig_type=std_logic lab=v3u}
 C {lab_pin.sym} 3640 4450 0 1 {name=l30006 sig_type=std_logic lab=vb3m}
-T {39 k: lifts vb3m up to 85 mV (ratio 0.6 -> 0.65), so c1m} 3730 4380 0 0 0.2 0.2 {}
+T {39 k: lifts vb3m up to about 80 mV (ratio 0.645 -> 0.685), so c1m} 3730 4380 0 0 0.2 0.2 {}
 T {is left nearer mid-way between in and vcca when Q1 cuts off} 3730 4394 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 3900 0 0 {name=CHM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3120 3870 0 1 {name=l20001 sig_type=std_logic lab=hg}
@@ -294,7 +294,7 @@ T {dummy side: RVAD/RVBD, a replica of RVA/RVB (vb3d = vb3m)} -100 4458 0 0 0.2 
 C {sg13g2_pr/rppd.sym} 0 4510 0 0 {name=RVAD w=1e-06 l=2.900e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4480 0 1 {name=l40001 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 0 4540 0 1 {name=l40002 sig_type=std_logic lab=vb3d}
-T {7.6 k, as RVA} 90 4470 0 0 0.2 0.2 {}
+T {7.5 k, as RVA} 90 4470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 4510 0 0 {name=RVBD w=1e-06 l=5.268e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 4480 0 1 {name=l40003 sig_type=std_logic lab=vb3d}
 C {lab_pin.sym} 520 4540 0 1 {name=l40004 sig_type=std_logic lab=vb4}

@@ -370,11 +370,10 @@ on the way are doc/failures.md 30-55.
      - datasheet section 8 and the README say what is drawn (Q2
        common-centroid, Q1, Q3, Q4 mirror pairs 36-64 um apart); the
        README's tables are from a signoff run of the final design
-     - the documents; doc/measurements.md and doc/crossings.md made
-       again by ``make ds-figures`` and ``make crossings`` on the design of
-       commit 4f0084c (crossings.md says "with uncommitted changes": the
-       measurements and pictures that ds-figures was writing at the same
-       time; no design or bench file differed); every crossing met; the
+     - the documents; doc/measurements.md made again by ``make
+       ds-figures`` at commit 4f0084c and doc/crossings.md by ``make
+       crossings`` at commit 78aa319 (the same design), each from a clean
+       tree; every crossing met; the
        enable and model-eye pictures drawn again from the extracted core's
        runs at commit 31687db (the same design); the README's tables from
        the signoff runs of the final design. The redrawing of Q1, Q3, Q4 as ABBA halves goes

@@ -34,7 +34,8 @@ The tables below are the ones that `signoff run` wrote to
 build/signoff/gerca/spec/table.md and build/signoff/core/spec/table.md for
 commit 638fac6 on 2026-12-23 (ngspice 45, IHP SG13G2 0.3.0 models,
 Verilator 5.046), copied unchanged; the commits after it change
-signoff/pending, the planted faults and documents only, and `.ci/run` on a
+signoff/pending, the planted faults, documents and the bias schematic's
+comments only (its netlist is unchanged), and `.ci/run` on a
 clean clone of the final commit runs the same checks. signoff/core.toml
 ends SIGNOFF PASS. signoff/gerca.toml does not pass: the rows psrr,
 supply_step and supply_slew_vce_ff_m40c_3v6 are missed, each in

@@ -91,8 +91,7 @@ resistance) on the design of commit 638fac6 on 2026-12-23, the design that
 | model against transistors, bandwidth | 1.37 | 2.89 | 3.61 | <= 10 | % | bench model |
 
 The ranges allow crossings that no corner covers. `make crossings`
-(doc/crossings.md, 2026-12-23, run on the design of commit 4f0084c,
-extracted core) ran ac, loop_rgc, vce and settle at ss at 85 C, ff at
+(doc/crossings.md, 2026-12-23, commit 78aa319, extracted core) ran ac, loop_rgc, vce and settle at ss at 85 C, ff at
 -40 C, each at 3.0 and 3.6 V, and at tt with the passives at wcs and at
 bcs; every row was met there. These are the figures that are worse there
 than at any corner.
@@ -274,6 +273,6 @@ Linearity and the output's compression are not measured on transistors.
 The noise figure is from .noise on the extracted core, since ngspice's
 devices are silent in transient. With 500 uA of ambient, 2.5 times the
 range, the largest HBT collector-emitter voltage is 1.50 V (1.4961 V) at ss,
-85 C, 3.0 V (make crossings on the design of 4f0084c; no row, it is beyond
-the operating range).
+85 C, 3.0 V (make crossings at commit 78aa319; no row, it is beyond the
+operating range).
 GERCA holds no logic, so no logic bench applies.
