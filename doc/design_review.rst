@@ -364,8 +364,8 @@ on the way are doc/failures.md 30-55.
        ff_hot; powerup and supply_slew run with the following sources
    * - G5
      - the datasheet called every main device common-centroid with its
-       dummy; measurements and the README's tables came from uncommitted or
-       older states
+       dummy; the measurements and the README's tables were not made from
+       the committed design of their day
      - low
      - datasheet section 8 and the README say what is drawn (Q2
        common-centroid, Q1, Q3, Q4 mirror pairs 36-64 um apart); the
