@@ -7,8 +7,9 @@ E {}
 T {guard: overload protection acting on outm's voltage. An NMOS pair compares outm with
 outd (the dummy's equal DC level; outd carries the same gate load); MG1's current,
 mirrored by MPd/MPo into gk, fights the fixed sink MNo (15 of the tail's 20 units).
-While outm - outd is under the threshold (MG1 under 300 uA: 0.15 V at ff, -40 C, 0.17 V
-at tt, 0.18 V at ss, -40 C), MNo holds gk at ground (under 1 nA into in):
+While outm - outd is under the threshold (MG1 under 300 uA: 0.15-0.18 V at the three
+corners, less at ff, -40 C, high supply, more at ss, 85 C, low supply; it scales with the
+PTAT tail and the rppd degeneration), MNo holds gk at ground (under 1 nA into in):
 QM1 and QSK0-4 are off, draw no current and make no noise. Above it the excess, up to
 100 uA, drives QM1 and QSK0-4 (50:1) to sink up to 5 mA from in, so Q1 keeps conducting
 and outm stays ~0.22 V over outd at 4 mA of light (Q3 DC + dV <= 1.45 V). Cdg sets the

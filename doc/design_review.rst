@@ -289,7 +289,7 @@ worst figures follow.
 6. Review of the drawn channel: supply and overload
 ---------------------------------------------------
 
-The review of the drawn channel (extracted core) found G1-G6, and the review
+The review of the drawn channel (extracted core) found G1-G7, and the review
 of the plan beyond the specification H4 and H5. Figures are from
 ``signoff sim`` on the channel with the core extracted from its drawing
 (bias, post-amplifier, ALC and guard as schematics) unless a line names the
@@ -338,8 +338,8 @@ on the way are doc/failures.md 30-55.
        1 mA of ambient not nulled, XQ1m 1.643 V at enable
      - medium
      - a guard cell sinks the excess light at ``in`` once outm rises
-       0.15-0.18 V past outd, up to 5 mA; the ground-referred ALC nulls
-       1 mA to within 15-122 mV
+       0.15-0.18 V past outd (three corners), up to 5 mA; the
+       ground-referred ALC nulls 1 mA to within 15-122 mV
      - row overload_vce (enable with 1 mA, 10 ns steps and 4 us pulses to
        4 mA): 1.35-1.48 V at the corners (Q1m 1.477 V at ff_hot); row
        overload_vce_ff_m40c_3v6 1.480 V (Q3m), met once the vb3 divider's
@@ -387,6 +387,12 @@ on the way are doc/failures.md 30-55.
      - bench model at tt (ground-referred ALC): high-pass 97.4 kHz, model
        eye 64.4 % against the transistors' 63.3 % in CI; bw_error_pct
        2.91 %
+   * - G7
+     - the guard's threshold was stated without conditions
+     - low
+     - 0.15-0.18 V at the three corners; less at ff, -40 C, high supply,
+       more at ss, 85 C, low supply
+     - the documents; no bench measures the threshold
    * - H4
      - a quiet rail for r2 that costs 0.1 V breaks rin_hot_low_supply
      - medium

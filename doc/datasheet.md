@@ -183,14 +183,15 @@ supply_step, EN tied to vcc, eight edges at eight phases of the bit) puts
 a differential spike of 0.75 to 0.95 V on the output for about 25 ns and
 costs one or two bits at most edges: the row supply_step is not met.
 
-Light beyond the operating range is taken by the guard, which sinks the
-excess at `in` once outm rises 0.15 to 0.18 V past outd (up to 5 mA). With
-1 mA of ambient through enable, 10 ns steps and 4 us pulses to 4 mA, no
-HBT passes 1.482 V at the three corners (bench overload; Q1m at ff_hot) nor
-1.486 V at ff, -40 C, 3.6 V (Q3m at the 10 ns edge to 4 mA, before the
-guard acts): the vb3 line sits at 0.645 of vcca over vb4 so that c1m is
-high enough there (signoff run of 2026-12-23 on the final design). 1 mA of
-ambient is nulled to within 15 to 122 mV.
+Light beyond the operating range is taken by the guard, which sinks up to
+5 mA of the excess at `in` once outm rises 0.15 to 0.18 V past outd at the
+three corners (less at fast process, -40 C and high supply; more at slow
+process, 85 C and low supply). With 1 mA of ambient through enable, 10 ns
+steps and 4 us pulses to 4 mA, no HBT passes 1.482 V at the three corners
+(bench overload; Q1m at ff_hot) nor 1.486 V at ff, -40 C, 3.6 V (Q3m at the
+10 ns edge to 4 mA, before the guard acts): the vb3 line sits at 0.645 of
+vcca over vb4 so that c1m is high enough there (signoff run of 2026-12-23 on
+the final design). 1 mA of ambient is nulled to within 15 to 122 mV.
 
 After 4 us of 400 uA peak-to-peak overload over 100 uA of ambient (0 and
 400 uA at 25 MHz), the output returns within 20 mV of its settled value in

@@ -99,6 +99,8 @@ All lines are pulled to ground while EN is low.
 ## Overload guard
 
 guard (blocks/guard.sch) compares outm with outd through a degenerated
-NMOS pair on nb_in and, once outm is 0.15-0.18 V above outd, sinks the
-excess light at `in` through a 50:1 npn13G2 mirror, up to 5 mA. Below its
-threshold it sinks under 5 nA. Its gate loads on outm and outd are equal.
+NMOS pair on nb_in and, once outm is 0.15-0.18 V above outd at the three
+corners (less at fast process, -40 C and high supply; more at slow process,
+85 C and low supply), sinks the excess light at `in` through a 50:1 npn13G2
+mirror, up to 5 mA. Below its threshold it sinks under 5 nA. Its gate loads
+on outm and outd are equal.
