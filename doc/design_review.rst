@@ -390,8 +390,8 @@ on the way are doc/failures.md 30-55.
    * - G7
      - the guard's threshold was stated without conditions
      - low
-     - 0.15-0.18 V at the three corners; less at ff, -40 C, high supply,
-       more at ss, 85 C, low supply
+     - datasheet section 6 and the interfaces' overload guard say where
+       0.15-0.18 V holds and which way it moves off the three corners
      - the documents; no bench measures the threshold
    * - H4
      - a quiet rail for r2 that costs 0.1 V breaks rin_hot_low_supply
