@@ -136,7 +136,8 @@ The second review worked two more cases.
 3. Review of the drawn core
 ---------------------------
 
-Runs of the landed channel outside its benches found seven more cases.
+Runs of the landed channel outside its benches found seven more cases, and
+a run on the drawn core's N+ active one more (F8).
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +189,14 @@ Runs of the landed channel outside its benches found seven more cases.
      - low
      - printed in millivolts
      - bench ac, op_vdiff_mv 0.07 mV at tt
+   * - F8
+     - the top of the first row of Q1 sinks is more than 20 um from any
+       substrate tie (LU.b)
+     - medium
+     - a row of ties above the first row, on Metal1 to the gnd riser
+     - ``signoff run signoff/core.toml``, DRC clean and LVS matched; its
+       DRC does not measure the distance for each part of the N+ active,
+       and no run of the project does
 
 4. Input-path metal
 -------------------

@@ -289,6 +289,12 @@ for yb, w, order, rails in rows:
         place(ptap, SX0 + j * up + 0.3 - 0.03, yb - 2.33)
     box('M1', GR_X1 - 1.5, yb - 2.2, x_end, yb - 1.4)
     stack('M1', 'M3', GR_X1, yb - 2.2, GR_X2, yb - 1.4)
+# ties above the first row too: every part of a 20 um wide sink is then
+# within 20 um of a tie (LU.b), as the other rows are by the row above's ties
+for j in range(0, NS_ROW, 4):
+    place(ptap, SX0 + j * UNIT_P + 0.3 - 0.03, ROW_TOP + 0.75)
+box('M1', GR_X1 - 1.5, ROW_TOP + 0.88, SX0 + NS_ROW * UNIT_P, ROW_TOP + 1.68)
+stack('M1', 'M3', GR_X1, ROW_TOP + 0.88, GR_X2, ROW_TOP + 1.68)
 label('M2', (NB_X1 + NB_X2) / 2, rows[0][0] + WS + 0.7, 'nb_in')
 box('M2', NB_X1, rows[NS_ROWS - 1][0] + WS + 0.45, NB_X2, rows[0][0] + WS + 0.95)
 box('M3', GR_X1, rows[-1][0] - 2.2, GR_X2, GSTRAP[1])

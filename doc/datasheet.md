@@ -257,15 +257,20 @@ device and its dummy 64.0, 49.8 and 35.6 um apart (9, 7 and 5 rows of
 splitting each into two halves drawn ABBA is left to the drawing of the
 remaining blocks. r1 and r2 are six equal units
 each in the order D A B B A D, with end dummies. The Q1 sinks are 80 units
-of 20u/2u in rows of ABBA, and Malc and Mped interdigitate. It is clean in
-DRC and matched in LVS (`signoff run signoff/core.toml`, 2026-12-23). The
+of 20u/2u in rows of ABBA, and Malc and Mped interdigitate. Substrate ties
+(ptap1, 1 x 1 um) stand above and below every row of sinks, one every fourth
+unit, joined on Metal1 to the gnd riser, so that each part of the sinks' N+
+active is within 20 um of a tie (the kit's LU.b). It is clean in DRC and
+matched in LVS (`signoff run signoff/core.toml`, 2026-12-25); that DRC
+flags only N+ active that touches no tie's 20 um reach, not each part of it,
+and no run of the project measures the distance for each part. The
 drawn metal of the input path is 43 mohm typical and 50 mohm at most
 (doc/design_review.rst, section 4). Q3m's and Q3d's bases are on separate
 lines, vb3m and vb3d, each with its own pin at the top edge.
 
 ![The drawn core](img/core_layout.png)
 
-The drawing of build/core.gds (`make layout-png`, 2026-12-23), not its
+The drawing of build/core.gds (`make layout-png`, 2026-12-25), not its
 extraction.
 
 ## 9. What is not measured

@@ -423,3 +423,17 @@ named, unless a line says otherwise.
     ff_hot (1.479 V without). Fix: the fault is judged by supply_slew_vce.
     A second fault, the guard's inputs swapped in the channel, is caught by
     overload_vce (1.753 V at tt).
+
+## layout
+
+59. **Sink N+ active more than 20 um from a substrate tie (LU.b)** (20 parts
+    of build/core.gds left when the ties, grown by 20 um, are taken from the
+    N+ active in the p-well; all in the first row of Q1 sinks: the top
+    1.3 um of each 20 um wide unit, and the top 3.7 um of the row's last
+    unit). Cause: the ties sat only below each row, every fourth unit, and
+    the first row had no row of ties above it. `signoff run
+    signoff/core.toml` passed with them: the kit's KLayout deck (table 7.2,
+    Latch-up) flags only N+ active that touches no grown tie, not each part
+    of it. Fix: a row of ties above the first row too, joined on Metal1 to
+    the gnd riser; the same subtraction then leaves nothing, and DRC, LVS
+    and Rin pass as before (`signoff run signoff/core.toml`, 2026-12-25).
