@@ -195,8 +195,9 @@ a run on the drawn core's N+ active one more (F8).
      - medium
      - a row of ties above the first row, on Metal1 to the gnd riser
      - ``signoff run signoff/core.toml``, DRC clean and LVS matched; its
-       DRC does not measure the distance for each part of the N+ active,
-       and no run of the project does
+       DRC does not measure the distance for each part of the N+ active.
+       One region subtraction outside the project's runs left nothing;
+       no make target or test repeats it
 
 4. Input-path metal
 -------------------

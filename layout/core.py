@@ -241,6 +241,17 @@ def strip_vias(x, y1, y2):
     vias('V1', x - 0.1, y1 + 0.05, x + 0.1, y2 - 0.05)
 
 
+def tie_row(ya, n, up):
+    """Substrate ties (ptap1, Activ bottom at ya) under every fourth of n
+    units at pitch up, joined on Metal1 to the gnd riser. With a row of ties
+    above and below each 20 um wide sink row, every part of its N+ active is
+    within 20 um of a tie (LU.b)."""
+    for j in range(0, n, 4):
+        place(ptap, SX0 + j * up + 0.3 - 0.03, ya - 0.03)
+    box('M1', GR_X1 - 1.5, ya + 0.1, SX0 + n * up, ya + 0.9)
+    stack('M1', 'M3', GR_X1, ya + 0.1, GR_X2, ya + 0.9)
+
+
 for yb, w, order, rails in rows:
     alc = 'SA' in rails
     cell, lg = (nm_a, LA) if alc else (nm_s, LS)
@@ -284,17 +295,10 @@ for yb, w, order, rails in rows:
     else:
         box('M2', GR_X1, yb + rails['S'][0], x_end, yb + rails['S'][1])
         vias('V2', GR_X1 + 0.1, yb + rails['S'][0] + 0.1, GR_X2 - 0.1, yb + rails['S'][1] - 0.1)
-    # substrate ties below the row, joined on Metal1 to the gnd riser
-    for j in range(0, n, 4):
-        place(ptap, SX0 + j * up + 0.3 - 0.03, yb - 2.33)
-    box('M1', GR_X1 - 1.5, yb - 2.2, x_end, yb - 1.4)
-    stack('M1', 'M3', GR_X1, yb - 2.2, GR_X2, yb - 1.4)
-# ties above the first row too: every part of a 20 um wide sink is then
-# within 20 um of a tie (LU.b), as the other rows are by the row above's ties
-for j in range(0, NS_ROW, 4):
-    place(ptap, SX0 + j * UNIT_P + 0.3 - 0.03, ROW_TOP + 0.75)
-box('M1', GR_X1 - 1.5, ROW_TOP + 0.88, SX0 + NS_ROW * UNIT_P, ROW_TOP + 1.68)
-stack('M1', 'M3', GR_X1, ROW_TOP + 0.88, GR_X2, ROW_TOP + 1.68)
+    tie_row(yb - 2.3, n, up)               # 0.78 um under the thick oxide
+# the first row has no row above it: its own ties over it, at the same
+# 0.78 um from its thick oxide
+tie_row(ROW_TOP + 0.78, NS_ROW, UNIT_P)
 label('M2', (NB_X1 + NB_X2) / 2, rows[0][0] + WS + 0.7, 'nb_in')
 box('M2', NB_X1, rows[NS_ROWS - 1][0] + WS + 0.45, NB_X2, rows[0][0] + WS + 0.95)
 box('M3', GR_X1, rows[-1][0] - 2.2, GR_X2, GSTRAP[1])

@@ -261,9 +261,12 @@ of 20u/2u in rows of ABBA, and Malc and Mped interdigitate. Substrate ties
 (ptap1, 1 x 1 um) stand above and below every row of sinks, one every fourth
 unit, joined on Metal1 to the gnd riser, so that each part of the sinks' N+
 active is within 20 um of a tie (the kit's LU.b). It is clean in DRC and
-matched in LVS (`signoff run signoff/core.toml`, 2026-12-25); that DRC
-flags only N+ active that touches no tie's 20 um reach, not each part of it,
-and no run of the project measures the distance for each part. The
+matched in LVS (`signoff run signoff/core.toml`, 2026-12-25). That DRC
+flags only N+ active that touches no tie's 20 um reach, not each part of
+it. The distance for each part was checked once, on build/core.gds of
+2026-12-25, by a KLayout region subtraction (the ties grown by 20 um, taken
+from the N+ active in the p-well) that left nothing; that subtraction is
+not part of the project, and no make target or test repeats it. The
 drawn metal of the input path is 43 mohm typical and 50 mohm at most
 (doc/design_review.rst, section 4). Q3m's and Q3d's bases are on separate
 lines, vb3m and vb3d, each with its own pin at the top edge.
